@@ -1,0 +1,169 @@
+// ht_counter: hortherm's conversion logic.
+//
+// Counts ring-oscillator cycles (clk_ring, from ht_d2s) over a window of 2^k cycles of the 1 MHz
+// reference clock clk_ref. The window is opened and closed in the reference domain, and both of its
+// edges are synchronised into the ring domain, where a ripple counter runs behind a clock gate: a
+// synchronous 20-bit counter at 10 MHz would draw about twice the counter's 3 uA share (the design
+// review, finding DR7). The count is read only after the ring domain has answered the window's close
+// and the ripple has settled (two more reference cycles).
+//
+// Ports (reference domain unless said):
+//   clk_ref   1 MHz reference clock
+//   rst_n     asynchronous reset, active low; released synchronously in each domain
+//   start     one-cycle pulse: opens a conversion (ignored while busy)
+//   k[3:0]    window length 2^k reference cycles, held during the conversion
+//   clk_ring  ring clock (its own domain)
+//   count     ring cycles counted in the window; stable while done is high
+//   busy      high from start until done
+//   done      high once the count is valid, until the next start
+//   fault     with done: the ring domain did not answer within 2^k + 8 reference cycles, or the
+//             count is below the -55 C count (FLOOR_Q2); the firmware reads it as hot.
+//
+// FLOOR_Q2 is the ring frequency at -55 C on the nominal curve in units of f_ref/4, rounded down:
+// the count is below the floor when count * 4 / 2^k < FLOOR_Q2. A quarter of f_ref (0.25 MHz,
+// about 10 C at -55 C) is resolution enough for a floor whose job is to catch a stopped or crawling
+// ring, and keeps the comparison to a shift of the count's top bits.
+//
+// Gate count matters beyond area: the whole circuit, counter included, is simulated at transistor
+// level in ngspice, so the window is timed by bit k of a cycle counter rather than by a comparator.
+
+module ht_counter #(
+    parameter int W = 20,
+    parameter int FLOOR_Q2 = 26  // 6.5 MHz at -55 C (first cut, ahead of the -55 C nominal curve)
+) (
+    input  logic         clk_ref,
+    input  logic         rst_n,
+    input  logic         start,
+    input  logic [3:0]   k,
+    input  logic         clk_ring,
+    output logic [W-1:0] count,
+    output logic         busy,
+    output logic         done,
+    output logic         fault
+);
+
+  // ---------------- reference domain ----------------
+  logic rrst_meta, rrst_n;  // reset synchroniser: asserts at once, releases on clk_ref
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) {rrst_n, rrst_meta} <= 2'b00;
+    else        {rrst_n, rrst_meta} <= {rrst_meta, 1'b1};
+
+  typedef enum logic [2:0] {IDLE, CLEAR, OPEN, CLOSE, SETTLE} state_t;
+  state_t      state;
+  logic [15:0] ncyc;        // reference cycles since the window opened; bit k rises at 2^k
+  logic [3:0]  nwait;       // reference cycles since the window closed (time-out at 8)
+  logic        win_ref;     // the window, in the reference domain
+  logic        clr_ref;     // clears the ripple counter before the window opens
+  logic        seen_open;   // the ring domain answered the window's opening
+  logic [1:0]  ack_sync;    // the ring domain's copy of the window, back in the reference domain
+  logic        ack_ref;
+  logic [3:0]  k_q;
+  logic        below_floor; // the count is below the -55 C count for this window
+  logic        ring_win;    // the window in the ring domain (driven below)
+
+  always_ff @(posedge clk_ref or negedge rrst_n)
+    if (!rrst_n) ack_sync <= 2'b00;
+    else         ack_sync <= {ack_sync[0], ring_win};
+  assign ack_ref = ack_sync[1];
+
+  always_ff @(posedge clk_ref or negedge rrst_n)
+    if (!rrst_n) begin
+      state     <= IDLE;
+      ncyc      <= '0;
+      nwait     <= '0;
+      win_ref   <= 1'b0;
+      clr_ref   <= 1'b0;
+      seen_open <= 1'b0;
+      k_q       <= '0;
+      busy      <= 1'b0;
+      done      <= 1'b0;
+      fault     <= 1'b0;
+    end else begin
+      if (ack_ref) seen_open <= 1'b1;
+      case (state)
+        IDLE:
+          if (start) begin
+            state     <= CLEAR;
+            k_q       <= k;
+            clr_ref   <= 1'b1;
+            seen_open <= 1'b0;
+            busy      <= 1'b1;
+            done      <= 1'b0;
+            fault     <= 1'b0;
+          end
+        CLEAR: begin             // one reference cycle of asynchronous clear, gate closed
+          state   <= OPEN;
+          clr_ref <= 1'b0;
+          win_ref <= 1'b1;
+          ncyc    <= 16'd1;
+        end
+        OPEN: begin              // window open for 2^k reference cycles
+          ncyc <= ncyc + 16'd1;
+          if (ncyc[k_q]) begin
+            win_ref <= 1'b0;
+            nwait   <= 4'd1;
+            state   <= CLOSE;
+          end
+        end
+        CLOSE: begin             // wait for the ring domain to see the close, at most 8 cycles
+          nwait <= nwait + 4'd1;
+          if (nwait[3]) begin
+            state <= IDLE;
+            busy  <= 1'b0;
+            done  <= 1'b1;
+            fault <= 1'b1;
+          end else if (seen_open && !ack_ref) begin
+            state <= SETTLE;
+          end
+        end
+        SETTLE: begin            // one more cycle for the ripple to settle
+          state <= IDLE;
+          busy  <= 1'b0;
+          done  <= 1'b1;
+          fault <= below_floor;
+        end
+        default: state <= IDLE;
+      endcase
+    end
+
+  // Count floor: count * 4 / 2^k < FLOOR_Q2.
+  logic [W+1:0] scaled;
+  assign scaled      = {count, 2'b00} >> k_q;
+  assign below_floor = (scaled < (W+2)'(FLOOR_Q2));
+
+  // ---------------- ring domain ----------------
+  logic grst_meta, grst_n;  // reset synchroniser in the ring domain
+  always_ff @(posedge clk_ring or negedge rst_n)
+    if (!rst_n) {grst_n, grst_meta} <= 2'b00;
+    else        {grst_n, grst_meta} <= {grst_meta, 1'b1};
+
+  logic win_meta;  // the window synchronised into the ring domain: win_meta, then ring_win
+  always_ff @(posedge clk_ring or negedge grst_n)
+    if (!grst_n) {ring_win, win_meta} <= 2'b00;
+    else         {ring_win, win_meta} <= {win_meta, win_ref};
+
+  logic gclk;
+  ht_clkgate u_gate (.clk(clk_ring), .en(ring_win), .gclk(gclk));
+
+  // Ripple counter: bit 0 toggles on the gated clock, bit i on the fall of bit i-1. Cleared
+  // asynchronously by reset or by clr_ref (a register output, held one reference cycle while the
+  // gate is closed).
+  logic cnt_rst_n;
+  assign cnt_rst_n = rst_n & ~clr_ref;
+  genvar i;
+  generate
+    for (i = 0; i < W; i++) begin : g_bit
+      logic bclk, q;
+      if (i == 0) begin : g_first
+        assign bclk = gclk;
+      end else begin : g_next
+        assign bclk = ~count[i-1];
+      end
+      always_ff @(posedge bclk or negedge cnt_rst_n)
+        if (!cnt_rst_n) q <= 1'b0;
+        else            q <= ~q;
+      assign count[i] = q;
+    end
+  endgenerate
+
+endmodule
