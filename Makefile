@@ -1,0 +1,36 @@
+# hortherm: build and run. `make` builds the counter's gate netlist; see README for the rest.
+SHELL := bash
+.ONESHELL:
+.SHELLFLAGS := -eu -o pipefail -c
+
+PDK      ?= sky130A
+HD_DIR    = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+HD_LIB    = $(HD_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
+CONFIG    = signoff/hortherm.toml
+export HD_LIB
+
+.PHONY: all counter check-env main test curve oppoint clean
+
+all: counter
+
+check-env:
+	@test -n "$${PDK_ROOT:-}" || { echo "error: PDK_ROOT is not set (the sky130A kit's parent folder)" >&2; exit 1; }
+	@test -d "$(HD_DIR)" || { echo "error: no sky130_fd_sc_hd under $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
+	@for t in yosys ngspice tclsh python3 signoff; do \
+	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 1; }; done
+
+counter: check-env build/ht_counter.spice
+
+build/ht_counter.spice: rtl/ht_counter.sv rtl/ht_clkgate.sv syn/ht_counter.tcl syn/netlist.py
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/ht_counter.yosys.log -c syn/ht_counter.tcl
+	python3 syn/netlist.py build/ht_counter.json ht_counter $(HD_SPICE) $@
+
+# the nominal curve (typical corner, -55..140 C), committed: model/nominal_curve.csv
+curve: counter
+	CURVE_JOBS=$$(nproc) signoff sim $(CONFIG) curve --corner tt
+	cp build/signoff/hortherm.sim.curve/spec/curve/tt/nominal_curve.csv model/nominal_curve.csv
+
+clean:
+	rm -rf build

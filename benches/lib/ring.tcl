@@ -1,0 +1,261 @@
+# ring.tcl: what the command benches share. Each reading of the ring is one ngspice run of ht_core
+# (reference, DAC, replica amplifier, ring, converter) at a trim code, temperature and supply, started
+# from its operating point with a small kick into the ring, the frequency taken from interpolated
+# crossings of stage 5's outputs over 32 cycles after a fixed settle (design review, finding DR8).
+#
+# The sign-off command gives each run its corner through SIGNOFF_HEADER (models, corner, mismatch
+# seed), SIGNOFF_NETLIST (the leaf cells) and SIGNOFF_DIR (the run's folder). The benches print
+# only their figures, as "name = number"; everything else goes to bench.log in SIGNOFF_DIR.
+
+namespace eval ring {
+    variable root   [file normalize [file join [file dirname [info script]] .. ..]]
+    variable f_ref  1.0e6
+    variable k_trim 8          ;# window of the trim readout: 2^8 reference cycles
+    variable settle 3.0e-6     ;# settle after the operating point, s
+    variable cycles 32         ;# ring cycles in a frequency reading
+    variable nrun   0
+    variable log    ""
+}
+
+proc ring::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "bench: $name is not set (run the bench through signoff)"
+    }
+    return $::env($name)
+}
+
+proc ring::say {msg} {
+    variable log
+    if {$log eq ""} {
+        set log [open [file join [env SIGNOFF_DIR] bench.log] a]
+    }
+    puts $log $msg
+    flush $log
+}
+
+# Trim code as the seven source lines of a deck.
+proc ring::trim_sources {code vdd} {
+    set s ""
+    for {set b 0} {$b < 7} {incr b} {
+        set v [expr {(($code >> $b) & 1) ? $vdd : 0}]
+        append s "Vtrim$b t$b 0 $v\n"
+    }
+    return $s
+}
+
+# Write one deck (the body is what stands between the includes and .end); returns its path.
+proc ring::deck {tag body} {
+    variable nrun
+    variable root
+    incr nrun
+    set deck [file join [env SIGNOFF_DIR] "$tag.$nrun.sp"]
+    set f [open $deck w]
+    puts $f "* hortherm bench run $tag.$nrun"
+    puts $f ".include [env SIGNOFF_HEADER]"
+    puts $f ".include [env SIGNOFF_NETLIST]"
+    puts $f ".include $root/cells/hortherm.spice"
+    puts $f ".options reltol=1e-4"
+    puts $f $body
+    puts $f ".end"
+    close $f
+    return $deck
+}
+
+# Read a run's log: its "name = value" lines as a dict. Fails on any ngspice error or when an
+# expected figure is missing.
+proc ring::parse {out expect} {
+    set res [dict create]
+    set fh [open $out]
+    while {[gets $fh line] >= 0} {
+        if {[regexp -nocase {error|singular|timestep too small|failed} $line]} {
+            close $fh
+            error "bench: ngspice reported '$line' in $out"
+        }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> n v]} {
+            dict set res [string tolower $n] $v
+        }
+    }
+    close $fh
+    foreach e $expect {
+        if {![dict exists $res $e]} { error "bench: no '$e' in $out" }
+    }
+    return $res
+}
+
+# Run decks, up to `jobs` at once (one thread each); returns their logs in order.
+proc ring::run_decks {decks {jobs 1}} {
+    set logs {}
+    for {set i 0} {$i < [llength $decks]} {incr i $jobs} {
+        set pipes {}
+        foreach deck [lrange $decks $i [expr {$i + $jobs - 1}]] {
+            set out "[file rootname $deck].log"
+            lappend logs $out
+            lappend pipes [list [open "|ngspice -b -o $out $deck 2>@1" r] $deck $out]
+        }
+        foreach p $pipes {
+            lassign $p fh deck out
+            read $fh
+            if {[catch {close $fh} msg]} {
+                error "bench: ngspice failed on $deck: $msg (see $out)"
+            }
+        }
+    }
+    return $logs
+}
+
+proc ring::ngspice {tag body expect} {
+    set deck [deck $tag $body]
+    return [parse [lindex [run_decks [list $deck]] 0] $expect]
+}
+
+# The ring's frequency at (code, temp, vdd): a dict with f (Hz), vrep, vswref, vbp, idd. fexp is
+# the lowest frequency expected (it sets the run's length; a slower ring fails the measurement).
+proc ring::freq {code temp vdd {fexp 6e6} {extra ""}} {
+    set r [ngspice ring [freq_body $code $temp $vdd $fexp $extra] {fr vrep vswref vbp idd}]
+    return [freq_result $code $temp $vdd $r]
+}
+
+proc ring::freq_result {code temp vdd r} {
+    set f [dict get $r fr]
+    say [format "freq code=%d temp=%g vdd=%g: f=%.6g Hz vrep=%.4f vswref=%.4f vbp=%.4f idd=%.3g" \
+        $code $temp $vdd $f [dict get $r vrep] [dict get $r vswref] [dict get $r vbp] [dict get $r idd]]
+    return [dict create f $f vrep [dict get $r vrep] vswref [dict get $r vswref] \
+        vbp [dict get $r vbp] idd [dict get $r idd]]
+}
+
+# Several frequencies at once: jobs is a list of {code temp vdd fexp}; returns their dicts.
+proc ring::freqs {jobs njobs} {
+    set decks {}
+    foreach j $jobs {
+        lassign $j code temp vdd fexp
+        lappend decks [deck ring [freq_body $code $temp $vdd $fexp ""]]
+    }
+    set res {}
+    foreach j $jobs out [run_decks $decks $njobs] {
+        lassign $j code temp vdd
+        lappend res [freq_result $code $temp $vdd [parse $out {fr vrep vswref vbp idd}]]
+    }
+    return $res
+}
+
+proc ring::freq_body {code temp vdd fexp extra} {
+    variable settle
+    variable cycles
+    set td [expr {$settle * 1e6}]
+    set tstop [expr {$settle + ($cycles + 3) / $fexp}]
+    set n2 [expr {2 * $cycles + 1}]
+    set body ".temp $temp
+VDD VDD 0 $vdd
+[trim_sources $code $vdd]
+Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core
+* the counter's clock pins: a few flops and the clock gate
+Cclk clk 0 15f
+* a 20 ns push on one side starts the ring from its balanced operating point
+Ikick 0 xdut.ringp PULSE(0 2u 0 1n 1n 20n 1)
+$extra
+.control
+save v(xdut.ringp) v(xdut.ringn) v(xdut.vrep) v(xdut.vswref) v(xdut.vbp) i(VDD)
+tran 5n [format %.3gu [expr {$tstop * 1e6}]]
+meas tran ta when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=1
+meas tran tb when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=$n2
+let fr = $cycles / (tb - ta)
+echo \"fr = \$&fr\"
+meas tran vrep avg v(xdut.vrep) from=${td}u
+meas tran vswref avg v(xdut.vswref) from=${td}u
+meas tran vbp avg v(xdut.vbp) from=${td}u
+meas tran idd avg i(VDD) from=${td}u
+.endc"
+    return $body
+}
+
+# Equivalent count of one conversion over 2^k reference cycles, as the counter would read it.
+proc ring::count_of {f k} {
+    variable f_ref
+    return [expr {int(floor($f * (2 ** $k) / $f_ref))}]
+}
+
+# Trim search at 27 C and the corner's supply, through trim/trim.tcl; returns its dict plus the
+# frequency at the chosen code (f_trim) and at code 64 (f_64).
+proc ring::trim {vdd} {
+    variable root
+    variable k_trim
+    source [file join $root trim trim.tcl]
+    variable freqs [dict create]
+    proc readout {vdd code} {
+        variable freqs
+        variable k_trim
+        if {![dict exists $freqs $code]} {
+            # expected: the code-64 reading scaled by the DAC's ratio, less 15 %
+            set fexp 5e6
+            if {[dict exists $freqs 64]} {
+                set fexp [expr {0.85 * [dict get $freqs 64] * (128.0 + $code) / 192.0}]
+            }
+            dict set freqs $code [dict get [freq $code 27 $vdd $fexp] f]
+        }
+        return [count_of [dict get $freqs $code] $k_trim]
+    }
+    set r [ht::trim [list ring::readout $vdd] $k_trim]
+    set code [dict get $r code]
+    if {![dict exists $freqs 64]} { dict set freqs 64 [dict get [freq 64 27 $vdd] f] }
+    dict set r f_trim [dict get $freqs $code]
+    dict set r f_64 [dict get $freqs 64]
+    say "trim at vdd=$vdd: code $code, reads [dict get $r reads]"
+    return $r
+}
+
+# The nominal curve, model/nominal_curve.csv: lists of temperature (C) and frequency (Hz).
+proc ring::curve {} {
+    variable root
+    set path [file join $root model nominal_curve.csv]
+    if {![file exists $path]} { error "bench: no nominal curve at $path (make curve)" }
+    set ts {}
+    set fs {}
+    set fh [open $path]
+    while {[gets $fh line] >= 0} {
+        if {[string match "#*" $line] || [string match "temp*" $line] || $line eq ""} continue
+        lassign [split $line ,] t f
+        lappend ts $t
+        lappend fs $f
+    }
+    close $fh
+    if {[llength $ts] < 2} { error "bench: the nominal curve at $path has no rows" }
+    return [list $ts $fs]
+}
+
+# Reading: T = N^-1(f), linear between the curve's points. A frequency outside the table fails:
+# it is never clamped (it would hide errors at both ends of the range).
+proc ring::reading {curve f} {
+    lassign $curve ts fs
+    set n [llength $ts]
+    for {set i 1} {$i < $n} {incr i} {
+        set f0 [lindex $fs [expr {$i - 1}]]
+        set f1 [lindex $fs $i]
+        if {$f >= $f0 && $f <= $f1} {
+            set t0 [lindex $ts [expr {$i - 1}]]
+            set t1 [lindex $ts $i]
+            return [expr {$t0 + ($t1 - $t0) * ($f - $f0) / ($f1 - $f0)}]
+        }
+    }
+    error "bench: frequency $f Hz lies outside the nominal curve ([lindex $fs 0] .. [lindex $fs end] Hz)"
+}
+
+# The nominal curve's slope d ln N / dT at temperature t, 1/C, from its two neighbouring points.
+proc ring::slope {curve t} {
+    lassign $curve ts fs
+    set n [llength $ts]
+    for {set i 1} {$i < $n} {incr i} {
+        if {$t <= [lindex $ts $i]} break
+    }
+    if {$i >= $n} { set i [expr {$n - 1}] }
+    set t0 [lindex $ts [expr {$i - 1}]]
+    set t1 [lindex $ts $i]
+    set f0 [lindex $fs [expr {$i - 1}]]
+    set f1 [lindex $fs $i]
+    return [expr {log($f1 / $f0) / ($t1 - $t0)}]
+}
+
+# Print a figure for the sign-off command.
+proc ring::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+    say [format "figure %s = %.6g" $name $value]
+}
