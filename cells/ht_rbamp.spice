@@ -29,7 +29,7 @@ XM4 oa d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.
 XM5 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dominant pole: Cc on the OTA's high-impedance output, to VDD so that the node, the follower and vbp
 * all move with the supply at ripple frequencies; MIM for a bias-independent value
-XCc oa VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc oa VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * level-shifting follower: wide for a low 1/gm (second pole at vbp well above the loop's crossover)
 XM6 VDD oa vbp VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM7 vbp nbias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

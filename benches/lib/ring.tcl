@@ -239,6 +239,20 @@ proc ring::reading {curve f} {
     error "bench: frequency $f Hz lies outside the nominal curve ([lindex $fs 0] .. [lindex $fs end] Hz)"
 }
 
+# The nominal curve's frequency at temperature t (linear between points; outside the table fails).
+proc ring::curve_f {curve t} {
+    lassign $curve ts fs
+    for {set i 1} {$i < [llength $ts]} {incr i} {
+        set t0 [lindex $ts [expr {$i - 1}]]
+        set t1 [lindex $ts $i]
+        if {$t >= $t0 && $t <= $t1} {
+            set f0 [lindex $fs [expr {$i - 1}]]
+            return [expr {$f0 + ([lindex $fs $i] - $f0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    error "bench: temperature $t C lies outside the nominal curve"
+}
+
 # The nominal curve's slope d ln N / dT at temperature t, 1/C, from its two neighbouring points.
 proc ring::slope {curve t} {
     lassign $curve ts fs
