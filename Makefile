@@ -34,3 +34,24 @@ curve: counter
 
 clean:
 	rm -rf build
+
+# the README's test command: every configuration in signoff/, whole, then the pending list
+test: counter
+	rc=0
+	for c in signoff/*.toml; do
+	  case "$$c" in *.limits.toml) continue ;; esac
+	  signoff run "$$c" || rc=1
+	done
+	echo "== signoff/pending (every figure not yet met, and what is not built yet)"
+	cat signoff/pending
+	exit $$rc
+
+# the README's main job: the trim search at 27 C, then the whole circuit (counter included) at tt for
+# one k = 4 conversion at the trimmed code, printing the count and the temperature it reads
+main: counter
+	signoff sim $(CONFIG) main --corner tt --samples 0
+
+# operating point at ss, -40 C, 1.57 V (finding DR2), recorded in docs/oppoint_ss_1v57.txt
+oppoint: counter
+	signoff sim $(CONFIG) oppoint --corner ss --at vdd=1.57 --samples 0 --schematic
+	python3 benches/oppoint_post.py build/signoff/hortherm.sim.oppoint/spec/oppoint > docs/oppoint_ss_1v57.txt
