@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""oppoint bench (finding DR2): the operating point of ht_core at trim codes 64 and 127, at the
+corner and supply that signoff sets (the Makefile's `oppoint` target: ss, -40 C, 1.57 V, the
+1.62 V supply less the ripple trough). For every MOS of the leaf cells it lists Vds - Vdsat (for a
+PMOS |Vds| - |Vdsat|), flagging those under 50 mV; for the replica stage's loads (the ring's low
+level) Vsg - |Vt| - Vsw; and vbp against ht_rbamp's output range. The ring's own stages sit at their
+balanced operating point here, which is not the switched state that the replica holds.
+
+Run through `signoff sim ... oppoint --schematic` (device names are kept); writes oppoint.txt in
+the run's folder and prints only its figures."""
+import os
+import re
+import subprocess
+import sys
+
+d = os.environ["SIGNOFF_DIR"]
+root = os.getcwd()
+cells = open(os.environ["SIGNOFF_NETLIST"]).read().lower().splitlines()
+
+# subcircuit -> list of (instance, master)
+subs, cur = {}, None
+for line in cells:
+    w = line.split()
+    if not w:
+        continue
+    if w[0] == ".subckt":
+        cur = w[1]
+        subs[cur] = []
+    elif w[0] == ".ends":
+        cur = None
+    elif cur and w[0].startswith("x"):
+        master = next((t for t in w[1:] if t in subs or t.startswith("sky130_fd_pr__")), None)
+        if master:
+            subs[cur].append((w[0], master))
+# the top's wiring (cells/hortherm.spice) is not a leaf cell: read ht_core there
+top = open(os.path.join(root, "cells", "hortherm.spice")).read().lower()
+core = re.search(r"\.subckt ht_core(.*?)\.ends", top, re.S).group(1)
+subs["ht_core"] = [(ln.split()[0], ln.split()[-1]) for ln in core.splitlines()
+                   if ln.strip().startswith("x")]
+
+devs = []
+
+
+def walk(sub, path):
+    for inst, master in subs.get(sub, []):
+        if master.startswith("sky130_fd_pr__") and "fet" in master:
+            devs.append(("m." + ".".join(path + [inst]) + ".m" + master, master, path + [inst]))
+        elif master in subs:
+            walk(master, path + [inst])
+
+
+walk("ht_core", ["xdut"])
+if not devs:
+    sys.exit("oppoint: no MOS found under ht_core")
+
+vdd = float(os.environ["SIGNOFF_VDD"])
+report = []
+for code in (64, 127):
+    lines = [f"* oppoint at code {code}", f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {os.path.join(root, 'cells', 'hortherm.spice')}",
+             f"VDD VDD 0 {vdd}"]
+    for b in range(7):
+        lines.append(f"Vt{b} t{b} 0 {vdd if (code >> b) & 1 else 0}")
+    lines += ["Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core", ".control", "op"]
+    for i, (name, _, _) in enumerate(devs):
+        for p in ("vds", "vdsat", "vgs", "vth"):
+            lines.append(f"let d{i}_{p} = @{name}[{p}]")
+            lines.append(f'echo "d{i}_{p} = $&d{i}_{p}"')
+    for n in ("vbp", "vrep", "vswref", "xamp.oa", "xamp.tail"):
+        lines.append(f'echo "n_{n.replace(".", "_")} = $&v(xdut.{n})"')
+    lines += [".endc", ".end"]
+    deck = os.path.join(d, f"oppoint_{code}.sp")
+    open(deck, "w").write("\n".join(lines) + "\n")
+    log = os.path.join(d, f"oppoint_{code}.log")
+    r = subprocess.run(["ngspice", "-b", "-o", log, deck], capture_output=True, text=True)
+    out = open(log).read()
+    if r.returncode or re.search(r"error", out, re.I):
+        sys.exit(f"oppoint: ngspice failed at code {code}, see {log}")
+    val = {m.group(1): float(m.group(2))
+           for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)", out, re.M)}
+    worst = 1e9
+    report.append(f"== code {code}: every MOS, Vds - Vdsat (PMOS: |Vds| - |Vdsat|), V")
+    for i, (name, master, path) in enumerate(devs):
+        try:
+            vds, vdsat, vgs, vth = (val[f"d{i}_{p}"] for p in ("vds", "vdsat", "vgs", "vth"))
+        except KeyError:
+            sys.exit(f"oppoint: no operating point for {name}")
+        m = abs(vds) - abs(vdsat)
+        p = ".".join(path)
+        # judged elsewhere or not by this rule: switches and idle devices (|Vds| < 20 mV), the
+        # ring's loads (triode by design, judged by the load rule below), the converter's
+        # inverters, the dummies and the start-up branch
+        exempt = (abs(vds) < 0.02 or re.search(r"\.xm[bd][np]$|xd2s\.xi|\.xd\d[np]$|xiref\.xms[pdi]$", p))
+        flag = ("  (exempt: switch, load, inverter or start-up)" if exempt
+                else "  < 50 mV" if m < 0.05 else "")
+        report.append(f"{'.'.join(path):28s} {master[14:]:14s} vds {vds:+.3f} vdsat {abs(vdsat):.3f} "
+                      f"margin {m:+.3f}{flag}")
+        if not exempt:
+            worst = min(worst, m)
+    vsw = vdd - val["n_vrep"]
+    report.append(f"== replica stage's loads (ring's low level): Vsw = VDD - vrep = {vsw:.3f} V")
+    for i, (name, master, path) in enumerate(devs):
+        p = ".".join(path)
+        if p.startswith("xdut.xring.xr.xmb"):
+            vsg, vt = abs(val[f"d{i}_vgs"]), abs(val[f"d{i}_vth"])
+            report.append(f"{p:28s} Vsg - |Vt| - Vsw = {vsg - vt - vsw:+.3f} V (rule >= +0.050)")
+    oa, tail = val["n_xamp_oa"], val["n_xamp_tail"]
+    vbp = val["n_vbp"]
+    idx = {".".join(p): i for i, (_, _, p) in enumerate(devs)}
+    vgs6 = val[f"d{idx['xdut.xamp.xm6']}_vgs"]
+    lo = tail + abs(val[f"d{idx['xdut.xamp.xm2']}_vdsat"]) - vgs6
+    hi = vdd - abs(val[f"d{idx['xdut.xamp.xm4']}_vdsat"]) - vgs6
+    report.append(f"== vbp = {vbp:.3f} V; ht_rbamp's output range through its follower "
+                  f"{lo:.3f} .. {hi:.3f} V: {vbp - lo:+.3f} V above the floor, {hi - vbp:+.3f} V "
+                  f"below the top (rule >= 0.050 each side); OTA output {oa:.3f} V")
+    report.append(f"== worst margin of the conducting devices the budget binds: {worst:+.3f} V")
+    print(f"margin_mv_code{code} = {1e3 * worst:.4g}")
+    print(f"vbp_floor_mv_code{code} = {1e3 * (vbp - lo):.4g}")
+    print(f"vbp_top_mv_code{code} = {1e3 * (hi - vbp):.4g}")
+open(os.path.join(d, "oppoint.txt"), "w").write(
+    f"hortherm operating point, corner {os.environ['SIGNOFF_CORNER']}, {os.environ['SIGNOFF_TEMP']} C, "
+    f"{vdd} V (benches/oppoint.py through `make oppoint`)\n" + "\n".join(report) + "\n")
