@@ -1,14 +1,14 @@
 hortherm power bench: active power of the analog blocks and the counter during a k = 4 conversion
 * ht_core (analog, transistors) and ht_counter (sky130_fd_sc_hd cells, transistors) wired as in
 * hortherm, each on its own supply source so that the counter's share shows (finding DR7); trim code
-* 64. From the operating point: reset released at 1.2 us, start at 2.5 us, so the window runs from
-* 3.5 us to 19.5 us. p_active_uw is the mean total supply power over the window.
+* 64. From the operating point: reset released at 1.2 us (2.5 us in the reference domain), start
+* sampled at 3.5 us, so the window runs from 4.5 us to 20.5 us. p_active_uw is the mean total supply power over the window.
 .include cells/hortherm.spice
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}
 Vref clk_ref 0 PULSE(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 Vrst rst_n 0 PWL(0 0 1.2u 0 1.201u {vdd})
-Vst start 0 PWL(0 0 2.2u 0 2.201u {vdd} 3.2u {vdd} 3.201u 0)
+Vst start 0 PWL(0 0 3.2u 0 3.201u {vdd} 4.2u {vdd} 4.201u 0)
 Vk3 k3 0 0
 Vk2 k2 VDDD 0
 Vk1 k1 0 0
@@ -25,9 +25,9 @@ Xcnt VDDD 0 clk_ref rst_n start k3 k2 k1 k0 clk_ring c19 c18 c17 c16 c15 c14 c13
 Ikick 0 xcore.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control
 save i(VDDA) i(VDDD) v(done)
-tran 5n 20u
-meas tran ia avg i(VDDA) from=3.5u to=19.5u
-meas tran id avg i(VDDD) from=3.5u to=19.5u
+tran 5n 21u
+meas tran ia avg i(VDDA) from=4.5u to=20.5u
+meas tran id avg i(VDDD) from=4.5u to=20.5u
 let vh = @vdda[dc]
 let p = -(ia + id) * vh * 1e6
 let ia_ua = -ia * 1e6

@@ -33,62 +33,64 @@
 * Matching: bits, B and reference are m-copies of one unit (m=2^i, mult=m): in a Monte Carlo
 *   run m-copies share ONE mismatch draw, scaled by 1/sqrt(mult) by the kit, so each bit's
 *   total has the right spread but the units inside a bit are not drawn separately.
-*   10 fixed seeds at tt: MSB carry DNL -0.59..+0.66 LSB (sigma ~0.35), all monotonic.
-* Start-up: vpb (~20 pF of unit gates) is the slow node: test-stack current within 1 % about
-*   4.6 us after a 0.1 us VDD step at tt (4.2 us at ss -40 C), with the slew helper below.
+*   10 fixed seeds at tt: DNL -0.83..+0.92 LSB (MSB carry; sigma ~0.5 with the 4 um2 unit, was
+*   ~0.35 with 8 um2), all 10 monotonic (smallest step 0.17 LSB).
+* Start-up: vpb (~10 pF of unit gates, was ~20) is the slow node: with ht_iref, the test-stack current
+*   is within 1 % of final 2.6 us after the end of a 1 us VDD ramp at ss -40 C 1.62 V, 2.3 us at tt,
+*   1.9 us at ff 125 C 1.98 V (chain bench in the settle run folder); the slew helper below.
 *
 .subckt ht_tdac VDD VSS nbias trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbn vbnc params: B=128
 * --- input: copy of Iref, cascoded so its drain does not follow VDD
 XN1 n1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same W, L as ht_iref's unit: ratio 1 at every corner
 XNC vpb vbnc n1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, gate vbnc; lvt and wide for a low Vgs: n1 ~0.37 V at tt, Vds-Vdsat >= 0.1 V for XN1 and XNC at ss -40 C 1.57 V
 * --- PMOS reference diode: B+64 units, low-voltage cascode diode (gate vpb at cascode drain)
-XPR sr vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={B+64} mult={B+64} ; unit: W=1 L=8 at ~5 nA (weak inversion); area set by MSB-carry DNL against vpb settling
+XPR sr vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={B+64} mult={B+64} ; unit: W=1 L=4 at ~5 nA (weak inversion); 4 um2 (was W=1 L=8): halves the ~20 pF on vpb, MSB-carry DNL sigma ~0.5 LSB (was ~0.35)
 XSR cr VSS sr VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={B+64} mult={B+64} ; always-on dummy switch: same stack as the DAC units
 XCR vpb vpc cr VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={B+64} mult={B+64} ; cascode unit, gate vpc
 * --- always-on part: B units
-XPB sb vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={B} mult={B} ; B units, B = 119..146, default 128
+XPB sb vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={B} mult={B} ; B units, B = 119..146, default 128
 XSB cb VSS sb VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={B} mult={B} ; always-on dummy switch
 XCB vbn vpc cb VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={B} mult={B} ; cascode
 * --- trim bits: 2^i units each, PMOS series switch driven by a local inverter (bit high = on)
 XIP0 tb0 trim0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter: switch gate low when trim0 high
 XIN0 tb0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP0 s0 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1 ; bit 0: 1 unit(s)
+XP0 s0 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1 ; bit 0: 1 unit(s)
 XS0 c0 tb0 s0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1 ; series switch, L=0.5 for low off-leakage
 XC0 vbn vpc c0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1 ; cascode
 XR0 c0 tb0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off bit: holds c0 at VSS so its cascode is off and cannot bleed into vbn
 XIP1 tb1 trim1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter: switch gate low when trim1 high
 XIN1 tb1 trim1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP1 s1 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 ; bit 1: 2 unit(s)
+XP1 s1 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 ; bit 1: 2 unit(s)
 XS1 c1 tb1 s1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2 mult=2 ; series switch, L=0.5 for low off-leakage
 XC1 vbn vpc c1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2 mult=2 ; cascode
 XR1 c1 tb1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off bit: holds c1 at VSS so its cascode is off and cannot bleed into vbn
 XIP2 tb2 trim2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter: switch gate low when trim2 high
 XIN2 tb2 trim2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP2 s2 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 ; bit 2: 4 unit(s)
+XP2 s2 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 ; bit 2: 4 unit(s)
 XS2 c2 tb2 s2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4 ; series switch, L=0.5 for low off-leakage
 XC2 vbn vpc c2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4 ; cascode
 XR2 c2 tb2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off bit: holds c2 at VSS so its cascode is off and cannot bleed into vbn
 XIP3 tb3 trim3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter: switch gate low when trim3 high
 XIN3 tb3 trim3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP3 s3 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; bit 3: 8 unit(s)
+XP3 s3 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; bit 3: 8 unit(s)
 XS3 c3 tb3 s3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8 ; series switch, L=0.5 for low off-leakage
 XC3 vbn vpc c3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8 ; cascode
 XR3 c3 tb3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off bit: holds c3 at VSS so its cascode is off and cannot bleed into vbn
 XIP4 tb4 trim4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter: switch gate low when trim4 high
 XIN4 tb4 trim4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP4 s4 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; bit 4: 16 unit(s)
+XP4 s4 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 ; bit 4: 16 unit(s)
 XS4 c4 tb4 s4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16 mult=16 ; series switch, L=0.5 for low off-leakage
 XC4 vbn vpc c4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16 mult=16 ; cascode
 XR4 c4 tb4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off bit: holds c4 at VSS so its cascode is off and cannot bleed into vbn
 XIP5 tb5 trim5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter: switch gate low when trim5 high
 XIN5 tb5 trim5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP5 s5 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 ; bit 5: 32 unit(s)
+XP5 s5 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 ; bit 5: 32 unit(s)
 XS5 c5 tb5 s5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=32 mult=32 ; series switch, L=0.5 for low off-leakage
 XC5 vbn vpc c5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=32 mult=32 ; cascode
 XR5 c5 tb5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off bit: holds c5 at VSS so its cascode is off and cannot bleed into vbn
 XIP6 tb6 trim6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter: switch gate low when trim6 high
 XIN6 tb6 trim6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP6 s6 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 ; bit 6: 64 unit(s)
+XP6 s6 vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64 ; bit 6: 64 unit(s)
 XS6 c6 tb6 s6 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=64 mult=64 ; series switch, L=0.5 for low off-leakage
 XC6 vbn vpc c6 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=64 mult=64 ; cascode
 XR6 c6 tb6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off bit: holds c6 at VSS so its cascode is off and cannot bleed into vbn
@@ -103,7 +105,7 @@ XMT xo vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * --- slew helper: at power-up vpb is coupled to VDD and the 1 uA input would slew ~20 pF;
 *     while the units are off, ks is low, kn high and XKD pulls vpb down; it turns off once
 *     16 units' current (~80 nA) exceeds the ~33 nA sink (vpb within ~50 mV of final).
-XKS ks vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; sense: 16 units (same bin as the units), ~80 nA at final vpb
+XKS ks vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; sense: 16 units (same W, L as the units), ~80 nA at final vpb
 XKN1 ks nbias kx VSS sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; ~33 nA sink from nbias: two L=15 in series
 XKN2 kx nbias VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XKIP kn ks VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter, long L limits crossing current

@@ -1,0 +1,73 @@
+# hortherm
+
+hortherm is an on-die temperature sensor hard macro for a SKY130 microcontroller. A five-stage
+differential ring oscillator, its swing held by replica bias and its tail current drawn from a
+beta-multiplier reference, runs near 10 MHz and speeds up with temperature; a counter counts its
+cycles over 2^k periods of a 1 MHz reference. A 7-bit tail-current DAC trims the ring once, at 27 C,
+to 10.000 MHz; the microcontroller reads temperature from the count through the nominal curve
+(`model/nominal_curve.csv`). The firmware that throttles the core clock reads `fault` as hot.
+
+```
+ VDD (1.62-1.98 V, shared with switching logic) ──────────────────────────────────────────────
+   │               │                │                 │                  │
+┌──┴──────┐ nbias ┌┴────────┐ vbn  ┌┴──────────────┐ ┌─┴──────┐ clk_ring ┌┴───────────┐
+│ ht_iref ├──────►│ ht_tdac ├─────►│ ht_ring       ├►│ ht_d2s ├─────────►│ ht_counter ├─► count[19:0]
+│ β-mult. │       │ 7-bit   │ vbnc │ 5 stages +    │ │ diff → │          │ window 2^k │   busy done fault
+│ start-up│       └──▲──────┘      │ replica stage │ │ CMOS   │          │ sync, count│
+│ swing   │ vswref   trim[6:0]     └──▲─────┬──────┘ └────────┘          └─▲───▲───▲──┘
+│ divider ├───(−)──►┌──────────┐ vbp  │     │ vrep                  clk_ref  k[3:0] start, rst_n
+└─────────┘         │ ht_rbamp ├──────┘◄(+)─┘
+                    └──────────┘
+```
+
+| block | file | what it is |
+|---|---|---|
+| ht_iref | `cells/ht_iref.spice` | cascoded beta multiplier on res_high_po with start-up; lvt swing diode and divider (vswref) |
+| ht_tdac | `cells/ht_tdac.spice` | 7-bit binary-weighted PMOS DAC, I = I_u·(B + code), into a low-voltage cascode diode (vbn, vbnc) |
+| ht_rbamp | `cells/ht_rbamp.spice` | five-transistor OTA (+ vrep, − vswref) with a level-shifting follower onto vbp |
+| ht_ring | `cells/ht_ring.spice` | five current-starved differential stages with symmetric lvt loads, and the replica stage |
+| ht_d2s | `cells/ht_d2s.spice` | differential-to-CMOS converter on stage 5 |
+| ht_counter | `rtl/ht_counter.sv` | window of 2^k clk_ref cycles, edges synchronised into the ring domain, ripple count behind a clock gate, time-out and count floor raise `fault` |
+| hortherm | `cells/hortherm.spice` | top wiring (`ht_core` is its analog part); included by the benches |
+| trim | `trim/trim.tcl` | production trim search: seven-bit SAR then the nearer neighbour, through a readout procedure |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Set up and run the main job (the trim search at 27 C, then the whole circuit, counter included, at
+the typical corner for one k = 4 conversion at the trimmed code; prints the count and the temperature
+it reads):
+
+    make main
+
+Run the tests (builds the counter from source, runs `signoff run` whole on each configuration in
+`signoff/`, then prints `signoff/pending`):
+
+    make test
+
+Both need PDK_ROOT (the folder that holds sky130A) and, on PATH, ngspice, yosys (with read_slang),
+tclsh, python3 and `signoff`; the Makefile stops with a clear error when one is missing. `.ci/run`
+installs the Debian packages the scripts use and runs `make test`.
+
+Other targets: `make counter` (the counter's gate netlist, `build/ht_counter.spice`), `make curve`
+(the nominal curve, typical corner, −55 to 140 C), `make oppoint` (operating point at ss, −40 C,
+1.57 V, into `docs/oppoint_ss_1v57.txt`).
+
+## Sign-off
+
+`signoff` is the project's sign-off command, installed on the machine; the project needs it and does
+not carry it. `signoff run signoff/hortherm.toml` judges every row of the specification's locked
+limits (`signoff/hortherm.limits.toml`, an equal copy of the lock) at the typical, slow and fast
+corners and over fixed-seed mismatch samples. Its last line is the verdict: only **SIGNOFF PASS** is
+signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row
+with its measured figure and its reason; that list also holds what is not built yet.
+
+## Documents
+
+- `docs/review.md`: the design review's findings DR1-DR10, each with the test or run that shows it.
+- `docs/failures.md`: each design failure met on the way, with cause and fix.
+- `docs/cpu.md`: each bench's CPU minutes on this machine.
+- `docs/oppoint_ss_1v57.txt`: the operating-point printout (`make oppoint`).
