@@ -7,7 +7,7 @@
 # is printed, turned into C with the nominal curve's slope at the corner's temperature (DR4).
 #
 # The counter's first flop (sky130_fd_sc_hd__dfrbp_1 as a toggle, as ht_counter's bit 0) hangs on
-# clk_ring in every run, and its transitions are counted over the window: a ripple edge that puts a
+# clk_ring in every run, and its rising edges are counted over the window: a ripple edge that puts a
 # second pulse on clk_ring through the converter adds counts that the ring's own frequency does not
 # show. Any toggle count off the ring's cycle count by more than one is turned into a shift too, so
 # the row fails on it.
@@ -41,23 +41,36 @@ Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core
 * the counter's first flop, as a toggle (D = Q_N), and the rest of its clock load
 Xff clk qn VDD 0 0 VDD VDD q qn sky130_fd_sc_hd__dfrbp_1
 Cclk clk 0 10f
-Bdq dq 0 V=abs(ddt(v(q)))
 Ikick 0 xdut.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control
-save v(xdut.ringp) v(xdut.ringn) v(q) v(dq)
+save v(xdut.ringp) v(xdut.ringn) v(q)
 tran 5n [format %.4gu [expr {$tstop * 1e6}]]
 meas tran ta when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=1
 meas tran tb when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=$n2
 let fr = $ncyc / (tb - ta)
 echo \"fr = \$&fr\"
-meas tran qswing integ v(dq) from=\$&ta to=\$&tb
-let toggles = qswing / $vdd
-echo \"toggles = \$&toggles\"
+echo \"ta = \$&ta\"
+echo \"tb = \$&tb\"
+set wr_singlescale
+wrdata [file join [ring::env SIGNOFF_DIR] q.dat] v(q)
 .endc"
-    set r [ring::ngspice ripple $body {fr toggles}]
+    set r [ring::ngspice ripple $body {fr ta tb}]
     set f [dict get $r fr]
-    set tg [dict get $r toggles]
-    ring::say [format "code %d ripple %d phase %g ns: %d cycles, f=%.7g Hz, flop toggles %.2f" \
+    # the flop's Q rises once every two clk_ring cycles: count its rising crossings of VDD/2
+    set ta [dict get $r ta]
+    set tb [dict get $r tb]
+    set rises 0
+    set prev ""
+    set fh [open [file join [ring::env SIGNOFF_DIR] q.dat]]
+    while {[gets $fh line] >= 0} {
+        lassign $line t v
+        if {![string is double -strict $t] || ![string is double -strict $v]} continue
+        if {$prev ne "" && $prev < $vdd / 2 && $v >= $vdd / 2 && $t >= $ta && $t < $tb} { incr rises }
+        set prev $v
+    }
+    close $fh
+    set tg [expr {2 * $rises}]
+    ring::say [format "code %d ripple %d phase %g ns: %d cycles, f=%.7g Hz, flop toggles %d" \
         $code $ripple $phase_ns $ncyc $f $tg]
     return [list $f $tg]
 }
@@ -80,9 +93,9 @@ foreach c $cases {
     lassign [run $cd $ncyc [expr {0.85 * $f0}] 0 0] fc tc
     lassign [run $cd $ncyc [expr {0.85 * $f0}] 1 $phase] fr tr
     set shift [expr {abs($fr / $fc - 1.0)}]
-    # toggles beyond the ring's cycles (one of slack for where the window cuts) count as extra cycles
+    # toggles beyond the ring's cycles (two of slack: the window cuts a Q period) count as extra cycles
     set extra [expr {max(abs($tr - $ncyc), abs($tc - $ncyc))}]
-    if {$extra > 1.5} {
+    if {$extra > 2} {
         set shift [expr {max($shift, $extra / double($ncyc))}]
     }
     ring::say [format "case code %d phase %g: shift %.4f %% = %.3f C, extra toggles %.2f" \
