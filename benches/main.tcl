@@ -3,6 +3,11 @@
 # count, the frequency it stands for (count * f_ref / 2^k) and the temperature read from it through
 # the nominal curve. At k = 4 one count is 0.6 % of the frequency, about 3 C.
 source [file join [file dirname [info script]] lib ring.tcl]
+# The counter's ~3,000 transistors need KLU and the default tolerance to run in minutes. The trim
+# readouts run at the same tolerance, so that the trimmed code makes up for the tolerance's own
+# offset of the frequency (about -0.4 % with trtol=1) and the count reads the temperature; the
+# sign-off benches run at reltol=1e-4.
+set ring::options "klu reltol=1e-3 trtol=1"
 set vdd  [ring::env SIGNOFF_VDD]
 set temp [ring::env SIGNOFF_TEMP]
 set curve [ring::curve]
@@ -29,7 +34,7 @@ Xdut VDD 0 clk_ref rst_n start k3 k2 k1 k0 t6 t5 t4 t3 t2 t1 t0 $outs busy done 
 Ikick 0 xdut.xcore.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control
 save v(done) v(fault) [join [lmap o $outs {set o v($o)}] { }]
-tran 5n 25u
+tran 5n 25u 0 0.5n
 $meas$sum
 meas tran done_v find v(done) at=24.8u
 meas tran fault_v find v(fault) at=24.8u

@@ -4,6 +4,10 @@ hortherm power bench: active power of the analog blocks and the counter during a
 * 64. From the operating point: reset released at 1.2 us (2.5 us in the reference domain), start
 * sampled at 3.5 us, so the window runs from 4.5 us to 20.5 us. p_active_uw is the mean total supply power over the window.
 .include cells/hortherm.spice
+* KLU for the ~3,000 transistors of the counter (eight times faster here); the counter's count and
+* the mean supply current need no more than the default tolerance. The step stays under 0.5 ns: at
+* 2 to 5 ns steps the kit's flip-flops flipped with no clock edge (docs/failures.md).
+.options klu reltol=1e-3
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vdd}
 Vref clk_ref 0 PULSE(0 {vdd} 0.5u 1n 1n 0.499u 1u)
@@ -25,7 +29,7 @@ Xcnt VDDD 0 clk_ref rst_n start k3 k2 k1 k0 clk_ring c19 c18 c17 c16 c15 c14 c13
 Ikick 0 xcore.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control
 save i(VDDA) i(VDDD) v(done)
-tran 5n 21u
+tran 5n 21u 0 0.5n
 meas tran ia avg i(VDDA) from=4.5u to=20.5u
 meas tran id avg i(VDDD) from=4.5u to=20.5u
 let vh = @vdda[dc]

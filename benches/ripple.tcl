@@ -6,6 +6,9 @@
 # around the trimmed one (0.5 % and 1.1 % off the 5:1 lock) and a second ripple phase; the worst shift
 # is printed, turned into C with the nominal curve's slope at the corner's temperature (DR4).
 #
+# Runs with kit cells keep ngspice's step under 0.5 ns: at 2 to 5 ns steps the flop's latches flipped
+# with no clock edge (docs/failures.md).
+#
 # The counter's first flop (sky130_fd_sc_hd__dfrbp_1 as a toggle, as ht_counter's bit 0) hangs on
 # clk_ring in every run, and its rising edges are counted over the window: a ripple edge that puts a
 # second pulse on clk_ring through the converter adds counts that the ring's own frequency does not
@@ -44,7 +47,7 @@ Cclk clk 0 10f
 Ikick 0 xdut.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control
 save v(xdut.ringp) v(xdut.ringn) v(q)
-tran 5n [format %.4gu [expr {$tstop * 1e6}]]
+tran 5n [format %.4gu [expr {$tstop * 1e6}]] 0 0.5n
 meas tran ta when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=1
 meas tran tb when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=$n2
 let fr = $ncyc / (tb - ta)

@@ -7,6 +7,10 @@ hortherm system bench: the whole circuit from power-up, one k = 4 conversion, co
 * A second run holds the ring stopped (vbn pulled to ground, finding DR6) and prints whether fault
 * rose (fault_stopped = 1) with done.
 .include cells/hortherm.spice
+* KLU for the ~3,000 transistors of the counter (eight times faster here); the counter's count and
+* the mean supply current need no more than the default tolerance. The step stays under 0.5 ns: at
+* 2 to 5 ns steps the kit's flip-flops flipped with no clock edge (docs/failures.md).
+.options klu reltol=1e-3
 VDD VDD 0 PWL(0 0 1u {vdd})
 Vref clk_ref 0 PULSE(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 Vrst rst_n 0 PWL(0 0 2u 0 2.001u {vdd})
@@ -28,7 +32,7 @@ Rstop xdut.xcore.vbn 0 {rstop}
 .param rstop = 1e15
 .control
 save v(xdut.clk_ring) v(done) v(fault) v(busy) v(VDD) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16) v(c17) v(c18) v(c19)
-tran 5n 28u
+tran 5n 28u 0 0.5n
 let vh = v(VDD)[length(v(VDD)) - 1]
 set wr_singlescale
 set wr_vecnames
@@ -79,7 +83,7 @@ meas tran done_end find v(done) at=27.5u
 meas tran fault_end find v(fault) at=27.5u
 alterparam rstop = 1
 reset
-tran 5n 28u
+tran 5n 28u 0 0.5n
 meas tran done_stopped_v find v(done) at=27.5u
 meas tran fault_stopped_v find v(fault) at=27.5u
 let vh = v(VDD)[length(v(VDD)) - 1]

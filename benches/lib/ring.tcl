@@ -15,6 +15,7 @@ namespace eval ring {
     variable cycles 32         ;# ring cycles in a frequency reading
     variable nrun   0
     variable log    ""
+    variable options "reltol=1e-4"  ;# the sign-off's [spice] options, repeated for the benches' own decks
 }
 
 proc ring::env {name} {
@@ -54,7 +55,8 @@ proc ring::deck {tag body} {
     puts $f ".include [env SIGNOFF_HEADER]"
     puts $f ".include [env SIGNOFF_NETLIST]"
     puts $f ".include $root/cells/hortherm.spice"
-    puts $f ".options reltol=1e-4"
+    variable options
+    puts $f ".options $options"
     puts $f $body
     puts $f ".end"
     close $f
