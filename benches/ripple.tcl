@@ -10,7 +10,7 @@
 # with no clock edge (docs/failures.md).
 #
 # The counter's first flop (sky130_fd_sc_hd__dfrbp_1 as a toggle, as ht_counter's bit 0) hangs on
-# clk_ring in every run, and its rising edges are counted over the window: a ripple edge that puts a
+# clk_ring in the trimmed code's runs at every corner, and its edges are counted over the window: a ripple edge that puts a
 # second pulse on clk_ring through the converter adds counts that the ring's own frequency does not
 # show. Any toggle count off the ring's cycle count by more than one is turned into a shift too, so
 # the row fails on it.
@@ -24,7 +24,7 @@ set hd [file join [ring::env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sk
 set window 40e-6
 
 # One run: ncyc ring cycles from the first crossing after the settle; ripple on or off, with a phase.
-proc run {code ncyc fexp ripple phase_ns} {
+proc run {code ncyc fexp ripple phase_ns flop} {
     global vdd temp hd
     set td [expr {$ring::settle * 1e6}]
     set tstop [expr {$ring::settle + ($ncyc + 4) / $fexp}]
@@ -41,24 +41,25 @@ proc run {code ncyc fexp ripple phase_ns} {
 $src
 [ring::trim_sources $code $vdd]
 Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core
-* the counter's first flop, as a toggle (D = Q_N), and the rest of its clock load
-Xff clk qn VDD 0 0 VDD VDD q qn sky130_fd_sc_hd__dfrbp_1
-Cclk clk 0 10f
+[expr {$flop ? "* the counter's first flop, as a toggle (D = Q_N), and the rest of its clock load\nXff clk qn VDD 0 0 VDD VDD q qn sky130_fd_sc_hd__dfrbp_1\nCclk clk 0 10f" : "* the counter's clock pins\nCclk clk 0 15f"}]
 Ikick 0 xdut.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control
-save v(xdut.ringp) v(xdut.ringn) v(q)
-tran 5n [format %.4gu [expr {$tstop * 1e6}]] 0 0.5n
+save v(xdut.ringp) v(xdut.ringn) [expr {$flop ? "v(q)" : ""}]
+tran 5n [format %.4gu [expr {$tstop * 1e6}]] [expr {$flop ? "0 0.5n" : ""}]
 meas tran ta when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=1
 meas tran tb when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=$n2
 let fr = $ncyc / (tb - ta)
 echo \"fr = \$&fr\"
 echo \"ta = \$&ta\"
 echo \"tb = \$&tb\"
-set wr_singlescale
-wrdata [file join [ring::env SIGNOFF_DIR] q.dat] v(q)
+[expr {$flop ? "set wr_singlescale\nwrdata [file join [ring::env SIGNOFF_DIR] q.dat] v(q)" : ""}]
 .endc"
     set r [ring::ngspice ripple $body {fr ta tb}]
     set f [dict get $r fr]
+    if {!$flop} {
+        ring::say [format "code %d ripple %d phase %g ns: %d cycles, f=%.7g Hz" $code $ripple $phase_ns $ncyc $f]
+        return [list $f $ncyc]
+    }
     # the flop's Q rises once every two clk_ring cycles: count its rising crossings of VDD/2
     set ta [dict get $r ta]
     set tb [dict get $r tb]
@@ -93,8 +94,11 @@ foreach c $cases {
     # is within a few % of it); both runs time the same count
     set f0 [ring::curve_f $curve $temp]
     set ncyc [expr {int($window * $f0)}]
-    lassign [run $cd $ncyc [expr {0.85 * $f0}] 0 0] fc tc
-    lassign [run $cd $ncyc [expr {0.85 * $f0}] 1 $phase] fr tr
+    # the first flop rides on the trimmed code's runs at every corner (both runs alike, so that the
+    # step limit it needs does not enter the shift); the other cases read the ring's frequency alone
+    set flop [expr {$cd == $code && $phase == 0}]
+    lassign [run $cd $ncyc [expr {0.85 * $f0}] 0 0 $flop] fc tc
+    lassign [run $cd $ncyc [expr {0.85 * $f0}] 1 $phase $flop] fr tr
     set shift [expr {abs($fr / $fc - 1.0)}]
     # toggles beyond the ring's cycles (two of slack: the window cuts a Q period) count as extra cycles
     set extra [expr {max(abs($tr - $ncyc), abs($tc - $ncyc))}]

@@ -11,7 +11,7 @@ namespace eval ring {
     variable root   [file normalize [file join [file dirname [info script]] .. ..]]
     variable f_ref  1.0e6
     variable k_trim 8          ;# window of the trim readout: 2^8 reference cycles
-    variable settle 3.0e-6     ;# settle after the operating point, s
+    variable settle 1.5e-6     ;# settle after the operating point, s (f moves < 0.01 % from 1 to 3 us)
     variable cycles 32         ;# ring cycles in a frequency reading
     variable nrun   0
     variable log    ""
