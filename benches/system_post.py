@@ -20,7 +20,7 @@ m = re.search(r"^count = ([0-9.eE+-]+)", log, re.M)
 if not m:
     sys.exit("system_post: no count in run.log")
 count = float(m.group(1))
-t0, t1 = 6.5e-6, 22.5e-6
+t0, t1 = 5.5e-6, 21.5e-6
 edges = 0
 for a, b in zip(rows, rows[1:]):
     th = 0.5 * b[4]
