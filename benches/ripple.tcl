@@ -6,15 +6,14 @@
 # around the trimmed one (0.5 % and 1.1 % off the 5:1 lock) and a second ripple phase; the worst shift
 # is printed, turned into C with the nominal curve's slope at the corner's temperature (DR4).
 #
-# Runs with kit cells keep ngspice's step under 0.5 ns: at 2 to 5 ns steps the flop's latches flipped
-# with no clock edge (docs/failures.md).
-#
-# The counter's first flop (sky130_fd_sc_hd__dfrbp_1 as a toggle, as ht_counter's bit 0) hangs on
-# clk_ring in the trimmed code's runs at every corner, and its edges are counted over the window: a ripple edge that puts a
-# second pulse on clk_ring through the converter adds counts that the ring's own frequency does not
-# show. Any toggle count off the ring's cycle count by more than one is turned into a shift too, so
-# the row fails on it.
-# Prints shift_c (C, worst case), shift_pct, slope_pct and extra_toggles (worst |toggles - cycles|).
+# In the trimmed code's runs at every corner the counter's first flop (sky130_fd_sc_hd__dfrbp_1 as a
+# toggle, as ht_counter's bit 0) loads clk_ring, and clk_ring's rising crossings of VDD/2 (what clocks
+# a flop, runt pulses included) are counted over the window against the ring's cycles: a ripple edge
+# that puts a second pulse on clk_ring through the converter adds counts that the ring's own frequency
+# does not show. A count off by more than two (the window's ends) is turned into a shift too, so the
+# row fails on it. The flop's own Q is not counted: in ngspice its latches flipped with no clock edge
+# when driven from the converter in this circuit (docs/failures.md).
+# Prints shift_c (C, worst case), shift_pct, slope_pct and extra_edges (worst |edges - cycles|).
 source [file join [file dirname [info script]] lib ring.tcl]
 set vdd  [ring::env SIGNOFF_VDD]
 set temp [ring::env SIGNOFF_TEMP]
@@ -44,15 +43,15 @@ Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core
 [expr {$flop ? "* the counter's first flop, as a toggle (D = Q_N), and the rest of its clock load\nXff clk qn VDD 0 0 VDD VDD q qn sky130_fd_sc_hd__dfrbp_1\nCclk clk 0 10f" : "* the counter's clock pins\nCclk clk 0 15f"}]
 Ikick 0 xdut.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control
-save v(xdut.ringp) v(xdut.ringn) [expr {$flop ? "v(q)" : ""}]
-tran 5n [format %.4gu [expr {$tstop * 1e6}]] [expr {$flop ? "0 0.5n" : ""}]
+save v(xdut.ringp) v(xdut.ringn) [expr {$flop ? "v(clk)" : ""}]
+tran 5n [format %.4gu [expr {$tstop * 1e6}]]
 meas tran ta when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=1
 meas tran tb when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=$n2
 let fr = $ncyc / (tb - ta)
 echo \"fr = \$&fr\"
 echo \"ta = \$&ta\"
 echo \"tb = \$&tb\"
-[expr {$flop ? "set wr_singlescale\nwrdata [file join [ring::env SIGNOFF_DIR] q.dat] v(q)" : ""}]
+[expr {$flop ? "set wr_singlescale\nwrdata [file join [ring::env SIGNOFF_DIR] clk.dat] v(clk)" : ""}]
 .endc"
     set r [ring::ngspice ripple $body {fr ta tb}]
     set f [dict get $r fr]
@@ -60,12 +59,12 @@ echo \"tb = \$&tb\"
         ring::say [format "code %d ripple %d phase %g ns: %d cycles, f=%.7g Hz" $code $ripple $phase_ns $ncyc $f]
         return [list $f $ncyc]
     }
-    # the flop's Q rises once every two clk_ring cycles: count its rising crossings of VDD/2
+    # clk_ring's rising crossings of VDD/2 in the window, one a ring cycle
     set ta [dict get $r ta]
     set tb [dict get $r tb]
     set rises 0
     set prev ""
-    set fh [open [file join [ring::env SIGNOFF_DIR] q.dat]]
+    set fh [open [file join [ring::env SIGNOFF_DIR] clk.dat]]
     while {[gets $fh line] >= 0} {
         lassign $line t v
         if {![string is double -strict $t] || ![string is double -strict $v]} continue
@@ -73,8 +72,8 @@ echo \"tb = \$&tb\"
         set prev $v
     }
     close $fh
-    set tg [expr {2 * $rises}]
-    ring::say [format "code %d ripple %d phase %g ns: %d cycles, f=%.7g Hz, flop toggles %d" \
+    set tg $rises
+    ring::say [format "code %d ripple %d phase %g ns: %d cycles, f=%.7g Hz, clk_ring edges %d" \
         $code $ripple $phase_ns $ncyc $f $tg]
     return [list $f $tg]
 }
@@ -94,18 +93,18 @@ foreach c $cases {
     # is within a few % of it); both runs time the same count
     set f0 [ring::curve_f $curve $temp]
     set ncyc [expr {int($window * $f0)}]
-    # the first flop rides on the trimmed code's runs at every corner (both runs alike, so that the
-    # step limit it needs does not enter the shift); the other cases read the ring's frequency alone
+    # the edge count rides on the trimmed code's runs at every corner; the other cases read the ring's
+    # frequency alone
     set flop [expr {$cd == $code && $phase == 0}]
     lassign [run $cd $ncyc [expr {0.85 * $f0}] 0 0 $flop] fc tc
     lassign [run $cd $ncyc [expr {0.85 * $f0}] 1 $phase $flop] fr tr
     set shift [expr {abs($fr / $fc - 1.0)}]
-    # toggles beyond the ring's cycles (two of slack: the window cuts a Q period) count as extra cycles
+    # edges beyond the ring's cycles (two of slack for the window's ends) count as extra cycles
     set extra [expr {max(abs($tr - $ncyc), abs($tc - $ncyc))}]
     if {$extra > 2} {
         set shift [expr {max($shift, $extra / double($ncyc))}]
     }
-    ring::say [format "case code %d phase %g: shift %.4f %% = %.3f C, extra toggles %.2f" \
+    ring::say [format "case code %d phase %g: shift %.4f %% = %.3f C, extra edges %.2f" \
         $cd $phase [expr {100 * $shift}] [expr {$shift / $slope}] $extra]
     set worst [expr {max($worst, $shift)}]
     set worst_extra [expr {max($worst_extra, $extra)}]
@@ -113,4 +112,4 @@ foreach c $cases {
 ring::figure shift_c [expr {$worst / $slope}]
 ring::figure shift_pct [expr {100.0 * $worst}]
 ring::figure slope_pct [expr {100.0 * $slope}]
-ring::figure extra_toggles $worst_extra
+ring::figure extra_edges $worst_extra

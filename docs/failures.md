@@ -20,28 +20,67 @@ Each failure met on the way, with its cause and its fix (or, where it is still o
 - Fix at tt: Cc = 4 pF gave 51 / 71 / 78 deg. At ss (LF loop gain 940 to 2400, against 30 to 210 at
   ff and tt) the margin is still −21 / −5 / +20 deg: open, `hortherm:spec:replica_loop_margin`.
 
-## Trim range: the slow corner cannot be trimmed
+## Trim range: the first cut's slow corner could not be trimmed
 - Seen: trim bench at ss: untrimmed 77.3 % of 10 MHz, and code 127 reaches only 97.4 %, so the search
   stops with "best code 127 reads 2494, −2.58 %" (finding DR3); ff reads 134.1 % untrimmed.
 - Cause: MIM node capacitors (±11.5 % at the cap corners) chosen for their supply and ripple
   rejection, on top of the reference's ×0.88 / ×1.22 and the swing's spread; the ring's frequency
-  follows the tail current as about I^0.85, so the DAC's ±33 % of current gives ±28 % of frequency.
-- Open: `hortherm:spec:trim_residual` and the rows that trim first at ss.
+  followed the tail current as about I^0.85, so the DAC's ±33 % of current gave ±28 % of frequency.
+- Fix: see the node capacitor's mix above.
 
 ## Temperature slope about half the plan's
-- Seen: nominal curve (`make curve`): +0.19 %/C at 27 C against the plan's ~0.4 %/C.
+- Seen: first nominal curve (`make curve`, first cut of the blocks): +0.19 %/C at 27 C against the
+  plan's ~0.4 %/C.
 - Cause: the reference gives +0.32 %/C (the kit's weak-inversion beta multiplier gives only
   +0.20 %/C, so the pair runs at Vgs − Vt ≈ 0.3 V), and the ring's own coefficient at fixed tail
-  current and swing is −0.11 %/C (its outputs settle to 0.34 of the 0.40 V swing, and the triode
-  load's shape moves with temperature).
-- Open: a low slope turns every % of error into more C; tracked under the temperature, supply and
-  ripple rows.
+  current and swing was −0.11 %/C: the load's vbp device worked near the edge of saturation at the
+  low level, so the outputs reached only ~83 % of the replica's swing, a fraction that grew with
+  temperature and with the tail current (f went as I^0.85).
+- Fix: a res_high_po resistor beside each load carries half the current and the vbp device is small
+  (ht_ring's header): the ring's own coefficient is −0.043 %/C and f goes as I^0.93..0.95. The curve
+  now reads +0.28 %/C at 27 C (0.45 %/C at −40 C, 0.20 %/C at 125 C), `make curve` after the change.
 
-## Bias chain settles slowly after power-up
+## Trim range: MIM node capacitors left the slow corner untrimmable
+- Seen: trim bench at ss with MIM-only node capacitors: untrimmed 77.3 %, code 127 at 97.4 %.
+- Fix: 40 % MIM to VDD and 60 % NMOS gate capacitance to VSS (ht_ring's header has the ripple,
+  supply and spread of each choice): ss now reads 79.4 % untrimmed and trims at code 118. Mismatch
+  samples at ss still fall outside the DAC's reach (below).
+
+## Bias chain settled slowly after power-up
 - Seen: ht_iref 15 us to 1 % after a 1 us ramp (about 6 pF of PMOS gate on 0.5 uA branches),
   ht_tdac 4.6 us (20 pF of unit gates on its 1 uA input); a whole-core run at tt read 9.23 MHz
   10 to 14 us after power-up against 9.87 MHz settled.
-- Open: `hortherm:spec:settle_time`.
+- Fix: mirror and cascode gates cut to a sixteenth of their area, DAC units from L=8 to L=4, and a
+  start-up injector that pulls the mirror gates to VSS: the chain settles in 2.6 us at ss (block
+  bench of the ht_iref and ht_tdac run folder). Cost: Iref's supply sensitivity rose from 0.26 to
+  0.78 %/V, and the DAC's units match √2 worse.
+
+## Replica loop lost its regulation at ss above 80 C
+- Seen: tempsweep at ss (code 118): vbp falls to 0.15 V at 80 C and 0.09 V at 125 C, where the
+  follower's sink leaves saturation; the frequency stops rising above 90 C and the reading errs by
+  −17 C at 100 C and −52 C at 125 C (`signoff run`, tempsweep, ss).
+- Cause: a trimmed ss part runs its tails 1.3 times harder, and Iref grows 1.3 times more by 125 C;
+  the small vbp device of the new load then needs more gate drive than the follower can give.
+- Open: `hortherm:spec:temp_error_0_100`, `temp_error_full` at ss.
+
+## Mismatch spreads the untrimmed frequency by ±15 % at tt
+- Seen: trim bench, ten fixed-seed samples at tt: untrimmed 85 to 115 % of 10 MHz; at ss four of ten
+  samples stay 6 to 13 % short at code 127, at ff one sample is 1.4 % high at code 0. The slope at
+  27 C moves with the trimmed code (0.277 %/C at code 64, 0.304 at code 93), so tempsweep's
+  samples read up to 9 C off at 100 C.
+- Cause: the smaller mirrors of the faster bias chain, the DAC's m-copied units, and a ring whose
+  coefficient depends on its tail current.
+- Open: `hortherm:spec:trim_residual_mismatch`, `temp_error_0_100_mismatch`.
+
+## A kit flip-flop clocked from the converter flips with no clock edge in ngspice
+- Seen: a `sky130_fd_sc_hd__dfrbp_1` toggle on clk_ring, in one deck with ht_core: Q changed state
+  within one time step while clk_ring stood still, 1 to 3 times in every 25 cycles, at tt and ff,
+  with the trapezoidal or Gear method and with steps of 0.2 to 5 ns. The same flop clocked by an
+  ideal source beside the running ring, or alone, toggles once per edge.
+- Cause: not found; the whole flop (master and slave) changes state in one Newton solution.
+- Handling: the ripple bench counts clk_ring's own edges (what the converter puts out), not the
+  flop's Q. The system bench runs the real counter and judges its count against clk_ring's edges,
+  so such a flip would show there as a count error.
 
 ## ht_tdac's output 1.6 % low at code 64, drifting +1.55 % over −40 to 125 C
 - Cause: its input copy of the nbias unit sits at Vds ≈ 0.37 V while ht_iref's diode sits at
