@@ -12,13 +12,15 @@ A supply edge near a crossing of stage 5 can put a second pulse on ``clk_ring`` 
 converter; the counter then counts it, while the ring's own frequency, which the ripple bench read,
 stays put. Nothing in the plan ran the converter and a counting flip-flop under ripple.
 
-Now the ripple bench hangs the counter's first flop (a ``sky130_fd_sc_hd__dfrbp_1`` toggle, as
-``ht_counter``'s bit 0) on the transistor-level converter in the trimmed code's clean and rippled
-runs at every corner, and counts its edges over the same window as the ring's cycles. More than two
-edges off (the window cuts one flop period) turns into a shift of the mean count, so row 5 fails on
-it; the figure ``ripple.extra_toggles`` is also held by the project's own row
-``ripple_clock_edges``. Building this check found that ngspice's 2 to 5 ns steps flipped the kit
-flop's latches with no clock edge; runs with kit cells keep the step under 0.5 ns.
+Now the ripple bench runs the transistor-level converter, loaded by the counter's first flop (a
+``sky130_fd_sc_hd__dfrbp_1`` toggle, as ``ht_counter``'s bit 0), in the trimmed code's clean and
+rippled runs at every corner, and counts ``clk_ring``'s rising crossings of VDD/2 (what clocks a
+flop, runt pulses included) over the same window as the ring's cycles. More than two edges off (the
+window's ends) turns into a shift of the mean count, so row 5 fails on it; the figure
+``ripple.extra_edges`` is also held by the project's own row ``ripple_clock_edges``. The flop's own
+output is not what is counted: in ngspice its latches flipped with no clock edge when it was driven
+from the converter in this circuit (``docs/failures.md``); the system bench, which runs the whole
+counter, would show such a flip as a count error.
 
 Case 2: a nominal curve that stops at -40 and 125 C hides errors at both ends
 -------------------------------------------------------------------------------
