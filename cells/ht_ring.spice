@@ -4,7 +4,7 @@
 * into stage 1) plus one replica stage, all drawn from one stage cell, ht_ring_stage.
 * Stage: NMOS differential pair; tail = 4 tail unit stacks of the shared definition (Mt W=1 L=2 on vbn,
 * Mc W=1 L=0.5 on vbnc, each 1 uA at code 64) drawn as separate instances; on each side a load of a
-* pfet_01v8_lvt on vbp (triode) in parallel with a 200 kohm poly resistor to VDD; a node capacitor
+* pfet_01v8_lvt on vbp (triode at 4 uA); a node capacitor
 * (MIM to VDD and NMOS gate cap to VSS) on each output.
 * Replica: the same stage with inp at VDD and inn at VSS (fully switched, as the ring's static state),
 * its low-side output is vrep; ht_rbamp drives vbp so that vrep = vswref = VDD - 0.40 V.
@@ -16,20 +16,21 @@
 *        vrep      replica low-side output, to ht_rbamp's + input (gate load only)
 *        outp outn stage 5's outputs, to ht_d2s's input pair (nfet_01v8 W=1 L=0.5 per side)
 * Current (tt, 1.8 V, 27 C, code 64): ring 5 x 4 uA = 20.0 uA, replica 4.0 uA; all from the tails.
-* Frequency: 10.00 MHz at tt, 1.8 V, 27 C, code 64 with the real blocks (trim bench: untrimmed 99.96 %).
+* Frequency: 10.00 MHz at tt, 1.8 V, 27 C, code 64 with the real blocks (trim bench: untrimmed 100.01 %).
 *
-* The load (why a resistor beside the vbp device, and no diode device):
-*  The ring's own temperature coefficient (tails and Vsw fixed) came from the load's shape, not from
-*  C or Vsw: the vbp device works near the edge of saturation at the low level (Vsd = Vsw = 0.4 V), so
-*  the node settles slowly there and the ring reaches only ~83 % of the replica's swing; that fraction
-*  grows with the device's overdrive, which grows with temperature (mobility falls, vbp falls) and with
-*  the tail current, so f fell -0.106 %/C and went as I^0.85. The diode device of the symmetric load
-*  (conducting only in weak inversion at Vsw = 0.4 V < |Vt|) made it worse (-0.115 %/C at twice its
-*  width, -0.093 %/C without it). Now a linear resistor carries ~half the current at Vsw and the vbp
-*  device is small (less gate and junction charge on the node): the ring reaches 0.35..0.36 V of 0.40 V
-*  at every temperature, the own coefficient is -0.043 %/C and f goes as I^0.93..0.95 (more DAC range
-*  per code: code 127 gives 130 % of code 64's f at ss).
-*  The vbp device's W/L sets vbp: 0.31 V at ss, 1.57 V, -40 C, 4 uA (>= 0.3 V), 0.67 V at tt 27 C.
+* The load (ring3: a plain pfet_01v8_lvt on vbp, no resistor, no diode device):
+*  The replica loop must hold Vsw over the whole tail range of corners and codes: 1.79 uA (ss -40 C
+*  code 0) .. 5.8 uA (ss 125 C code 127) .. 8.7 uA (ff 125 C code 127), with vbp between ht_rbamp's
+*  follower ceiling (VDD - 0.76 V: 0.83 V ss -40 C, 1.04 V tt, 1.23 V ff) and ~0.2 V. A resistor beside
+*  the vbp device carries ~Vsw/R at every current, so the device must cover a wider current ratio:
+*  with 200 kohm the resistor alone fell short of Vsw at the low end (loop railed at ss code 0), with
+*  300..500 kohm and a stronger device the low end needed vbp above the ceiling (tt/ff code 0 railed).
+*  Without the resistor one device spans it (real blocks, loop bench): vbp 0.61/0.46 V at ss -40 C
+*  codes 0/127, 0.35 V at ss 125 C code 118, 1.05 V at ff code 0, 0.88 V at tt code 0.
+*  Cost: the own coefficient (tails and Vsw fixed, ideal bias) is -0.070 %/C (-0.043 with the
+*  resistor); a 1 Mohm resistor gained only 0.004 %/C and cost the ff code-0 loop gain (11 -> fail).
+*  Vsw at ss, 1.57 V, -40 C, 4 uA: Vsg - |Vt| = 0.53 V >= Vsw + 50 mV (triode); at 1.8 uA (code 0) the
+*  device is saturated at the low level (0.35 V), which the loop still regulates.
 *
 * Node capacitor: ~40 % MIM to VDD + ~60 % NMOS gate cap to VSS (by frequency share).
 *  - Spread: MIM is +-11.5 % at the cap corners, the MOS cap ~+-4 %. With MIM alone the untrimmed f was
@@ -40,8 +41,7 @@
 *    tt, ideal bias, 1.62 -> 1.98 V: MIM alone +0.26 %, MOS alone -0.69 %, this mix -0.25 %;
 *    100 mVpp 50 MHz square ripple: MIM 0.00 %, MOS +0.29 %, this mix +0.12 % (ff 125 C: -0.24 %, +0.09 %).
 *  - The mix is the most MOS cap that keeps the ripple shift well under 1 C at ~0.2-0.25 %/C.
-*  Layout: MIM bottom plate (metal3) on VDD, top plate (metal4) on the output; the resistors and MOS caps
-*  sit under the MIM caps.
+*  Layout: MIM bottom plate (metal3) on VDD, top plate (metal4) on the output; the MOS caps sit under the MIM caps.
 *
 * Dummies: stages 1-4 carry on each output a dummy of ht_d2s's input device (nfet_01v8 W=1 L=0.5,
 * gate on the output, S/D/B at VSS) so that all five stages see the same load; stage 5 carries the real
@@ -62,24 +62,20 @@ XMc3 tail vbnc t3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMt3 t3 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMc4 tail vbnc t4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt4 t4 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* loads: vbp device in triode, minimum width (its channel charge on the node moved the ring's own
-* coefficient: W=1 L=3.2 -0.080 %/C, W=0.42 L=1.34 -0.063 %/C at the same W/L); L=2.2 carries the
-* ~2.3 uA that the resistor leaves at Vsw with vbp >= 0.31 V at ss, 1.57 V, -40 C (Vsg - |Vt| = 0.59 V
-* >= Vsw + 50 mV there) and 0.67 V at tt 27 C
-XMbn outn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMbp outp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* linear part of the load: 200 kohm (2 uA at 0.4 V, ~half the tail; 663 squares of high_po, w=0.35
-* l=215 um, body on VDD's n-well under the MIM caps); the replica loop still sets the total current at
-* Vsw, so its spread and TC only move the pfet's share (150 k .. 300 k all gave -0.042 .. -0.051 %/C)
-XRn outn VDD VDD sky130_fd_pr__res_high_po w=0.35 l=215.385
-XRp outp VDD VDD sky130_fd_pr__res_high_po w=0.35 l=215.385
-* node capacitors, ~40 % of the frequency-setting charge: MIM to VDD, 4.91 x 4.91 um (~48 fF)
-XCn outn VDD sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
-XCp outp VDD sky130_fd_pr__cap_mim_m3_1 w=4.91 l=4.91
+* load: one pfet_01v8_lvt on vbp per side, W/L = 0.42 (W=0.42 L=1, 0.42 um2 of gate, half the old
+* channel charge). W/L from the vbp window: W=0.5 L=1 left ff code 0 at vbp 1.09 V (loop gain 11,
+* too near the 1.23 V ceiling); W=0.42 L=1.5 let vbp reach 0 V at ss 125 C, 6 uA. This size: loop
+* gain >= 24 at every corner/code, vbp 0.35 V at ss 125 C code 118, 0.37 V at ss 1.57 V -40 C 4 uA
+XMbn outn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbp outp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* node capacitors, ~40 % of the frequency-setting charge: MIM to VDD, 5.155 x 5.155 um (~53 fF);
+* re-sized with the NMOS part (x1.10 both) for 10.00 MHz at tt code 64 after the load change
+XCn outn VDD sky130_fd_pr__cap_mim_m3_1 w=5.155 l=5.155
+XCp outp VDD sky130_fd_pr__cap_mim_m3_1 w=5.155 l=5.155
 * node capacitors, ~60 %: NMOS gate cap to VSS (gate on the output at 1.4..1.8 V, well inverted),
-* W=3.76 L=2.5 (~80 fF); the total sized by the trim bench for 10.00 MHz at tt, code 64
-XNn VSS outn VSS VSS sky130_fd_pr__nfet_01v8 W=3.76 L=2.5 nf=1 ad=1.09 as=1.09 pd=8.10 ps=8.10
-XNp VSS outp VSS VSS sky130_fd_pr__nfet_01v8 W=3.76 L=2.5 nf=1 ad=1.09 as=1.09 pd=8.10 ps=8.10
+* W=4.145 L=2.5 (~88 fF); the total sized by the trim bench for 10.00 MHz at tt, code 64
+XNn VSS outn VSS VSS sky130_fd_pr__nfet_01v8 W=4.145 L=2.5 nf=1 ad=1.202 as=1.202 pd=8.87 ps=8.87
+XNp VSS outp VSS VSS sky130_fd_pr__nfet_01v8 W=4.145 L=2.5 nf=1 ad=1.202 as=1.202 pd=8.87 ps=8.87
 .ends ht_ring_stage
 
 .subckt ht_ring VDD VSS vbn vbnc vbp vrep outp outn
