@@ -36,9 +36,12 @@ Each failure met on the way, with its cause and its fix (or, where it is still o
   current and swing was −0.11 %/C: the load's vbp device worked near the edge of saturation at the
   low level, so the outputs reached only ~83 % of the replica's swing, a fraction that grew with
   temperature and with the tail current (f went as I^0.85).
-- Fix: a res_high_po resistor beside each load carries half the current and the vbp device is small
-  (ht_ring's header): the ring's own coefficient is −0.043 %/C and f goes as I^0.93..0.95. The curve
-  now reads +0.28 %/C at 27 C (0.45 %/C at −40 C, 0.20 %/C at 125 C), `make curve` after the change.
+- First fix: a res_high_po resistor beside each load carried half the current and the vbp device was
+  small: the ring's own coefficient went to −0.043 %/C, the curve to +0.28 %/C at 27 C. It failed
+  next (below, "the resistor load narrowed the loop's range").
+- Fix kept: no resistor, one short vbp device a side (pfet_01v8_lvt W=0.42 L=1, ht_ring's header):
+  own coefficient −0.070 %/C; the curve reads +0.225 %/C at 27 C (0.26 %/C at −40 C, 0.20 %/C at
+  125 C, `make curve` after the change). Still open: a slope near the plan's 0.4 %/C.
 
 ## Trim range: MIM node capacitors left the slow corner untrimmable
 - Seen: trim bench at ss with MIM-only node capacitors: untrimmed 77.3 %, code 127 at 97.4 %.
@@ -55,13 +58,18 @@ Each failure met on the way, with its cause and its fix (or, where it is still o
   bench of the ht_iref and ht_tdac run folder). Cost: Iref's supply sensitivity rose from 0.26 to
   0.78 %/V, and the DAC's units match √2 worse.
 
-## Replica loop lost its regulation at ss above 80 C
-- Seen: tempsweep at ss (code 118): vbp falls to 0.15 V at 80 C and 0.09 V at 125 C, where the
-  follower's sink leaves saturation; the frequency stops rising above 90 C and the reading errs by
-  −17 C at 100 C and −52 C at 125 C (`signoff run`, tempsweep, ss).
-- Cause: a trimmed ss part runs its tails 1.3 times harder, and Iref grows 1.3 times more by 125 C;
-  the small vbp device of the new load then needs more gate drive than the follower can give.
-- Open: `hortherm:spec:temp_error_0_100`, `temp_error_full` at ss.
+## The resistor load narrowed the replica loop's range
+- Seen (`signoff run` with the resistor load): tempsweep at ss (code 118): vbp fell to 0.15 V at
+  80 C and 0.09 V at 125 C, where the follower's sink leaves saturation; the frequency stopped rising
+  above 90 C and the reading erred by −17 C at 100 C and −52 C at 125 C. Loop bench: loop gain 0.16
+  at ss code 0 and 0.36 at ff code 127, no crossover, margin printed 0 and 2 deg.
+- Cause: the resistor carries about Vsw/R at every tail current, so the vbp device must cover a wider
+  current ratio than the tail's (1.8 to 8.7 uA over codes, corners and temperatures) inside the
+  follower's window (0.2 V to VDD − 0.76 V); at the low end the resistor alone fell short of Vsw.
+- Fix: the resistor removed and the vbp device shortened (above): loop bench 75 to 95 deg with loop
+  gains 24 to 1265 at every corner and code; vbp 0.35 V at ss, 125 C, code 118. At ss, −40 C,
+  code 0 (1.8 uA) the load works in saturation at the low level (Vsg − |Vt| 0.35 V against the
+  rule's 0.45 V), which the OTA's ceiling forces; the loop still regulates there.
 
 ## Mismatch spreads the untrimmed frequency by ±15 % at tt
 - Seen: trim bench, ten fixed-seed samples at tt: untrimmed 85 to 115 % of 10 MHz; at ss four of ten
