@@ -33,7 +33,42 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 
 ## Results
 
-RESULTS_TABLE
+Figures of `make test` (`signoff run signoff/hortherm.toml`) on a clean clone at the first cut's
+closing commit, 2026-12-23 (8 cores); every block is a schematic (the ring is not drawn yet). Unmet
+rows stand in `signoff/pending` with their reasons. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, res and
+cap high; ff 1.98 V 125 C, res and cap low.
+
+| row (specification) | limit | tt | ss | ff | met |
+|---|---|---|---|---|---|
+| (1) temperature error 0..100 C after trim | ±5 C | 0.12 | 4.59 | 5.90 | no (ff) |
+| (1) the same, 10 mismatch samples at tt | ±5 C | 0.62..23.9; 5 samples read below the curve | | | no |
+| (2) temperature error −40..125 C | ±8 C | 0.12 | 7.49 | 8.35 | no (ff) |
+| (3) trim residual | 0.5 % | 0.023 | 0.178 | 0.123 | yes |
+| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.18 | 5 of 10 out of range | 1 of 10 out of range | no |
+| (4) static supply 1.62..1.98 V | 3 C | 0.14 | 0.33 | 9.19 | no (ff) |
+| (5) 100 mVpp 50 MHz ripple, mean shift | 1 C | RIP_TT | RIP_SS | RIP_FF | RIP_MET |
+| (6) settling after a 1 us power-up ramp | 5 us | | 8.06 | | no |
+| (7) active power, k = 4 conversion | 150 uW | POWER | | | POWER_MET |
+| (a) stretch: error 0..100 C | ±3 C | 0.12 | 4.59 | 5.90 | no |
+| (b) stretch: supply | 1 C | 0.14 | 0.33 | 9.19 | no |
+| whole circuit: count against ring edges (k = 4) | 1 count | SYS_TT | SYS_SS | SYS_FF | SYS_MET |
+| replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 86.0 | 75.2 | 95.0 | yes |
+| reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | yes |
+| stopped ring: fault and done at the end (DR6) | 1 | STOP | | | STOP_MET |
+| real-number model, counter bench, reset test, flow | | not built | | | pending |
+
+Design figures the DAC's span and the slope spread rest on (findings DR3 and DR9), from the same run:
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| untrimmed f at code 64, % of 10 MHz | 100.0 | 81.9 | 128.6 | trim |
+| untrimmed, 10 mismatch samples | 85.3..118.1 | 82.3..99.6 (5 out of range) | 112.2..140.4 (1 out of range) | trim |
+| trimmed code | 64 | 116 | 16 | trim |
+| slope d ln f/dT at 27 C, %/C | 0.224 | 0.211 | 0.239 | tempsweep |
+| slope, 10 mismatch samples at tt, %/C | 0.139..0.226 (5 samples gave none) | | | tempsweep |
+
+The nominal curve (`model/nominal_curve.csv`, `make curve`) rises 0.26 %/C at −40 C, 0.225 %/C at
+27 C and 0.20 %/C at 125 C.
 
 ## Commands
 
