@@ -71,14 +71,28 @@ Each failure met on the way, with its cause and its fix (or, where it is still o
   code 0 (1.8 uA) the load works in saturation at the low level (Vsg − |Vt| 0.35 V against the
   rule's 0.45 V), which the OTA's ceiling forces; the loop still regulates there.
 
-## Mismatch spreads the untrimmed frequency by ±15 % at tt
-- Seen: trim bench, ten fixed-seed samples at tt: untrimmed 85 to 115 % of 10 MHz; at ss four of ten
-  samples stay 6 to 13 % short at code 127, at ff one sample is 1.4 % high at code 0. The slope at
-  27 C moves with the trimmed code (0.277 %/C at code 64, 0.304 at code 93), so tempsweep's
-  samples read up to 9 C off at 100 C.
+## Mismatch spreads the untrimmed frequency and the slope
+- Seen (`make test` on a clean clone, 2026-12-23): trim bench, ten fixed-seed samples a corner:
+  untrimmed 85..118 % of 10 MHz at tt, 82..100 % at ss (five samples still 4.5 to 11.7 % low at
+  code 127), 112..140 % at ff (one sample 3.8 % high at code 0). Tempsweep's ten tt samples: slope at
+  27 C 0.139..0.226 %/C against 0.224 nominal; five read a frequency at −40 C below the nominal
+  curve's −55 C point (the bench fails them rather than clamp), the others err up to 23.9 C.
 - Cause: the smaller mirrors of the faster bias chain, the DAC's m-copied units, and a ring whose
-  coefficient depends on its tail current.
+  own coefficient depends on its tail current, so a trimmed code moves the slope.
 - Open: `hortherm:spec:trim_residual_mismatch`, `temp_error_0_100_mismatch`.
+
+## Static supply at ff, 125 C
+- Seen (same run): supply bench at ff: the frequency moves 1.86 % over 1.62..1.98 V, 9.19 C at the
+  125 C slope; 0.14 C at tt and 0.33 C at ss.
+- Open: `hortherm:spec:supply_sensitivity`. Where the 1.86 % comes from (the follower's ceiling at
+  1.62 V and 125 C, the reference's 0.78 %/V, the tails) is not yet measured block by block.
+
+## Settling at ss
+- Seen (same run): settle bench at ss: 8.06 us (ring period within 0.25 % at 8.06 us, swing within
+  1 % at 6.80 us, Iref within 1 % at 3.76 us after the start of the 1 us ramp).
+- Cause: the replica loop's large-signal settling at ss is slew-limited: its OTA's 0.25·Iref tail
+  into Cc (ht_rbamp's designer measured 5.1 us after a large disturbance at ss).
+- Open: `hortherm:spec:settle_time`.
 
 ## A kit flip-flop clocked from the converter flips with no clock edge in ngspice
 - Seen: a `sky130_fd_sc_hd__dfrbp_1` toggle on clk_ring, in one deck with ht_core: Q changed state
