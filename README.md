@@ -74,7 +74,7 @@ The nominal curve (`model/nominal_curve.csv`, `make curve`) rises 0.26 %/C at âˆ
 
 Set up and run the main job (the trim search at 27 C, then the whole circuit, counter included, at
 the typical corner for one k = 4 conversion at the trimmed code; prints the count and the temperature
-it reads):
+it reads; about 35 minutes on one core, most of it the counter's 3,000 transistors):
 
     make main
 
