@@ -46,9 +46,10 @@ cap high; ff 1.98 V 125 C, res and cap low.
 | (3) trim residual | 0.5 % | 0.023 | 0.178 | 0.123 | yes |
 | (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.18 | 5 of 10 out of range | 1 of 10 out of range | no |
 | (4) static supply 1.62..1.98 V | 3 C | 0.14 | 0.33 | 9.19 | no (ff) |
-| (5) 100 mVpp 50 MHz ripple, mean shift | 1 C | RIP_TT | RIP_SS | RIP_FF | RIP_MET |
+| (5) 100 mVpp 50 MHz ripple, mean shift (tt: worst of codes 62..66 and two phases) | 1 C | 2.25 (code 62; 0.23 at the trimmed 64) | 1.05 | 2.03 | no |
+| clk_ring edges against ring cycles under ripple (second review, case 1) | 2 | 0 | 0 | 0 | yes |
 | (6) settling after a 1 us power-up ramp | 5 us | | 8.06 | | no |
-| (7) active power, k = 4 conversion | 150 uW | POWER | | | POWER_MET |
+| (7) active power, k = 4 conversion (counter 1.72 uA of it) | 150 uW | 67.2 | | | yes |
 | (a) stretch: error 0..100 C | ±3 C | 0.12 | 4.59 | 5.90 | no |
 | (b) stretch: supply | 1 C | 0.14 | 0.33 | 9.19 | no |
 | whole circuit: count against ring edges (k = 4) | 1 count | SYS_TT | SYS_SS | SYS_FF | SYS_MET |
