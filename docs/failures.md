@@ -102,7 +102,18 @@ Each failure met on the way, with its cause and its fix (or, where it is still o
 - Cause: not found; the whole flop (master and slave) changes state in one Newton solution.
 - Handling: the ripple bench counts clk_ring's own edges (what the converter puts out), not the
   flop's Q. The system bench runs the real counter and judges its count against clk_ring's edges,
-  so such a flip would show there as a count error.
+  so such a flip shows there as a count error.
+
+## The transistor-level counter miscounts in ngspice
+- Seen (`make test`, clean clone, 2026-12-23): system bench count 9 / 0 / 11 at tt / ss / ff against
+  about 160 clk_ring edges, done still low at 24.8 us; stopped bench: fault and done low at 31.8 us.
+  The yosys gate netlist (build/ht_counter.v) with the kit's Verilog models counts 159 and raises
+  done in Icarus. build/ht_counter.spice alone in ngspice with ideal clocks (k = 2, klu,
+  reltol = 1e-3, steps under 0.5 ns): busy at 3.50 us and done at 11.50 us, as the logic says, fault
+  low, but a count of 35 against 39.9 clock edges.
+- Cause: not found. The reference-domain state machine runs; the ripple counter loses edges, which
+  fits the kit flip-flops' state changes with no clock edge seen above.
+- Open: `hortherm:spec:system_count`, `stopped_ring_fault`, `stopped_ring_done`.
 
 ## ht_tdac's output 1.6 % low at code 64, drifting +1.55 % over −40 to 125 C
 - Cause: its input copy of the nbias unit sits at Vds ≈ 0.37 V while ht_iref's diode sits at
