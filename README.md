@@ -79,6 +79,10 @@ it reads; about 35 minutes on one core, most of it the counter's 3,000 transisto
 
     make main
 
+At the first cut this job does not yet end well: the transistor-level counter miscounts in ngspice
+and `done` does not rise, so the bench stops with an error (`hortherm:spec:system_count` in
+`signoff/pending`, docs/failures.md). The trim search it runs first works.
+
 Run the tests (builds the counter from source, runs `signoff run` whole on each configuration in
 `signoff/`, then prints `signoff/pending`):
 
