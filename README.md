@@ -79,9 +79,11 @@ it reads; about 35 minutes on one core, most of it the counter's 3,000 transisto
 
     make main
 
-At the first cut this job does not yet end well: the transistor-level counter miscounts in ngspice
-and `done` does not rise, so the bench stops with an error (`hortherm:spec:system_count` in
-`signoff/pending`, docs/failures.md). The trim search it runs first works.
+At the first cut this job does not yet end well: the transistor-level counter miscounts in ngspice.
+In its run of 2026-12-23 the trim search chose code 64 and `done` rose with `fault` low, but the
+count read 983 where about 160 ring cycles fell in the window, so the frequency it stands for lies
+outside the nominal curve and the bench stops with that error (`hortherm:spec:system_count` in
+`signoff/pending`, docs/failures.md).
 
 Run the tests (builds the counter from source, runs `signoff run` whole on each configuration in
 `signoff/`, then prints `signoff/pending`):

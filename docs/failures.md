@@ -111,8 +111,10 @@ Each failure met on the way, with its cause and its fix (or, where it is still o
   done in Icarus. build/ht_counter.spice alone in ngspice with ideal clocks (k = 2, klu,
   reltol = 1e-3, steps under 0.5 ns): busy at 3.50 us and done at 11.50 us, as the logic says, fault
   low, but a count of 35 against 39.9 clock edges.
-- Cause: not found. The reference-domain state machine runs; the ripple counter loses edges, which
-  fits the kit flip-flops' state changes with no clock edge seen above.
+  `make main` (from the operating point, tt, klu, reltol = 1e-3, trtol = 1, steps under 0.5 ns):
+  done high and fault low, but a count of 983 for about 160 ring cycles.
+- Cause: not found. The reference-domain state machine runs; the ripple counter loses or gains
+  edges, which fits the kit flip-flops' state changes with no clock edge seen above.
 - Open: `hortherm:spec:system_count`, `stopped_ring_fault`, `stopped_ring_done`.
 
 ## ht_tdac's output 1.6 % low at code 64, drifting +1.55 % over −40 to 125 C
