@@ -34,7 +34,7 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 ## Results
 
 Figures of `make test` (`signoff run signoff/hortherm.toml`) on a clean clone at the first cut's
-closing commit, 2026-12-23 (8 cores); every block is a schematic (the ring is not drawn yet). Unmet
+closing commit (1e68edb), 2026-12-23 (8 cores, 51 minutes; SIGNOFF OPEN); every block is a schematic (the ring is not drawn yet). Unmet
 rows stand in `signoff/pending` with their reasons. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, res and
 cap high; ff 1.98 V 125 C, res and cap low.
 
@@ -52,10 +52,10 @@ cap high; ff 1.98 V 125 C, res and cap low.
 | (7) active power, k = 4 conversion (counter 1.72 uA of it) | 150 uW | 67.2 | | | yes |
 | (a) stretch: error 0..100 C | ±3 C | 0.12 | 4.59 | 5.90 | no |
 | (b) stretch: supply | 1 C | 0.14 | 0.33 | 9.19 | no |
-| whole circuit: count against ring edges (k = 4) | 1 count | SYS_TT | SYS_SS | SYS_FF | SYS_MET |
+| whole circuit: count against ring edges (k = 4) | 1 count | 152 (count 9 of 161 edges) | 116 (count 0 of 116) | 249 (count 11 of 260) | no: the counter miscounts in ngspice |
 | replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 86.0 | 75.2 | 95.0 | yes |
 | reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | yes |
-| stopped ring: fault and done at the end (DR6) | 1 | STOP | | | STOP_MET |
+| stopped ring: fault and done at the end (DR6) | 1 | 0, 0 | | | no (same cause) |
 | real-number model, counter bench, reset test, flow | | not built | | | pending |
 
 Design figures the DAC's span and the slope spread rest on (findings DR3 and DR9), from the same run:

@@ -16,6 +16,6 @@ commit that closed the first-cut issue, 2026-12-23, 8 cores; per-run figures are
 | DR5 injection lock | ripple bench: windows of about 40 us, frequency from interpolated crossings, codes ±1 and ±2 and a second ripple phase at tt, worst taken; per-case figures in its bench.log. The lock-range make target is not built yet (`lock_range` in signoff/pending) | tt: shift 0.23 C at the trimmed code 64, 2.0 / 2.25 C at codes 63 / 62 and 1.43 C at 65, 0.06 C with the second phase: the lock's edge is the worst case, as the finding said; ss 1.05 C, ff 2.03 C. Row 5 open; lock-range sweep not built |
 | DR6 stopped ring | stopped bench (whole circuit, vbn held at ground): rows `stopped_ring_fault` and `stopped_ring_done`; the counter bench and reset test come later | not shown: in ngspice the stopped-ring run ended with fault and done low at 31.8 us (rows open), and the whole-circuit run miscounted too (system_count open); the RTL raises both in Icarus (the counter's logic, no bench in the project yet). The transistor-level counter is the open question, see docs/failures.md |
 | DR7 counter power | power bench: `i_counter_ua` (the counter on its own supply source) beside `p_active_uw` | `i_counter_ua` 1.72 uA of `p_active_uw` 67.2 uW at tt (analog 35.6 uA): the counter is inside its 3 uA share. Met |
-| DR8 CI time | benches read the frequency from edge times over 32 cycles after a 1.5 us settle from the operating point; `docs/cpu.md` gives each bench's minutes | CI (`.ci/run`, clean clone, 8 cores): 52 minutes of wall time, 319 CPU-minutes, against the aim of 30 and the 120 that 2 cores would need to stay under: open; the counter's transistor-level runs (system, stopped, power, about 30 CPU-minutes each) and the ripple bench's 40 us windows are the largest |
+| DR8 CI time | benches read the frequency from edge times over 32 cycles after a 1.5 us settle from the operating point; `docs/cpu.md` gives each bench's minutes | CI (`.ci/run`, clean clone of 1e68edb, 8 cores): 51 minutes of wall time, 298 CPU-minutes (docs/cpu.md), against the aim of 30 and the 120 that 2 cores would need to stay under: open; the counter's transistor-level runs (system, stopped, power, about 30 CPU-minutes each) and the ripple bench's 40 us windows are the largest |
 | DR9 slope and its spread | tempsweep bench: `slope_27_pct` at every corner and mismatch sample; the setting NMOS and its bin are named in ht_iref's header (nfet_01v8 W=0.5 L=12, bin 41) | `slope_27_pct` 0.224 / 0.211 / 0.239 %/C at tt / ss / ff (−6 % / +7 % of nominal against the budget's ±3 %); mismatch samples 0.139..0.226 %/C. Open (rows 1, 2) |
 | DR10 mismatch in the slope | row `temp_error_0_100_mismatch`: tempsweep over ten fixed-seed samples at tt | worst 23.9 C, five of ten samples read below the curve at −40 C: open |
