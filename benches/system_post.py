@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Post-processing of the system bench: counts the rising edges of clk_ring inside the conversion's
-window (6.5 us to 22.5 us, the 16 reference cycles after the start pulse) from system.dat, and prints
+window (5.5 us to 21.5 us, the 16 reference cycles after the start pulse) from system.dat, and prints
 count_error = |count - edges| (count from the run's log), with edges_in_window, and done_ok
-(1 when done is high and fault low at the end of the first run)."""
+(1 when done is high and fault low at the end of the run)."""
 import os
 import re
 import sys
