@@ -10,25 +10,34 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter check-env main test curve oppoint clean
+.PHONY: all counter cosim check-env main test curve oppoint clean
 
-all: counter
+all: counter cosim
 
 check-env:
 	@test -n "$${PDK_ROOT:-}" || { echo "error: PDK_ROOT is not set (the sky130A kit's parent folder)" >&2; exit 1; }
 	@test -d "$(HD_DIR)" || { echo "error: no sky130_fd_sc_hd under $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
-	@for t in yosys ngspice tclsh python3 signoff; do \
+	@for t in yosys ngspice iverilog tclsh python3 signoff; do \
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 1; }; done
 
 counter: check-env build/ht_counter.spice
 
+# the gate netlist at transistor level, and ht_counter_load: the cells that it hangs on clk_ring
 build/ht_counter.spice: rtl/ht_counter.sv rtl/ht_clkgate.sv syn/ht_counter.tcl syn/netlist.py
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/ht_counter.yosys.log -c syn/ht_counter.tcl
-	python3 syn/netlist.py build/ht_counter.json ht_counter $(HD_SPICE) $@
+	python3 syn/netlist.py build/ht_counter.json ht_counter $(HD_SPICE) $@ clk_ring build/ht_counter_load.spice
+
+# the RTL compiled for ngspice's d_cosim (benches/cosim/ht_counter_cosim.sp); the wrapper first, so that
+# its timescale holds for the RTL too
+cosim: check-env build/ht_counter_cosim.vvp build/ht_counter.spice
+
+build/ht_counter_cosim.vvp: benches/cosim/ht_counter_cosim.sv rtl/ht_counter.sv rtl/ht_clkgate.sv
+	mkdir -p build
+	iverilog -g2012 -s ht_counter_cosim -o $@ $^
 
 # the nominal curve (typical corner, -55..140 C), committed: model/nominal_curve.csv
-curve: counter
+curve: counter cosim
 	CURVE_JOBS=$$(nproc) signoff sim $(CONFIG) curve --corner tt
 	cp build/signoff/hortherm.sim.curve/spec/curve/tt/nominal_curve.csv model/nominal_curve.csv
 
@@ -36,7 +45,7 @@ clean:
 	rm -rf build
 
 # the README's test command: every configuration in signoff/, whole, then the pending list
-test: counter
+test: counter cosim
 	rc=0
 	for c in signoff/*.toml; do
 	  case "$$c" in *.limits.toml) continue ;; esac
@@ -48,10 +57,10 @@ test: counter
 
 # the README's main job: the trim search at 27 C, then the whole circuit (counter included) at tt for
 # one k = 4 conversion at the trimmed code, printing the count and the temperature it reads
-main: counter
+main: counter cosim
 	signoff sim $(CONFIG) main --corner tt --samples 0
 
-# operating point at ss, -40 C, 1.57 V (finding DR2), recorded in docs/oppoint_ss_1v57.txt
+# operating point at ss, -40 C, 1.57 V (finding DR2), recorded in doc/oppoint_ss_1v57.txt
 oppoint: counter
 	signoff sim $(CONFIG) oppoint --corner ss --at vdd=1.57 --samples 0 --schematic
-	python3 benches/oppoint_post.py build/signoff/hortherm.sim.oppoint/spec/oppoint > docs/oppoint_ss_1v57.txt
+	python3 benches/oppoint_post.py build/signoff/hortherm.sim.oppoint/spec/oppoint > doc/oppoint_ss_1v57.txt

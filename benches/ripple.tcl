@@ -12,7 +12,7 @@
 # that puts a second pulse on clk_ring through the converter adds counts that the ring's own frequency
 # does not show. A count off by more than two (the window's ends) is turned into a shift too, so the
 # row fails on it. The flop's own Q is not counted: in ngspice its latches flipped with no clock edge
-# when driven from the converter in this circuit (docs/failures.md).
+# when driven from the converter in this circuit (doc/failures.md).
 # Prints shift_c (C, worst case), shift_pct, slope_pct and extra_edges (worst |edges - cycles|).
 source [file join [file dirname [info script]] lib ring.tcl]
 set vdd  [ring::env SIGNOFF_VDD]

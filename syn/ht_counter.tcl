@@ -1,8 +1,10 @@
 # Synthesis of ht_counter to sky130_fd_sc_hd cells: `yosys -c syn/ht_counter.tcl` (the Makefile's
 # `counter` target). Writes build/ht_counter.v and build/ht_counter.json; syn/netlist.py turns the
-# JSON into the SPICE subcircuit that ngspice simulates.
+# JSON into the SPICE subcircuit that ngspice simulates. The kit cells are read first as black
+# boxes, so that the JSON gives each cell pin its direction.
 yosys -import
 set lib $::env(HD_LIB)
+read_liberty -lib $lib
 read_slang rtl/ht_counter.sv rtl/ht_clkgate.sv --top ht_counter
 hierarchy -top ht_counter
 synth -top ht_counter -flatten

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Writes docs/cpu.md: each bench's minutes in a `signoff run` of signoff/hortherm.toml.
+"""Writes doc/cpu.md: each bench's minutes in a `signoff run` of signoff/hortherm.toml.
 
-Usage: tools/cpu_table.py RUN_DIR LABEL > docs/cpu.md
+Usage: tools/cpu_table.py RUN_DIR LABEL > doc/cpu.md
 RUN_DIR is build/signoff/hortherm of the run; LABEL names the run (where, when, how many cores).
 Each bench run is one single-threaded process, so its wall time (from its folder's first file to its
 last) stands for its CPU time when no more runs than cores go at once."""

@@ -270,6 +270,21 @@ proc ring::slope {curve t} {
     return [expr {log($f1 / $f0) / ($t1 - $t0)}]
 }
 
+# Include lines for a whole-circuit deck with the counter co-simulated: the conversion stimulus and
+# count readout (benches/lib/conversion.sp) and ht_counter_cosim, its $ROOT filled in and the copy
+# written into the run's folder. The run's cells must hold ht_counter (for ht_counter_load).
+proc ring::cosim_includes {} {
+    variable root
+    set fh [open [file join $root benches cosim ht_counter_cosim.sp]]
+    set text [string map [list {$ROOT} $root] [read $fh]]
+    close $fh
+    set copy [file join [env SIGNOFF_DIR] ht_counter_cosim.sp]
+    set fh [open $copy w]
+    puts -nonewline $fh $text
+    close $fh
+    return ".include [file join $root benches lib conversion.sp]\n.include $copy"
+}
+
 # Print a figure for the sign-off command.
 proc ring::figure {name value} {
     puts [format "%s = %.6g" $name $value]

@@ -99,23 +99,39 @@ Each failure met on the way, with its cause and its fix (or, where it is still o
   within one time step while clk_ring stood still, 1 to 3 times in every 25 cycles, at tt and ff,
   with the trapezoidal or Gear method and with steps of 0.2 to 5 ns. The same flop clocked by an
   ideal source beside the running ring, or alone, toggles once per edge.
-- Cause: not found; the whole flop (master and slave) changes state in one Newton solution.
-- Handling: the ripple bench counts clk_ring's own edges (what the converter puts out), not the
-  flop's Q. The system bench runs the real counter and judges its count against clk_ring's edges,
-  so such a flip shows there as a count error.
+- Cause (design review, SR8): at reltol = 1e-3 the ring's edges force no time point, the step stays
+  at its maximum through each edge and the solver accepts states with storage nodes flipped; at ff,
+  125 C the trapezoidal method's alternating ringing flips them even at 1e-4.
+- Fix: `method = gear` and no reltol looser than 1e-4 wherever kit flip-flops are clocked by the
+  ring (the power bench); elsewhere the counter is co-simulated (next entry).
 
 ## The transistor-level counter miscounts in ngspice
-- Seen (`make test`, clean clone, 2026-12-23): system bench count 9 / 0 / 11 at tt / ss / ff against
-  about 160 clk_ring edges, done still low at 24.8 us; stopped bench: fault and done low at 31.8 us.
-  The yosys gate netlist (build/ht_counter.v) with the kit's Verilog models counts 159 and raises
-  done in Icarus. build/ht_counter.spice alone in ngspice with ideal clocks (k = 2, klu,
-  reltol = 1e-3, steps under 0.5 ns): busy at 3.50 us and done at 11.50 us, as the logic says, fault
-  low, but a count of 35 against 39.9 clock edges.
-  `make main` (from the operating point, tt, klu, reltol = 1e-3, trtol = 1, steps under 0.5 ns):
-  done high and fault low, but a count of 983 for about 160 ring cycles.
-- Cause: not found. The reference-domain state machine runs; the ripple counter loses or gains
-  edges, which fits the kit flip-flops' state changes with no clock edge seen above.
-- Open: `hortherm:spec:system_count`, `stopped_ring_fault`, `stopped_ring_done`.
+- Seen (`make test`, clean clone of the first cut, 2026-12-23): system bench count 9 / 0 / 11 at
+  tt / ss / ff against about 160 clk_ring edges, done still low at 24.8 us; stopped bench: fault and
+  done low at 31.8 us; `make main` counted 983 for about 160 ring cycles.
+- Cause (design review, SR8): (a) the start pulse (3.6 to 4.4 us) held no rising edge of clk_ref, so
+  no conversion started and the count was flops flipping behind a closed gate; (b) the decks'
+  reltol = 1e-3 and (c) the trapezoidal method, which flip the kit's flip-flops (entry above).
+- Fix: the rows that read the count (system, stopped, the main job) co-simulate the counter's RTL
+  in Icarus through d_cosim (`benches/cosim/`), clk_ring loaded by the kit cells that the gate
+  netlist puts on it; one stimulus for every whole-circuit deck (`benches/lib/conversion.sp`) places
+  start on a clk_ref edge by construction. The power bench keeps the transistor-level counter, with
+  method = gear and reltol = 1e-4.
+
+## The first co-simulated conversion never started
+- Seen (`signoff sim signoff/hortherm.toml system --corner tt`, 2026-12-23): busy never rose; the
+  RTL alone in Icarus with the same stimulus did the same.
+- Cause: start was high across the second clk_ref edge after rst_n rose, the edge at which the
+  reference domain's reset synchroniser releases; the state machine was still in reset there.
+- Fix: `ht_stim` derives start from the reset time (high across the third edge after release), so
+  no deck can place it wrongly.
+
+## signoff keeps only a listed cell's own subcircuit from its netlist
+- Seen (`make main`, 2026-12-23): `unknown subckt ... ht_counter_load` when the load subcircuit was
+  written into build/ht_counter.spice beside ht_counter.
+- Cause: the run's cells file holds ht_counter and the kit cells it uses, not the file's other
+  subcircuits.
+- Fix: the load is its own generated file, build/ht_counter_load.spice.
 
 ## ht_tdac's output 1.6 % low at code 64, drifting +1.55 % over −40 to 125 C
 - Cause: its input copy of the nbias unit sits at Vds ≈ 0.37 V while ht_iref's diode sits at
