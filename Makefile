@@ -28,13 +28,14 @@ build/ht_counter.spice: rtl/ht_counter.sv rtl/ht_clkgate.sv syn/ht_counter.tcl s
 	TMPDIR=/tmp yosys -q -l build/ht_counter.yosys.log -c syn/ht_counter.tcl
 	python3 syn/netlist.py build/ht_counter.json ht_counter $(HD_SPICE) $@ clk_ring build/ht_counter_load.spice
 
-# the RTL compiled for ngspice's d_cosim (benches/cosim/ht_counter_cosim.sp); the wrapper first, so that
-# its timescale holds for the RTL too
-cosim: check-env build/ht_counter_cosim.vvp build/ht_counter.spice
+# the gate netlist (build/ht_counter.v) on the kit's functional Verilog models at zero delay, compiled
+# for ngspice's d_cosim (benches/cosim/ht_counter_cosim.sp); the wrapper sets the timescale
+HD_VERILOG = $(HD_DIR)/verilog
+cosim: counter build/ht_counter_cosim.vvp
 
-build/ht_counter_cosim.vvp: benches/cosim/ht_counter_cosim.sv rtl/ht_counter.sv rtl/ht_clkgate.sv
-	mkdir -p build
-	iverilog -g2012 -s ht_counter_cosim -o $@ $^
+build/ht_counter_cosim.vvp: benches/cosim/ht_counter_cosim.sv build/ht_counter.spice
+	iverilog -g2012 -DFUNCTIONAL -s ht_counter_cosim -o $@ \
+	  benches/cosim/ht_counter_cosim.sv build/ht_counter.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
 
 # the nominal curve (typical corner, -55..140 C), committed: model/nominal_curve.csv
 curve: counter cosim

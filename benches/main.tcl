@@ -4,9 +4,6 @@
 # count, the frequency it stands for (count * f_ref / 2^k) and the temperature read from it through
 # the nominal curve. At k = 7 one count is 0.08 % of the frequency, about 0.35 C.
 source [file join [file dirname [info script]] lib ring.tcl]
-# XSPICE devices force trtol = 1 in the conversion's run; the trim readings run at the same options,
-# so that the trimmed code makes up for the options' own offset of the frequency.
-set ring::options "reltol=1e-4 trtol=1"
 set k 7
 set vdd  [ring::env SIGNOFF_VDD]
 set temp [ring::env SIGNOFF_TEMP]

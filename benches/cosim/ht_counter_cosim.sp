@@ -1,4 +1,5 @@
-* ht_counter, co-simulated: the RTL in Icarus through d_cosim, with the same ports as the gate netlist.
+* ht_counter, co-simulated: its gate netlist on the kit's functional Verilog models (zero delay) in
+* Icarus through d_cosim, with the same ports as the transistor-level netlist.
 * Ports  VDD VSS clk_ref rst_n start k_3..k_0 clk_ring count_19..count_0 busy done fault
 * Used where a row reads the count but not the counter's transistors (design review, SR9). clk_ring
 * stays loaded by the kit cells that the gate netlist hangs on it (ht_counter_load, written by
@@ -19,6 +20,9 @@ Aout [d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dbus
 + count_9 count_8 count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0 busy done fault]
 + ht_cosim_out
 .ends ht_counter_cosim
+* XSPICE devices cut trtol to 1 for the whole circuit, which moves the ring's frequency against the
+* other benches' runs (about 0.4 %) and costs 60 % more time: keep ngspice's default of 7
+.options xtrtol=7
 * bridges: 1 ps in, 1 ns out (an output edge of the kit's cells)
 .model ht_cosim_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model ht_cosim_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
