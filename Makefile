@@ -34,11 +34,11 @@ HD_VERILOG = $(HD_DIR)/verilog
 cosim: counter build/ht_counter_cosim.vvp
 
 build/ht_counter_cosim.vvp: benches/cosim/ht_counter_cosim.sv build/ht_counter.spice
-	iverilog -g2012 -DFUNCTIONAL -s ht_counter_cosim -o $@ \
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ht_counter_cosim -o $@ \
 	  benches/cosim/ht_counter_cosim.sv build/ht_counter.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
 
 # the nominal curve (typical corner, -55..140 C), committed: model/nominal_curve.csv
-curve: counter cosim
+curve: counter
 	CURVE_JOBS=$$(nproc) signoff sim $(CONFIG) curve --corner tt
 	cp build/signoff/hortherm.sim.curve/spec/curve/tt/nominal_curve.csv model/nominal_curve.csv
 
@@ -56,8 +56,9 @@ test: counter cosim
 	cat signoff/pending
 	exit $$rc
 
-# the README's main job: the trim search at 27 C, then the whole circuit (counter included) at tt for
-# one k = 4 conversion at the trimmed code, printing the count and the temperature it reads
+# the README's main job: the trim search at 27 C, then the whole circuit at tt for
+# one k = 7 conversion at the trimmed code (the counter co-simulated), printing the count and the
+# temperature it reads
 main: counter cosim
 	signoff sim $(CONFIG) main --corner tt --samples 0
 

@@ -1,33 +1,173 @@
-Design review: cases from the second review of the plan
-========================================================
+Review table
+============
 
-The second review read the plan and the specification without simulating. The cases below held for
-the plan; each is followed by what the project now does about it. The first review's findings
-(DR1-DR10) and the runs that show them are in ``docs/review.md``.
+The design review's findings (hortherm: design review of the architecture: DR1-DR10 on the plan, the
+second review's two cases, SR1-SR13 on the first cut), one row each: the failing case, its severity,
+the fix or the reason for none, the test or run that covers it, and its result. A result comes from
+the CI run of commit 8527ccf (``.ci/run``, that is ``make test`` and ``signoff run
+signoff/hortherm.toml``, on a clean clone with an empty HOME, 2026-12-23, 8 cores: SIGNOFF OPEN)
+unless it names another run; that run read the analog rows' figures to the last digit as the first
+cut's run did (commit 1e68edb), since no cell changed. Every block is a schematic: the ring is not
+drawn yet. Per-run figures are in that run's build/signoff/hortherm/spec/<bench>/<corner>/.
 
-Case 1: ripple could add counts that the ring's frequency does not show
------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 20 22 24
 
-A supply edge near a crossing of stage 5 can put a second pulse on ``clk_ring`` through the
-converter; the counter then counts it, while the ring's own frequency, which the ripple bench read,
-stays put. Nothing in the plan ran the converter and a counting flip-flop under ripple.
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - result
+   * - DR1
+     - Replica loop wired as positive feedback (+ vswref, − vrep): the loop latches at a rail at power-up.
+     - high
+     - + vrep, − vswref in ht_rbamp.
+     - loop bench: low-frequency sign of the return ratio (``lf_gain_codeN`` > 0 is negative feedback; a margin ≤ 0 is printed otherwise) at codes 0, 64, 127; settle bench: ``vrep_err_mv`` after settling
+     - negative feedback at every corner and code: ``lf_gain`` 116..191 (tt), 551..1265 (ss), 24..73 (ff); margins 86.0 / 75.2 / 95.0 deg worst at tt / ss / ff. ``vrep_err_mv`` 3.1 mV at ss after settling (the OTA's offset). Met
+   * - DR2
+     - The 0.4 V swing sits below every PMOS threshold; the OTA and converter could not take their inputs at ss, −40 C, 1.62 V.
+     - high
+     - lvt loads, swing PMOS and mirrors; low-voltage cascode diode under the DAC; headroom budget at 1.57 V.
+     - ``make oppoint``: every device's Vds − Vdsat, the replica load's Vsg − \|Vt\| − Vsw and vbp against ht_rbamp's output range at ss, −40 C, 1.57 V, codes 64 and 127, in ``doc/oppoint_ss_1v57.txt`` (``make oppoint`` at the first cut's closing commit, 1e68edb)
+     - vbp 0.685 V above the follower's floor and 0.309 V below its top (code 64): met. Open: the ring's and DAC's tail devices Mt keep only 42 mV at code 127 (rule 50 mV); the replica load's Vsg − \|Vt\| − Vsw is −7 mV at code 64 (+59 mV at code 127), so the load leaves triode at the low level at low tail current; ht_tdac's slew-helper sense device XKN2 sits in triode (−67 mV): it is off in operation
+   * - DR3
+     - The DAC could not reach the kit's corners; a pinned code was written silently.
+     - high
+     - Spread budget; B set from the measured spread; the trim fails a part whose best code misses ±0.5 %.
+     - trim bench: ``untrimmed_pct`` and ``code`` at every corner and mismatch sample; a pinned code stops the search with an error (trim/trim.tcl); the trim tests' pinned-code case is not built yet (``trim_tests`` in signoff/pending)
+     - untrimmed 100.0 / 81.9 / 128.6 % at tt / ss / ff, codes 64 / 116 / 16; mismatch samples 82..140 %, six of thirty out of the DAC's reach: row ``trim_residual_mismatch`` open. The search stops on a pinned code with an error naming the readout (seen on those samples)
+   * - DR4
+     - One C equivalent taken at the 27 C slope, not at the row's own temperature.
+     - medium
+     - Budgets in % at the lowest slope; conversions use the curve's slope at the row's temperature.
+     - supply and ripple benches print ``slope_pct``, the nominal curve's slope at the corner's temperature that they divide by
+     - supply ``slope_pct`` 0.223 / 0.263 / 0.203 %/C at tt / ss / ff (the curve's slope at 27, −40 and 125 C); ripple prints the same
+   * - DR5
+     - The ripple bench missed the injection-lock worst case near 5:1.
+     - high
+     - 40 us windows, interpolated edges, codes ±1 and ±2 and two phases, worst taken; lock-range make target.
+     - ripple bench: windows of about 40 us, frequency from interpolated crossings, codes ±1 and ±2 and a second ripple phase at tt, worst taken; per-case figures in its bench.log. The lock-range make target is not built yet (``lock_range`` in signoff/pending)
+     - tt: shift 0.23 C at the trimmed code 64, 2.0 / 2.25 C at codes 63 / 62 and 1.43 C at 65, 0.06 C with the second phase: the lock's edge is the worst case, as the finding said; ss 1.05 C, ff 2.03 C. Row 5 open; lock-range sweep not built
+   * - DR6
+     - A stopped ring read as cold, or hung the readout.
+     - high
+     - Time-out at 2^k + 8 reference cycles and a count floor raise fault, read as hot.
+     - stopped bench (whole circuit, ht_core on transistors, the counter's gate netlist co-simulated, vbn held at ground): rows ``stopped_ring_fault`` and ``stopped_ring_done``; the counter bench and reset test are not built yet (``hortherm:spec:counter_bench``, ``reset_unknowns`` in signoff/pending)
+     - fault and done high at 21.8 us with clk_ring still (clk_ring held at 5 uV). Met
+   * - DR7
+     - The counter's power was twice its share.
+     - medium
+     - Ripple counter behind a clock gate, read after the window.
+     - power bench: ``i_counter_ua`` (the counter's gate netlist on transistors, its own supply source, method = gear) beside ``p_active_uw``
+     - ``i_counter_ua`` 1.60 uA of ``p_active_uw`` 66.9 uW at tt over a k = 2 window: inside the 3 uA share. Met
+   * - DR8
+     - Counting k ≥ 8 windows on transistors would overrun CI.
+     - medium
+     - Frequency from edge times over 32 cycles; counting judged by the system row and the logic bench.
+     - benches read the frequency from edge times over 32 cycles after a 1.5 us settle; the whole-circuit rows co-simulate the counter (SR9); doc/cpu.md gives each bench's minutes
+     - CI took 37 minutes of wall time on 8 cores, 161 CPU-minutes (doc/cpu.md); under the 120 minutes that 2 cores would need to stay under (81 CPU-minutes a core), over the aim of 30 on 8 cores: open as the project row ``ci_time``
+   * - DR9
+     - The slope and its spread rested on unchecked assumptions (bin-dependent mobility exponent, zero-TC swing PMOS).
+     - medium
+     - Setting NMOS and bin named in ht_iref; slope spread budgeted (±3 %).
+     - tempsweep bench: ``slope_27_pct`` at every corner and mismatch sample; the setting NMOS and its bin are named in ht_iref's header (nfet_01v8 W=0.5 L=12, bin 41)
+     - ``slope_27_pct`` 0.224 / 0.211 / 0.239 %/C at tt / ss / ff (−6 % / +7 % of nominal against the budget's ±3 %); mismatch samples 0.139..0.226 %/C. Open (rows 1, 2)
+   * - DR10
+     - Temperature error judged at the corners only, though the reference pair's offset enters the slope.
+     - high
+     - A locked row over ten fixed-seed mismatch samples at tt; setting pair sized for its offset.
+     - row ``temp_error_0_100_mismatch``: tempsweep over ten fixed-seed samples at tt
+     - worst 23.9 C, five of ten samples read below the curve at −40 C: open
+   * - Case 1 (second review)
+     - Ripple could add clk_ring edges that the ring's frequency does not show: the counter would count them while the ripple bench read the ring alone.
+     - high
+     - The ripple bench runs the transistor-level converter loaded by a counter flop (``sky130_fd_sc_hd__dfrbp_1``) on the rippled supply and counts clk_ring's rising crossings against the ring's cycles; more than two off fails row 5.
+     - ripple bench at every corner; the project's row ``ripple_clock_edges``
+     - 0 / 0 / 0 extra edges at tt / ss / ff. Met
+   * - Case 2 (second review)
+     - A nominal curve that stops at −40 and 125 C, read with clamping, hides errors at both ends, and the count floor needs the −55 C count.
+     - medium
+     - ``make curve`` simulates −55 to 140 C every 5 C; a reading outside the table fails, never clamps.
+     - benches/lib/ring.tcl (``ring::reading``); model/nominal_curve.csv
+     - The curve spans −55 to 140 C; a reading outside it stops a bench with an error (seen on mismatch samples in the first cut's run). Met
+   * - SR1
+     - ht_iref's lvt PMOS mirror sized for the wrong mismatch figure (13.89 mV·um): 6 to 8 % σ of Iref.
+     - high
+     - Open: not mended yet; to be sized for the kit's figure, matched units as separate instances.
+     - rows ``temp_error_0_100_mismatch``, ``trim_residual_mismatch``; a ten-seed block run of ht_iref (not run yet)
+     - Not run. Rows open in signoff/pending (first-cut figures: 23.9 C worst, six of thirty samples out of trim range)
+   * - SR2
+     - One 0.42 um² replica load sets the bias of all ten ring loads: about 10 % of swing per σ, temperature-dependent.
+     - high
+     - Open: not mended yet; replica and ring loads to be sized for matching and placed common-centroid.
+     - row ``temp_error_0_100_mismatch``; a ten-seed run of ht_ring with ht_rbamp at 27 and 100 C (not run yet)
+     - Not run. Row open (first-cut figures: 23.9 C worst, six of thirty samples out of trim range)
+   * - SR3
+     - The DAC's reach was checked only at paired corners; res and cap high on a slow-NMOS corner read 75 % untrimmed.
+     - high
+     - Open: not mended yet; cut the spread at its sources and set B from the crossings.
+     - crossings run (not run yet); rows ``trim_residual``, ``trim_residual_mismatch``
+     - ``trim_residual`` 0.023 / 0.178 / 0.123 % at tt / ss / ff (met at the paired corners); mismatch open; crossings not run
+   * - SR4
+     - One tail-unit stack in ht_tdac sets all ring tail currents: about 6 % per σ.
+     - high
+     - Open: not mended yet; output diode of several unit stacks as separate instances.
+     - mismatch rows; untrimmed spread at tt
+     - Not mended; mismatch rows open
+   * - SR5
+     - Each part is trimmed onto the ripple's 5:1 lock; the NMOS gate cap to VSS couples each ripple edge into the timing nodes.
+     - high
+     - Open: not mended yet; ripple to be kept out of the timing nodes; codes around each corner's nearest lock.
+     - row ``ripple_shift`` at every corner with its worst code; lock-range make target (not built)
+     - 2.25 / 1.05 / 2.03 C at tt / ss / ff. Open
+   * - SR6
+     - The replica loop's gain at ff, 125 C is too low for row 4 (OTA gain about 18, follower 1/n).
+     - high
+     - Open: not mended yet; OTA gain ≥ 400 at ff, a follower without body effect or none.
+     - row ``supply_sensitivity`` at ff; a DC sweep of VDD on ht_rbamp (not run yet)
+     - 0.14 / 0.33 / 9.19 C at tt / ss / ff. Open
+   * - SR7
+     - Settling at ss is slew and start-up (Cc, Cd slewed by sub-uA currents after Iref's 3.8 us).
+     - high
+     - Open: not mended yet; smaller Cc and Cd, more slew current, a faster reference start.
+     - row ``settle_time``; loop bench at ss
+     - 8.06 us at ss. Open
+   * - SR8
+     - The whole-circuit bench could not count: the start pulse held no clk_ref edge; reltol = 1e-3 and the trapezoidal method flip the kit's flip-flops clocked from the ring.
+     - high
+     - One stimulus (benches/lib/conversion.sp) places start across a clk_ref edge after the reference domain leaves reset, by construction. The rows that read the count co-simulate the counter's gate netlist (the kit's functional Verilog models, zero delay) in Icarus through d_cosim, clk_ring loaded by the kit cells that the netlist puts on it. The power row keeps the transistor-level counter with method = gear, reltol = 1e-4.
+     - row ``system_count`` at tt, ss, ff (count against clk_ring's rising edges in the window found from clk_ref, start and k in the waveform); rows ``stopped_ring_fault``, ``stopped_ring_done``
+     - count_error 0 / 0 / 0 at tt / ss / ff (count 40 / 29 / 65 for 40 / 29 / 65 edges, k = 2), done high and fault low; stopped ring: fault and done high. Met
+   * - SR9
+     - CI took 51 minutes on 8 cores; the transistor-level counter runs held it above 30.
+     - high
+     - Whole-circuit runs at k = 2 with the counter co-simulated (about 2 CPU-minutes each); power alone keeps the transistor counter over a k = 2 window from the operating point. XSPICE's cut of trtol to 1 is undone (``.options xtrtol=7``), so the co-simulated runs step as the other benches do.
+     - CI's time; doc/cpu.md
+     - 37 minutes of wall time on 8 cores, 161 CPU-minutes. Against the aim of 30 minutes: open (``ci_time``); the ripple bench's tt runs, fourteen in a row (about 20 minutes), are now the longest path
+   * - SR10
+     - The slope follows the NMOS-to-PMOS skew: sf errs −14.3 C at 100 C, fs +12.2 C.
+     - high
+     - Open: not mended yet; a load whose overdrive-to-swing ratio is fixed, or a replica of the ring's own levels.
+     - crossings run at sf and fs (not run yet)
+     - Not run
+   * - SR11
+     - Row 5's worst case at ss and ff is the 6:1 and 4:1 lock, not 5:1.
+     - high
+     - Open: not mended yet; codes nearest each corner's nearest integer ratio of 50 MHz.
+     - row ``ripple_shift`` with its code and ratio printed (not built yet)
+     - Not built
+   * - SR12
+     - A layout fault without its build leaves the GDS as drawn; a clean clone without a drawn layout fails DRC and LVS.
+     - medium
+     - Open: not mended yet; the ring is not drawn yet (``ht_ring_layout`` in signoff/pending).
+     - the layout fault caught in CI (not built)
+     - Not built
+   * - SR13
+     - The model's own row cannot catch a circuit fault: the model takes its parameters from the same faulted blocks.
+     - medium
+     - Open: not mended yet; the model is not built yet (``ht_model``, ``fault_model_divider`` in signoff/pending).
+     - the divider fault caught by ``temp_error_0_100`` at tt (not built)
+     - Not built
 
-Now the ripple bench runs the transistor-level converter, loaded by the counter's first flop (a
-``sky130_fd_sc_hd__dfrbp_1`` toggle, as ``ht_counter``'s bit 0), in the trimmed code's clean and
-rippled runs at every corner, and counts ``clk_ring``'s rising crossings of VDD/2 (what clocks a
-flop, runt pulses included) over the same window as the ring's cycles. More than two edges off (the
-window's ends) turns into a shift of the mean count, so row 5 fails on it; the figure
-``ripple.extra_edges`` is also held by the project's own row ``ripple_clock_edges``. The flop's own
-output is not what is counted: in ngspice its latches flipped with no clock edge when it was driven
-from the converter in this circuit (``docs/failures.md``); the system bench, which runs the whole
-counter, would show such a flip as a count error.
-
-Case 2: a nominal curve that stops at -40 and 125 C hides errors at both ends
--------------------------------------------------------------------------------
-
-Reading a table linearly and clamping outside it turns a reading of 128 C into 125 C, so the largest
-errors near the ends of the range vanish, and the counter's fault floor needs the -55 C count, which
-the table lacked.
-
-Now ``make curve`` simulates the typical curve from -55 to 140 C every 5 C, and the benches'
-reading fails, never clamps, on a frequency outside the table.

@@ -21,7 +21,8 @@ for bench in sorted(os.listdir(spec)):
         cdir = os.path.join(bdir, corner)
         if not os.path.isdir(cdir):
             continue
-        times = [os.path.getmtime(os.path.join(cdir, f)) for f in os.listdir(cdir)]
+        # lstat: a run folder holds links (d_cosim's compiled counter) whose targets are older
+        times = [os.lstat(os.path.join(cdir, f)).st_mtime for f in os.listdir(cdir)]
         if not times:
             continue
         minutes[bench] += (max(times) - min(times)) / 60.0

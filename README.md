@@ -33,9 +33,10 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 
 ## Results
 
-Figures of `make test` (`signoff run signoff/hortherm.toml`) on a clean clone at the first cut's
-closing commit (1e68edb), 2026-12-23 (8 cores, 51 minutes; SIGNOFF OPEN); every block is a schematic (the ring is not drawn yet). Unmet
-rows stand in `signoff/pending` with their reasons. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, res and
+Figures of `.ci/run` (`make test`, that is `signoff run signoff/hortherm.toml`) on a clean clone of
+commit 8527ccf with an empty HOME, 2026-12-23 (8 cores, 37 minutes; SIGNOFF OPEN); every block is a
+schematic (the ring is not drawn yet). The analog rows read the same figures as the first cut's run
+(1e68edb): no cell has changed since. Unmet rows stand in `signoff/pending` with their reasons. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, res and
 cap high; ff 1.98 V 125 C, res and cap low.
 
 | row (specification) | limit | tt | ss | ff | met |
@@ -49,14 +50,18 @@ cap high; ff 1.98 V 125 C, res and cap low.
 | (5) 100 mVpp 50 MHz ripple, mean shift (tt: worst of codes 62..66 and two phases) | 1 C | 2.25 (code 62; 0.23 at the trimmed 64) | 1.05 | 2.03 | no |
 | clk_ring edges against ring cycles under ripple (second review, case 1) | 2 | 0 | 0 | 0 | yes |
 | (6) settling after a 1 us power-up ramp | 5 us | | 8.06 | | no |
-| (7) active power, k = 4 conversion (counter 1.72 uA of it) | 150 uW | 67.2 | | | yes |
+| (7) active power over a k = 2 window, counter on transistors (1.60 uA of it) | 150 uW | 66.9 | | | yes |
 | (a) stretch: error 0..100 C | ±3 C | 0.12 | 4.59 | 5.90 | no |
 | (b) stretch: supply | 1 C | 0.14 | 0.33 | 9.19 | no |
-| whole circuit: count against ring edges (k = 4) | 1 count | 152 (count 9 of 161 edges) | 116 (count 0 of 116) | 249 (count 11 of 260) | no: the counter miscounts in ngspice |
+| whole circuit from power-up, counter's gate netlist co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (40 of 40) | 0 (29 of 29) | 0 (65 of 65) | yes |
 | replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 86.0 | 75.2 | 95.0 | yes |
 | reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | yes |
-| stopped ring: fault and done at the end (DR6) | 1 | 0, 0 | | | no (same cause) |
+| stopped ring: fault and done at the end (DR6), counter co-simulated | 1 | 1, 1 | | | yes |
 | real-number model, counter bench, reset test, flow | | not built | | | pending |
+
+The whole-circuit rows run ht_core on transistors with the counter's gate netlist co-simulated in
+Icarus (the kit's functional Verilog models, through ngspice's d_cosim; clk_ring loaded by the kit
+cells that the netlist puts on it); the power row runs the counter's gate netlist on transistors.
 
 Design figures the DAC's span and the slope spread rest on (findings DR3 and DR9), from the same run:
 
@@ -73,30 +78,31 @@ The nominal curve (`model/nominal_curve.csv`, `make curve`) rises 0.26 %/C at �
 
 ## Commands
 
-Set up and run the main job (the trim search at 27 C, then the whole circuit, counter included, at
-the typical corner for one k = 4 conversion at the trimmed code; prints the count and the temperature
-it reads; about 35 minutes on one core, most of it the counter's 3,000 transistors):
+Set up and run the main job: the trim search at 27 C, then the whole circuit at the typical corner for
+one k = 7 conversion at the trimmed code (ht_core on transistors, ht_counter's gate netlist
+co-simulated in Icarus through ngspice's d_cosim); it prints the trimmed code, the count and the
+temperature the count reads through the nominal curve (about 8.5 minutes on one core):
 
     make main
 
-At the first cut this job does not yet end well: the transistor-level counter miscounts in ngspice.
-In its run of 2026-12-23 the trim search chose code 64 and `done` rose with `fault` low, but the
-count read 983 where about 160 ring cycles fell in the window, so the frequency it stands for lies
-outside the nominal curve and the bench stops with that error (`hortherm:spec:system_count` in
-`signoff/pending`, docs/failures.md).
+Its run of 2026-12-23 at commit 02982ee (`make main`, schematic): code 64, count 1281 (10.008 MHz),
+reading 27.38 C at 27 C. At k = 7 one count is about 0.35 C.
 
 Run the tests (builds the counter from source, runs `signoff run` whole on each configuration in
 `signoff/`, then prints `signoff/pending`):
 
     make test
 
-Both need PDK_ROOT (the folder that holds sky130A) and, on PATH, ngspice, yosys (with read_slang),
-tclsh, python3 and `signoff`; the Makefile stops with a clear error when one is missing. `.ci/run`
-installs the Debian packages the scripts use and runs `make test`.
+Both need PDK_ROOT (the folder that holds sky130A) and, on PATH, ngspice (with d_cosim and Icarus's
+ivlng), iverilog, yosys (with read_slang), tclsh, python3 and `signoff`; the Makefile stops with a
+clear error when one is missing. `.ci/run` installs the Debian packages the scripts use and runs
+`make test`.
 
-Other targets: `make counter` (the counter's gate netlist, `build/ht_counter.spice`), `make curve`
-(the nominal curve, typical corner, −55 to 140 C), `make oppoint` (operating point at ss, −40 C,
-1.57 V, into `docs/oppoint_ss_1v57.txt`).
+Other targets: `make counter` (the counter's gate netlist, `build/ht_counter.spice`, and the cells it
+hangs on clk_ring, `build/ht_counter_load.spice`), `make cosim` (the gate netlist on the kit's
+functional Verilog models for d_cosim, `build/ht_counter_cosim.vvp`), `make curve` (the nominal
+curve, typical corner, −55 to 140 C), `make oppoint` (operating point at ss, −40 C, 1.57 V, into
+`doc/oppoint_ss_1v57.txt`).
 
 ## Sign-off
 
@@ -109,7 +115,9 @@ with its measured figure and its reason; that list also holds what is not built 
 
 ## Documents
 
-- `docs/review.md`: the design review's findings DR1-DR10, each with the test or run that shows it.
-- `docs/failures.md`: each design failure met on the way, with cause and fix.
-- `docs/cpu.md`: each bench's CPU minutes on this machine.
-- `docs/oppoint_ss_1v57.txt`: the operating-point printout (`make oppoint`).
+- `doc/design_review.rst`: the review table: each finding of the design review (DR1-DR10, the
+  second review's two cases, SR1-SR13) with its failing case, fix, the test or run that shows it and
+  its result.
+- `doc/failures.md`: each design failure met on the way, with cause and fix.
+- `doc/cpu.md`: each bench's CPU minutes on this machine.
+- `doc/oppoint_ss_1v57.txt`: the operating-point printout (`make oppoint`).

@@ -133,6 +133,22 @@ Each failure met on the way, with its cause and its fix (or, where it is still o
   subcircuits.
 - Fix: the load is its own generated file, build/ht_counter_load.spice.
 
+## The co-simulated gate netlist at unit delay stops ngspice
+- Seen (`signoff sim signoff/hortherm.toml system --corner tt`, 2026-12-23): "time reversal ... in
+  Icarus Shim VPI" errors, no count, with the kit's models compiled with UNIT_DELAY = #1.
+- Cause: the flops' 1 ns delays leave events pending in Icarus while ngspice rejects a time step and
+  goes back; the co-simulator cannot go back.
+- Fix: zero delay (`-DUNIT_DELAY=`). The gate netlist at zero delay counted as the RTL in 60 random
+  conversions in Icarus (ring periods 60 to 140 ns, k = 0 to 4; a run outside the project, kept for the
+  counter bench).
+
+## The main job's k = 7 conversion ran over 15 minutes
+- Seen (`make main`, 2026-12-23): the conversion had not ended when signoff stopped the bench.
+- Cause: XSPICE devices cut trtol to 1 for the whole circuit (58 s for 15 us against 36 s at 7), and
+  the kit cells on clk_ring cost as much again.
+- Fix: `.options xtrtol=7` in benches/cosim/ht_counter_cosim.sp (the co-simulated runs step as every
+  other bench does); the main job then took 8.5 minutes.
+
 ## ht_tdac's output 1.6 % low at code 64, drifting +1.55 % over −40 to 125 C
 - Cause: its input copy of the nbias unit sits at Vds ≈ 0.37 V while ht_iref's diode sits at
   Vds = Vgs ≈ 0.67 V. The offset is trimmed out; its drift enters the slope at every corner alike.
