@@ -34,7 +34,7 @@ HD_VERILOG = $(HD_DIR)/verilog
 cosim: counter build/ht_counter_cosim.vvp
 
 build/ht_counter_cosim.vvp: benches/cosim/ht_counter_cosim.sv build/ht_counter.spice
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ht_counter_cosim -o $@ \
+	iverilog -g2012 -DFUNCTIONAL -s ht_counter_cosim -o $@ \
 	  benches/cosim/ht_counter_cosim.sv build/ht_counter.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
 
 # the nominal curve (typical corner, -55..140 C), committed: model/nominal_curve.csv

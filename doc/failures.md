@@ -138,9 +138,9 @@ Each failure met on the way, with its cause and its fix (or, where it is still o
   Icarus Shim VPI" errors, no count, with the kit's models compiled with UNIT_DELAY = #1.
 - Cause: the flops' 1 ns delays leave events pending in Icarus while ngspice rejects a time step and
   goes back; the co-simulator cannot go back.
-- Fix: zero delay (`-DUNIT_DELAY=`). The gate netlist at zero delay counted as the RTL in 60 random
-  conversions in Icarus (ring periods 60 to 140 ns, k = 0 to 4; a run outside the project, kept for the
-  counter bench).
+- Fix: zero delay (UNIT_DELAY left undefined: Icarus warns that it takes it as empty). The gate
+  netlist at zero delay counted as the RTL in 60 random conversions in Icarus (ring periods 60 to
+  140 ns, k = 0 to 4; a run outside the project: the counter bench is not built yet).
 
 ## The main job's k = 7 conversion ran over 15 minutes
 - Seen (`make main`, 2026-12-23): the conversion had not ended when signoff stopped the bench.
