@@ -3,9 +3,9 @@ hortherm system bench: the whole circuit from power-up, one k = 2 conversion, co
 * Icarus through d_cosim, clk_ring loaded by the kit cells that the gate netlist puts there), because
 * this row reads the count, not the counter's transistors (design review, SR8 and SR9). A 1 us
 * supply ramp; reset released at 4 us, so the window is the 4 reference cycles from 7.5 us to
-* 11.5 us, and done rises near 15.5 us; the count is read at 16.8 us. benches/system_post.py finds the window from clk_ref, start and k in the
-* waveform, counts clk_ring's rising edges in it and prints count_error = |count - edges|, and
-* done_ok (done high, fault low).
+* 11.5 us, and done rises near 15.5 us; the count is read at 16.8 us. benches/system_post.py finds
+* the window from clk_ref, start and k in the waveform, counts clk_ring's rising edges in it and
+* prints count_error = |count - edges|, and done_ok (done high, fault low).
 .include cells/hortherm.spice
 .include benches/lib/conversion.sp
 .include benches/cosim/ht_counter_cosim.sp
