@@ -59,9 +59,8 @@ for code in (64, 127):
     lines = [f"* oppoint at code {code}", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {os.path.join(root, 'cells', 'hortherm.spice')}",
-             f"VDD VDD 0 {vdd}"]
-    for b in range(7):
-        lines.append(f"Vt{b} t{b} 0 {vdd if (code >> b) & 1 else 0}")
+             f".include {os.path.join(root, 'benches', 'lib', 'conversion.sp')}",
+             f"VDD VDD 0 {vdd}", f"Xcode VDD t6 t5 t4 t3 t2 t1 t0 ht_code code={code}"]
     lines += ["Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core", ".control", "op"]
     for i, (name, _, _) in enumerate(devs):
         for p in ("vds", "vdsat", "vgs", "vth"):

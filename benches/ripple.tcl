@@ -1,46 +1,59 @@
-# ripple bench (specification row 5): the trim search at 27 C and the corner's supply, then the
-# trimmed ring at the corner's temperature for about 40 us with and without a 100 mVpp, 50 MHz
-# square ripple with 1 ns edges on VDD. The mean frequency is taken over the same number of ring
-# cycles in both runs, from interpolated crossings (finding DR5: 50 MHz is five times the trimmed
-# ring, and near the lock the beat outlasts a 20 us window). At tt it also runs the codes +-1 and +-2
-# around the trimmed one (0.5 % and 1.1 % off the 5:1 lock) and a second ripple phase; the worst shift
-# is printed, turned into C with the nominal curve's slope at the corner's temperature (DR4).
+# ripple bench (specification row 5)
+# The trim search at 27 C and the corner's supply, then the ring at the corner's temperature for about
+# 40 us with and without a 100 mVpp, 50 MHz square ripple with 1 ns edges on VDD; the mean frequency
+# comes from interpolated crossings over a fixed count of ring cycles (finding DR5: near a lock the
+# beat outlasts a 20 us window). Codes run: the trimmed one, and the three codes that put the ring
+# nearest the nearest integer ratio of 50 MHz at the corner's temperature (findings SR5, SR11: 5:1 at
+# tt, 6:1 at ss, 4:1 at ff), found from the trimmed code's frequency there and the trim search's reads
+# at 27 C. The shift of each code is |f_ripple / f_clean - 1|; the worst is printed, turned into C with
+# the nominal curve's slope at the corner's temperature (DR4). Runs go RIPPLE_JOBS at once (4).
 #
-# In the trimmed code's runs at every corner the counter's first flop (sky130_fd_sc_hd__dfrbp_1 as a
-# toggle, as ht_counter's bit 0) loads clk_ring, and clk_ring's rising crossings of VDD/2 (what clocks
-# a flop, runt pulses included) are counted over the window against the ring's cycles: a ripple edge
-# that puts a second pulse on clk_ring through the converter adds counts that the ring's own frequency
-# does not show. A count off by more than two (the window's ends) is turned into a shift too, so the
-# row fails on it. The flop's own Q is not counted: in ngspice its latches flipped with no clock edge
-# when driven from the converter in this circuit (doc/failures.md).
-# Prints shift_c (C, worst case), shift_pct, slope_pct and extra_edges (worst |edges - cycles|).
+# In the trimmed code's two runs the counter's first flop (sky130_fd_sc_hd__dfrbp_1 as a toggle, as
+# ht_counter's bit 0) loads clk_ring, and clk_ring's rising crossings of VDD/2 (runt pulses included)
+# are counted over the window against the ring's cycles: a ripple edge that puts a second pulse on
+# clk_ring through the converter adds counts that the ring's frequency does not show. More than two
+# extra edges (the window's ends) count as a shift too.
+# Prints shift_c (C, worst code), shift_pct, code_worst, ratio (the lock's integer), slope_pct and
+# extra_edges (worst |edges - cycles|).
 source [file join [file dirname [info script]] lib ring.tcl]
 set vdd  [ring::env SIGNOFF_VDD]
 set temp [ring::env SIGNOFF_TEMP]
-set corner [ring::env SIGNOFF_CORNER]
 set curve [ring::curve]
+set jobs 4
+if {[info exists ::env(RIPPLE_JOBS)]} { set jobs $::env(RIPPLE_JOBS) }
 set hd [file join [ring::env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set f_rip 50.0e6
 set window 40e-6
 
-# One run: ncyc ring cycles from the first crossing after the settle; ripple on or off, with a phase.
-proc run {code ncyc fexp ripple phase_ns flop} {
-    global vdd temp hd
+# The supply: steady, or 100 mVpp square at 50 MHz with 1 ns edges.
+proc supply {ripple} {
+    global vdd
+    if {!$ripple} { return "VDD VDD 0 $vdd" }
+    return "VDD VDD 0 PULSE([expr {$vdd - 0.05}] [expr {$vdd + 0.05}] 0 1n 1n 9n 20n)"
+}
+
+# One run's deck body: ncyc ring cycles from the first crossing after the settle, at code; with flop
+# the counter's first flop loads clk_ring and clk_ring is written to clk.TAG.dat.
+proc body {code ncyc fexp ripple flop tag} {
+    global temp hd
     set td [expr {$ring::settle * 1e6}]
     set tstop [expr {$ring::settle + ($ncyc + 4) / $fexp}]
     set n2 [expr {2 * $ncyc + 1}]
-    if {$ripple} {
-        set lo [expr {$vdd - 0.05}]
-        set hi [expr {$vdd + 0.05}]
-        set src "VDD VDD 0 PULSE($lo $hi ${phase_ns}n 1n 1n 9n 20n)"
+    if {$flop} {
+        set load "* the counter's first flop, as a toggle (D = Q_N), and the rest of its clock load
+Xff clk qn VDD 0 0 VDD VDD q qn sky130_fd_sc_hd__dfrbp_1
+Cclk clk 0 10f"
+        set dump "set wr_singlescale\nwrdata [file join [ring::env SIGNOFF_DIR] clk.$tag.dat] v(clk)"
     } else {
-        set src "VDD VDD 0 $vdd"
+        set load "* the counter's clock pins\nCclk clk 0 15f"
+        set dump ""
     }
-    set body ".include $hd
+    return ".include $hd
 .temp $temp
-$src
-[ring::trim_sources $code $vdd]
+[supply $ripple]
+[ring::trim_sources $code]
 Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core
-[expr {$flop ? "* the counter's first flop, as a toggle (D = Q_N), and the rest of its clock load\nXff clk qn VDD 0 0 VDD VDD q qn sky130_fd_sc_hd__dfrbp_1\nCclk clk 0 10f" : "* the counter's clock pins\nCclk clk 0 15f"}]
+$load
 Ikick 0 xdut.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control
 save v(xdut.ringp) v(xdut.ringn) [expr {$flop ? "v(clk)" : ""}]
@@ -51,20 +64,16 @@ let fr = $ncyc / (tb - ta)
 echo \"fr = \$&fr\"
 echo \"ta = \$&ta\"
 echo \"tb = \$&tb\"
-[expr {$flop ? "set wr_singlescale\nwrdata [file join [ring::env SIGNOFF_DIR] clk.dat] v(clk)" : ""}]
+$dump
 .endc"
-    set r [ring::ngspice ripple $body {fr ta tb}]
-    set f [dict get $r fr]
-    if {!$flop} {
-        ring::say [format "code %d ripple %d phase %g ns: %d cycles, f=%.7g Hz" $code $ripple $phase_ns $ncyc $f]
-        return [list $f $ncyc]
-    }
-    # clk_ring's rising crossings of VDD/2 in the window, one a ring cycle
-    set ta [dict get $r ta]
-    set tb [dict get $r tb]
+}
+
+# clk_ring's rising crossings of VDD/2 between ta and tb in a run's clk.TAG.dat.
+proc edges {tag ta tb} {
+    global vdd
     set rises 0
     set prev ""
-    set fh [open [file join [ring::env SIGNOFF_DIR] clk.dat]]
+    set fh [open [file join [ring::env SIGNOFF_DIR] clk.$tag.dat]]
     while {[gets $fh line] >= 0} {
         lassign $line t v
         if {![string is double -strict $t] || ![string is double -strict $v]} continue
@@ -72,44 +81,82 @@ echo \"tb = \$&tb\"
         set prev $v
     }
     close $fh
-    set tg $rises
-    ring::say [format "code %d ripple %d phase %g ns: %d cycles, f=%.7g Hz, clk_ring edges %d" \
-        $code $ripple $phase_ns $ncyc $f $tg]
-    return [list $f $tg]
+    return $rises
 }
 
-set code [dict get [ring::trim $vdd] code]
-set cases [list [list $code 0]]
-if {$corner eq "tt"} {
-    foreach d {-2 -1 1 2} { lappend cases [list [expr {$code + $d}] 0] }
-    lappend cases [list $code 5]
-}
+set r [ring::trim $vdd]
+set code [dict get $r code]
+set f0 [ring::curve_f $curve $temp]
+set fexp [expr {0.85 * $f0}]
 set slope [ring::slope $curve $temp]
+
+# The trimmed code at the corner's temperature (clean, short), then the code nearest the lock: the
+# ring's frequency at other codes scales as at 27 C, interpolated between the trim search's reads.
+set fc [dict get [ring::ngspice ripple [body $code [expr {int(10e-6 * $f0)}] $fexp 0 0 probe] {fr}] fr]
+set n [expr {max(1, round($f_rip / $fc))}]
+set f_lock [expr {$f_rip / $n}]
+set want [expr {[ring::f_code $code $vdd] * $f_lock / $fc}]
+set codes [lsort -integer [dict keys $ring::freqs]]
+set c_lock [lindex $codes end]
+if {$want <= [dict get $ring::freqs [lindex $codes 0]]} { set c_lock [lindex $codes 0] }
+for {set i 1} {$i < [llength $codes]} {incr i} {
+    set a [lindex $codes [expr {$i - 1}]]
+    set b [lindex $codes $i]
+    set fa [dict get $ring::freqs $a]
+    set fb [dict get $ring::freqs $b]
+    if {$want >= $fa && $want <= $fb} {
+        set c_lock [expr {$a + ($b - $a) * ($want - $fa) / ($fb - $fa)}]
+        break
+    }
+}
+set c0 [expr {round($c_lock)}]
+set cases [list $code]
+foreach d {-1 0 1} {
+    set c [expr {min(127, max(0, $c0 + $d))}]
+    if {[lsearch $cases $c] < 0} { lappend cases $c }
+}
+ring::say [format "trimmed code %d at %g C: %.6g Hz; lock %d:1 at %.6g Hz near code %.2f; codes %s" \
+    $code $temp $fc $n $f_lock $c_lock $cases]
+
+# Every run at once (RIPPLE_JOBS at a time): each code clean and with ripple, the same cycle count.
+set ncyc [expr {int($window * $f0)}]
+set decks {}
+set runs {}
+foreach c $cases {
+    set flop [expr {$c == $code}]
+    foreach rip {0 1} {
+        set tag "c${c}r$rip"
+        lappend decks [ring::deck ripple [body $c $ncyc $fexp $rip $flop $tag]]
+        lappend runs [list $c $rip $flop $tag]
+    }
+}
+set res [dict create]
+foreach run $runs out [ring::run_decks $decks $jobs] {
+    lassign $run c rip flop tag
+    set d [ring::parse $out {fr ta tb}]
+    set e $ncyc
+    if {$flop} { set e [edges $tag [dict get $d ta] [dict get $d tb]] }
+    dict set res $c $rip [list [dict get $d fr] $e]
+    ring::say [format "code %d ripple %d: %d cycles, f=%.7g Hz, clk_ring edges %d" $c $rip $ncyc [dict get $d fr] $e]
+}
+
 set worst 0.0
+set worst_code $code
 set worst_extra 0
 foreach c $cases {
-    lassign $c cd phase
-    # the nominal curve at this temperature sets the cycle count for about 40 us (the trimmed ring
-    # is within a few % of it); both runs time the same count
-    set f0 [ring::curve_f $curve $temp]
-    set ncyc [expr {int($window * $f0)}]
-    # the edge count rides on the trimmed code's runs at every corner; the other cases read the ring's
-    # frequency alone
-    set flop [expr {$cd == $code && $phase == 0}]
-    lassign [run $cd $ncyc [expr {0.85 * $f0}] 0 0 $flop] fc tc
-    lassign [run $cd $ncyc [expr {0.85 * $f0}] 1 $phase $flop] fr tr
-    set shift [expr {abs($fr / $fc - 1.0)}]
-    # edges beyond the ring's cycles (two of slack for the window's ends) count as extra cycles
-    set extra [expr {max(abs($tr - $ncyc), abs($tc - $ncyc))}]
-    if {$extra > 2} {
-        set shift [expr {max($shift, $extra / double($ncyc))}]
-    }
-    ring::say [format "case code %d phase %g: shift %.4f %% = %.3f C, extra edges %.2f" \
-        $cd $phase [expr {100 * $shift}] [expr {$shift / $slope}] $extra]
-    set worst [expr {max($worst, $shift)}]
+    lassign [dict get $res $c 0] fcl tcl
+    lassign [dict get $res $c 1] frp trp
+    set shift [expr {abs($frp / $fcl - 1.0)}]
+    set extra [expr {max(abs($trp - $ncyc), abs($tcl - $ncyc))}]
+    if {$extra > 2} { set shift [expr {max($shift, $extra / double($ncyc))}] }
+    ring::say [format "code %d (%.4f of %d:1): shift %.4f %% = %.3f C, extra edges %d" \
+        $c [expr {$n * $fcl / $f_rip}] $n [expr {100 * $shift}] [expr {$shift / $slope}] $extra]
+    if {$shift > $worst} { set worst $shift; set worst_code $c }
     set worst_extra [expr {max($worst_extra, $extra)}]
 }
 ring::figure shift_c [expr {$worst / $slope}]
 ring::figure shift_pct [expr {100.0 * $worst}]
+ring::figure code_worst $worst_code
+ring::figure ratio $n
 ring::figure slope_pct [expr {100.0 * $slope}]
 ring::figure extra_edges $worst_extra

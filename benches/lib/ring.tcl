@@ -15,8 +15,8 @@ namespace eval ring {
     variable cycles 32         ;# ring cycles in a frequency reading
     variable nrun   0
     variable log    ""
-    variable options "reltol=1e-4"  ;# the sign-off's [spice] options, repeated for the benches' own decks
 }
+# Solver options: the configuration's [spice] options, which SIGNOFF_HEADER carries into every deck.
 
 proc ring::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -34,14 +34,9 @@ proc ring::say {msg} {
     flush $log
 }
 
-# Trim code as the seven source lines of a deck.
-proc ring::trim_sources {code vdd} {
-    set s ""
-    for {set b 0} {$b < 7} {incr b} {
-        set v [expr {(($code >> $b) & 1) ? $vdd : 0}]
-        append s "Vtrim$b t$b 0 $v\n"
-    }
-    return $s
+# The trim code on t6..t0, as logic levels of VDD (ht_code, benches/lib/conversion.sp).
+proc ring::trim_sources {code} {
+    return "Xcode VDD t6 t5 t4 t3 t2 t1 t0 ht_code code=$code"
 }
 
 # Write one deck (the body is what stands between the includes and .end); returns its path.
@@ -55,8 +50,7 @@ proc ring::deck {tag body} {
     puts $f ".include [env SIGNOFF_HEADER]"
     puts $f ".include [env SIGNOFF_NETLIST]"
     puts $f ".include $root/cells/hortherm.spice"
-    variable options
-    puts $f ".options $options"
+    puts $f ".include $root/benches/lib/conversion.sp"
     puts $f $body
     puts $f ".end"
     close $f
@@ -148,7 +142,7 @@ proc ring::freq_body {code temp vdd fexp extra} {
     set n2 [expr {2 * $cycles + 1}]
     set body ".temp $temp
 VDD VDD 0 $vdd
-[trim_sources $code $vdd]
+[trim_sources $code]
 Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core
 * the counter's clock pins: a few flops and the clock gate
 Cclk clk 0 15f
@@ -176,31 +170,35 @@ proc ring::count_of {f k} {
     return [expr {int(floor($f * (2 ** $k) / $f_ref))}]
 }
 
+# The ring's frequency at code at 27 C and vdd, each code read once a run (the trim search's reads
+# are kept). The expected frequency scales the code-64 reading by the DAC's ratio, less 15 %.
+proc ring::f_code {code vdd} {
+    variable freqs
+    if {![info exists freqs]} { set freqs [dict create] }
+    if {![dict exists $freqs $code]} {
+        set fexp 5e6
+        if {[dict exists $freqs 64]} {
+            set fexp [expr {0.85 * [dict get $freqs 64] * (128.0 + $code) / 192.0}]
+        }
+        dict set freqs $code [dict get [freq $code 27 $vdd $fexp] f]
+    }
+    return [dict get $freqs $code]
+}
+
 # Trim search at 27 C and the corner's supply, through trim/trim.tcl; returns its dict plus the
 # frequency at the chosen code (f_trim) and at code 64 (f_64).
 proc ring::trim {vdd} {
     variable root
     variable k_trim
     source [file join $root trim trim.tcl]
-    variable freqs [dict create]
     proc readout {vdd code} {
-        variable freqs
         variable k_trim
-        if {![dict exists $freqs $code]} {
-            # expected: the code-64 reading scaled by the DAC's ratio, less 15 %
-            set fexp 5e6
-            if {[dict exists $freqs 64]} {
-                set fexp [expr {0.85 * [dict get $freqs 64] * (128.0 + $code) / 192.0}]
-            }
-            dict set freqs $code [dict get [freq $code 27 $vdd $fexp] f]
-        }
-        return [count_of [dict get $freqs $code] $k_trim]
+        return [count_of [f_code $code $vdd] $k_trim]
     }
     set r [ht::trim [list ring::readout $vdd] $k_trim]
     set code [dict get $r code]
-    if {![dict exists $freqs 64]} { dict set freqs 64 [dict get [freq 64 27 $vdd] f] }
-    dict set r f_trim [dict get $freqs $code]
-    dict set r f_64 [dict get $freqs 64]
+    dict set r f_trim [f_code $code $vdd]
+    dict set r f_64 [f_code 64 $vdd]
     say "trim at vdd=$vdd: code $code, reads [dict get $r reads]"
     return $r
 }
@@ -224,35 +222,28 @@ proc ring::curve {} {
     return [list $ts $fs]
 }
 
-# Reading: T = N^-1(f), linear between the curve's points. A frequency outside the table fails:
-# it is never clamped (it would hide errors at both ends of the range).
-proc ring::reading {curve f} {
-    lassign $curve ts fs
-    set n [llength $ts]
-    for {set i 1} {$i < $n} {incr i} {
-        set f0 [lindex $fs [expr {$i - 1}]]
-        set f1 [lindex $fs $i]
-        if {$f >= $f0 && $f <= $f1} {
-            set t0 [lindex $ts [expr {$i - 1}]]
-            set t1 [lindex $ts $i]
-            return [expr {$t0 + ($t1 - $t0) * ($f - $f0) / ($f1 - $f0)}]
+# Linear interpolation of y(x) in a table whose xs rise; an x outside the table fails: it is never
+# clamped (it would hide errors at both ends of the range).
+proc ring::interp {xs ys x what} {
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x0 [lindex $xs [expr {$i - 1}]]
+        set x1 [lindex $xs $i]
+        if {$x >= $x0 && $x <= $x1} {
+            set y0 [lindex $ys [expr {$i - 1}]]
+            return [expr {$y0 + ([lindex $ys $i] - $y0) * ($x - $x0) / ($x1 - $x0)}]
         }
     }
-    error "bench: frequency $f Hz lies outside the nominal curve ([lindex $fs 0] .. [lindex $fs end] Hz)"
+    error "bench: $what $x lies outside the nominal curve ([lindex $xs 0] .. [lindex $xs end])"
 }
 
-# The nominal curve's frequency at temperature t (linear between points; outside the table fails).
+# Reading: T = N^-1(f), and the curve's frequency at t, N(t).
+proc ring::reading {curve f} {
+    lassign $curve ts fs
+    return [interp $fs $ts $f "frequency (Hz)"]
+}
 proc ring::curve_f {curve t} {
     lassign $curve ts fs
-    for {set i 1} {$i < [llength $ts]} {incr i} {
-        set t0 [lindex $ts [expr {$i - 1}]]
-        set t1 [lindex $ts $i]
-        if {$t >= $t0 && $t <= $t1} {
-            set f0 [lindex $fs [expr {$i - 1}]]
-            return [expr {$f0 + ([lindex $fs $i] - $f0) * ($t - $t0) / ($t1 - $t0)}]
-        }
-    }
-    error "bench: temperature $t C lies outside the nominal curve"
+    return [interp $ts $fs $t "temperature (C)"]
 }
 
 # The nominal curve's slope d ln N / dT at temperature t, 1/C, from its two neighbouring points.
@@ -270,9 +261,9 @@ proc ring::slope {curve t} {
     return [expr {log($f1 / $f0) / ($t1 - $t0)}]
 }
 
-# Include lines for a whole-circuit deck with the counter co-simulated: the conversion stimulus and
-# count readout (benches/lib/conversion.sp) and ht_counter_cosim, its $ROOT filled in and the copy
-# written into the run's folder. The run's cells must hold ht_counter (for ht_counter_load).
+# Include line for a whole-circuit deck with the counter co-simulated: ht_counter_cosim, its $ROOT
+# filled in and the copy written into the run's folder (ring::deck already includes the conversion
+# stimulus). The run's cells must hold ht_counter (for ht_counter_load).
 proc ring::cosim_includes {} {
     variable root
     set fh [open [file join $root benches cosim ht_counter_cosim.sp]]
@@ -282,7 +273,7 @@ proc ring::cosim_includes {} {
     set fh [open $copy w]
     puts -nonewline $fh $text
     close $fh
-    return ".include [file join $root benches lib conversion.sp]\n.include $copy"
+    return ".include $copy"
 }
 
 # Print a figure for the sign-off command.
