@@ -10,14 +10,14 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter cosim check-env main test curve oppoint clean
+.PHONY: all counter cosim layout layout-png check-env main test curve oppoint crossings clean
 
-all: counter cosim
+all: counter cosim layout
 
 check-env:
 	@test -n "$${PDK_ROOT:-}" || { echo "error: PDK_ROOT is not set (the sky130A kit's parent folder)" >&2; exit 1; }
 	@test -d "$(HD_DIR)" || { echo "error: no sky130_fd_sc_hd under $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
-	@for t in yosys ngspice iverilog tclsh python3 signoff; do \
+	@for t in yosys ngspice iverilog magic tclsh python3 signoff; do \
 	  command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 1; }; done
 
 counter: check-env build/ht_counter.spice
@@ -37,16 +37,37 @@ build/ht_counter_cosim.vvp: benches/cosim/ht_counter_cosim.sv build/ht_counter.s
 	iverilog -g2012 -DFUNCTIONAL -s ht_counter_cosim -o $@ \
 	  benches/cosim/ht_counter_cosim.sv build/ht_counter.v $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
 
+# ht_ring's layout: layout/ht_ring.tcl in Magic, batch, from the kit's device generators
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout: check-env build/ht_ring.gds
+
+build/ht_ring.gds: layout/ht_ring.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ht_ring.tcl > build/ht_ring.magic.log 2>&1 || { tail -20 build/ht_ring.magic.log; exit 1; }
+	grep -a '^ht_ring:' build/ht_ring.magic.log
+	test -s $@
+
+# doc/ht_ring_layout.png from the GDS (KLayout's Python module)
+layout-png: build/ht_ring.gds
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/ht_ring.gds doc/ht_ring_layout.png
+
 # the nominal curve (typical corner, -55..140 C), committed: model/nominal_curve.csv
 curve: counter
 	CURVE_JOBS=$$(nproc) signoff sim $(CONFIG) curve --corner tt
 	cp build/signoff/hortherm.sim.curve/spec/curve/tt/nominal_curve.csv model/nominal_curve.csv
 
+# crossings (outside CI): the MOS corners against the passives, and ff at 1.62 V, for doc/crossings.md
+CROSSINGS = tt_rchi tt_rclo ss_rchi ss_rclo ff_rchi ff_rclo sf_rchi sf_rclo fs_rchi fs_rclo sf fs ff_1v62
+crossings: counter
+	signoff sim benches/crossings/crossings.toml trim tempsweep supply loop --corner $$(echo $(CROSSINGS) | tr ' ' ,) \
+	  --samples 0 --out build/crossings
+	python3 tools/crossings_table.py build/crossings > doc/crossings.md
+
 clean:
 	rm -rf build
 
 # the README's test command: every configuration in signoff/, whole, then the pending list
-test: counter cosim
+test: counter cosim layout
 	rc=0
 	for c in signoff/*.toml; do
 	  case "$$c" in *.limits.toml) continue ;; esac
