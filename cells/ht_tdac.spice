@@ -6,43 +6,33 @@
 *   vbn     out: tail-unit gate (Mt, nfet_01v8 W=1 L=2); vbnc out: tail-unit cascode gate
 *                (Mc, nfet_01v8 W=1 L=0.5). Gate loads only (24 unit stacks in the ring).
 * Parameter: B (default 128) = units always on; I_u = Iref/(B+64), so one unit stack sinks
-*   I_unit = Iref*(B+code)/(B+64): 1 uA at code 64, B/(B+64) at code 0, (B+127)/(B+64) at 127.
+*   I_unit = Iref*(B+code)/(B+64): 1 uA at code 64, B/(B+64) at code 0, (B+127)/(B+64) at 127;
+*   the DAC sinks 4 I_unit into its 4 diode stacks, so each carries what one ring tail stack does.
 *   To change B edit only the default below; the reference diode follows as B+64 units.
 *
-* How it works: XN1 copies Iref (same W, L as ht_iref's unit) into a reference diode of B+64
+* How it works: XN1a..d copy 4 Iref (ht_iref's unit, 4 draws) into a reference diode of B+64
 *   identical PMOS units. The DAC is B always-on units plus 2^i units per bit, all the same
 *   cascoded unit (mirror + switch + cascode), so the output is a ratio of identical units
 *   and the code never moves the temperature coefficient. The units' current sums into a
-*   low-voltage cascode diode (one unit stack, vbn on top) that sets vbn; vbnc comes from a
-*   diode fed with ~Iref/2, as in the shared ideal generator.
+*   low-voltage cascode diode (4 unit stacks, separate instances, vbn on top) that sets vbn;
+*   vbnc comes from a diode fed with ~Iref/2, as in the shared ideal generator.
 * Switches: PMOS in series with each unit, between mirror and cascode, chosen over steering
 *   to a dump because the trim is static (set once at 27 C, no glitch or settling concern):
 *   an off bit draws no current (saves up to 0.33 uA) and needs no dump node held at vbn.
 *   The switch sits below the mirror drain, where its source is at ~VDD-0.25 V, so Vsg is
 *   large and its drop is < 1 mV; the cascode above the output hides it. The reference and
 *   the B units carry an always-on switch (gate at VSS) so every unit has the same stack.
-* Current at tt, 1.8 V, 27 C: 3.07 uA at code 64 (Iref copy 0.98, output 0.98, vpc branch
-*   0.54, vbnc branch 0.54, slew helper 0.03); 2.75 uA at code 0, 3.40 uA at code 127.
-* Measured (tt, bench /work/runs/tdac/bench_tdac.sp): I(64) = 0.984 uA (input copy 1.6 % low:
-*   XN1 sits at Vds ~0.37 V, ht_iref's diode at Vds = Vgs); I(0)/I(64) = 0.6669,
-*   I(127)/I(64) = 1.3277; steps 0.998..1.001 LSB, monotonic; 0.17 %/V over 1.62..1.98 V;
-*   +1.55 % over -40..125 C with a temperature-flat 1 uA input.
-* Headroom (ss, -40 C, 1.57 V, codes 64 and 127): every conducting device Vds-Vdsat >= 57 mV
-*   except the series switches, the always-on dummies and the helper, which are in triode by
-*   intent (switch drop < 1 mV).
+* Current: input 4 Iref, output 4 I_unit (8 uA together at code 64), vpc and vbnc branches ~0.5 uA each.
 * Matching: bits, B and reference are m-copies of one unit (m=2^i, mult=m): in a Monte Carlo
-*   run m-copies share ONE mismatch draw, scaled by 1/sqrt(mult) by the kit, so each bit's
-*   total has the right spread but the units inside a bit are not drawn separately.
-*   10 fixed seeds at tt: DNL -0.83..+0.92 LSB (MSB carry; sigma ~0.5 with the 4 um2 unit, was
-*   ~0.35 with 8 um2), all 10 monotonic (smallest step 0.17 LSB).
-* Start-up: vpb (~10 pF of unit gates, was ~20) is the slow node: with ht_iref, the test-stack current
-*   is within 1 % of final 2.6 us after the end of a 1 us VDD ramp at ss -40 C 1.62 V, 2.3 us at tt,
-*   1.9 us at ff 125 C 1.98 V (chain bench in the settle run folder); the slew helper below.
+*   run m-copies share one mismatch draw, scaled by 1/sqrt(mult) by the kit.
 *
 .subckt ht_tdac VDD VSS nbias trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbn vbnc params: B=128
 * --- input: copy of Iref, cascoded so its drain does not follow VDD
-XN1 n1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same W, L as ht_iref's unit: ratio 1 at every corner
-XNC vpb vbnc n1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, gate vbnc; lvt and wide for a low Vgs: n1 ~0.37 V at tt, Vds-Vdsat >= 0.1 V for XN1 and XNC at ss -40 C 1.57 V
+XN1a n1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 copies of ht_iref's unit (4 Iref), separate draws, so the input copy averages
+XN1b n1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1c n1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1d n1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNC vpb vbnc n1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode, gate vbnc; lvt and wide (4 Iref) for a low Vgs: n1 ~0.37 V at tt, Vds-Vdsat >= 0.1 V for XN1 and XNC at ss -40 C 1.57 V
 * --- PMOS reference diode: B+64 units, low-voltage cascode diode (gate vpb at cascode drain)
 XPR sr vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={B+64} mult={B+64} ; unit: W=1 L=4 at ~5 nA (weak inversion); 4 um2 (was W=1 L=8): halves the ~20 pF on vpb, MSB-carry DNL sigma ~0.5 LSB (was ~0.35)
 XSR cr VSS sr VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={B+64} mult={B+64} ; always-on dummy switch: same stack as the DAC units
@@ -100,12 +90,18 @@ XPC vpc vpc VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=4 ad=0.49 as=0.49 pd=3.94 p
 XPV vbnc vpc VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=4 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; copy of XPC feeding the vbnc diode
 XMB vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; vbnc ~ Vgs(Mc)+Vdsat(Mt)+margin, as the shared generator
 * --- output: one tail unit stack as a low-voltage cascode diode, vbn on top
-XMC vbn vbnc xo VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; = ring tail Mc
-XMT xo vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; = ring tail Mt
+XMC1 vbn vbnc xo1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; = ring tail Mc
+XMT1 xo1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; = ring tail Mt; 4 stacks, separate draws, each sinks one I_unit
+XMC2 vbn vbnc xo2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2 xo2 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC3 vbn vbnc xo3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3 xo3 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC4 vbn vbnc xo4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4 xo4 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- slew helper: at power-up vpb is coupled to VDD and the 1 uA input would slew ~20 pF;
 *     while the units are off, ks is low, kn high and XKD pulls vpb down; it turns off once
 *     16 units' current (~80 nA) exceeds the ~33 nA sink (vpb within ~50 mV of final).
-XKS ks vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; sense: 16 units (same W, L as the units), ~80 nA at final vpb
+XKS ks vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; sense: 4 units (same W, L as the units, each at 4x), ~80 nA at final vpb
 XKN1 ks nbias kx VSS sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; ~33 nA sink from nbias: two L=15 in series
 XKN2 kx nbias VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XKIP kn ks VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter, long L limits crossing current
