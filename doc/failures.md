@@ -166,3 +166,40 @@ Each failure met on the way, with its cause and its fix (or, where it is still o
 - Fix: a 5 ns print step (ngspice's largest step then follows the edges), and a smaller counter:
   the window is timed by bit k of the reference-domain counter and the count floor by a shift of
   the count's top bits, not by comparators (225 cells).
+
+## Second round on the schematic (design review SR1-SR10): ht_rbamp
+Runs in the amplifier's run folder (`signoff sim signoff/hortherm.toml settle|loop|supply`, block decks).
+- **Two-stage amplifier with the weak-inversion pair kept** (NMOS W=4 L=2 at 0.125 uA a side, Miller
+  Rz-Cc): margins 64..110 deg, but the settle bench at ss read 14.6 us (was 8.06). Cause: in weak
+  inversion slew / (2π f_unity) is 2·n·UT for any class-A pair, so the replica's pole fixes the slew.
+  Fix: a low-gm/I pair (W=0.5 L=16, moderate inversion) on a whole nbias unit of tail current.
+- **Start-up helpers** (a pfet gated by vrep pulling oa up; then vbp pulled down through an NMOS):
+  settle 7.6 us or worse, vbp relaxing between 0.05 and 0.97 V at ss. Cause: once released, oa sat
+  at VDD and slewed back through Cc, and vrep's snubber delayed the release. Removed.
+- **Sink equal to the tail** (1 Iref each): oa ran to ~1.45 V while vbp slewed down (the second
+  stage cut off) and its return undershot vbp to 0.05 V; settle 7.0 us. Cause: the sink carries the
+  tail's current through Cc plus vbp's own charge. Fix: sink 2 Iref, the common source doubled.
+- **Cd cut to 7x7 um**: Iref's copy rang at the ring's frequency (±1.1 %) for 3 us (settle 6.25 us
+  for Iref alone): vbp, high-impedance at 7 MHz, coupled the load gates onto nbias through the sink's
+  gate. Fix: Cd 12x12 um (settle 4.93 us with the first-cut reference; loop margin at ss 55 deg).
+- **Finding SR6's attribution**: at ff, 125 C, code 16, 1.62..1.98 V the first amplifier moved
+  vrep − vswref by only 1.0 mV while VDD − vswref (ht_iref) moved 8.3 mV; the two-stage amplifier
+  holds vrep − vswref to 0.25 mV and the supply row read 8.06 C (was 9.19). The rest is the
+  reference's supply rejection at the hot corner (below).
+
+## Second round: ht_iref and ht_tdac (SR1, SR3, SR4)
+Runs in the bias chain's run folder (block decks over seeds 1..10, `signoff sim ... trim`).
+- **lvt mirror scaled to 64 um2 a side** (2 units W=2 L=16): σ(Iref) 4.6 % (was 15.3 %): the
+  beta multiplier multiplies a mirror error by ~3 (K = 4); at lvt's 13.89 mV·um 1 % of Iref needs
+  ~1000 um2 a side, and pfet_01v8 does not fit (Vsg ~1.3 V at ss, −40 C, 1.57 V). Kept: 6 units
+  W=1 L=16 a side at 2 uA branches, σ(Iref) 2.07 % at tt, 2.23 % at ss; the rest needs another
+  topology (a degenerated mirror, or an inverted multiplier).
+- **384 um2 a side** (12 series units): σ(Iref) 1.42 %, but Iref settled in 11.5 us at ss (6x
+  overshoot after the injector) and the cascodes kept only +13 mV, which left Iref ±1 % noisy under
+  the running ring. Cause: C(pg)/gm grows with area at fixed current. Withdrawn.
+- **3 uA a branch** with six units: settle 20.6 us, XM2c at +16 mV over Vdsat. Withdrawn.
+- **lvt at L = 24 or 32**: the kit's pfet_01v8_lvt bins stop at L = 20.2 um ("could not find a
+  valid modelname"): long gates are drawn as series units.
+- **Iref goes as 1/R^2.01** (the core in strong inversion): the resistor corner alone moves the
+  tail current 0.69..1.40 x; with a 7-bit DAC, reach (B ≤ 65) and the largest step ≤ 0.9 %
+  (B + lowest code ≥ 103) cannot both hold over the crossings' 75..138 % (finding SR3). Open.
