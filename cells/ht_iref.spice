@@ -17,33 +17,35 @@
 *   so the lvt mirror (13.89 mV*um) is the setting device. pfet_01v8 does not fit: its Vsg (~1.3 V
 *   at ss -40 C) leaves pg too low for the NMOS stack at 1.57 V. The mirror is therefore lvt, sized
 *   for area at the largest Vov that the right branch's headroom leaves (XM2c, XM2 and the mirror
-*   each keep >= 0.06 V over Vdsat at ss -40 C 1.57 V), as separate unit instances W=1 L=16 (bin
-*   L 8..20.2, the kit's longest lvt): 6 per side, 3 for the copy, 96 um2 a side.
+*   each keep >= 0.06 V over Vdsat at ss -40 C 1.57 V), as separate unit instances W=2 L=16 (bin
+*   L 8..20.2, the kit's longest lvt): 6 per side, 3 for the copy, 192 um2 a side. The left branch
+*   (Vsd(sat) of XMP1 and XMP1c above nc = Vgs(XM1) + I*Rn) sets VDD min at ff 125 C, where both
+*   Vovs are largest: the wider mirror and the small Rn keep it under 1.62 V.
 * Setting NMOS: units of sky130_fd_pr__nfet_01v8 W=0.5 L=12 (bin nshort_model.41, ute -1.674) at
 *   0.5 uA each, the inversion level that sets the slope (Vgs - Vt ~ 0.3 V): 4 for XM1, 16 for XM2,
 *   separate instances so each draws its own mismatch.
 *
 .subckt ht_iref VDD VSS nbias vswref
 * ---- PMOS mirror, 1:1, lvt so the stack fits 1.57 V at ss -40 C; W=1 L=16 units, separate draws
-XMP1u0 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; unit: W/L 1/16 at 0.33 uA, the lowest gm/I the headroom allows; 6 units = 96 um2 a side
-XMP1u1 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1u2 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1u3 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1u4 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1u5 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2u0 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; same unit as XMP1, diode side (gate pg)
-XMP2u1 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2u2 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2u3 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2u4 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2u5 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1c nc pc x1 VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6   ; cascode, weak inversion (W/L = 12 at 2 uA, low Vdsat)
-XMP2c pg pc x2 VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6   ; same as XMP1c
-XRp pg pc VSS sky130_fd_pr__res_high_po w=0.35 l=90   ; ~84 kohm: I*Rp ~0.17 V sets the mirror's Vsd under its cascodes (its Vov is large)
+XMP1u0 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; unit: W/L 2/16 at 0.33 uA: wide enough that Vsd(sat) leaves the left branch room at ff 125 C 1.62 V; 6 units = 192 um2 a side
+XMP1u1 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1u2 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1u3 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1u4 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1u5 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2u0 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; same unit as XMP1, diode side (gate pg)
+XMP2u1 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2u2 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2u3 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2u4 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2u5 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1c nc pc x1 VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; cascode, weak inversion (W/L = 12, low Vdsat); L=4 for gm*ro: its Vsd follows VDD
+XMP2c pg pc x2 VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; same as XMP1c
+XRp pg pc VSS sky130_fd_pr__res_high_po w=0.35 l=50   ; ~47 kohm: I*Rp ~0.09 V sets the mirror's Vsd under its cascodes (just over its Vsd(sat))
 * ---- NMOS setting pair, K = 4, and its cascodes
-XRn nc ng VSS sky130_fd_pr__res_high_po w=0.35 l=45   ; ~42 kohm: lifts nc above ng so XM1/XM2 keep Vds - Vdsat >= 0.08 V at ss -40 C 1.57 V
-XM1c ng nc a1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; lvt cascode: low Vgs saves headroom
-XM2c pc nc a2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; same as XM1c: a2 = a1
+XRn nc ng VSS sky130_fd_pr__res_high_po w=0.35 l=15   ; ~14 kohm: lifts nc just enough above ng for XM1/XM2's Vdsat; small, as nc sets XMP1c's Vsd at ff 125 C 1.62 V
+XM1c ng nc a1 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; lvt cascode, wide: low Vgs lets nc sit low
+XM2c pc nc a2 VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; same as XM1c: a2 = a1
 XM1u0 a1 ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58      ; setting unit: W/L=1/24 at 0.5 uA -> Vgs-Vt ~ 0.3 V (bin 41); 4 units
 XM1u1 a1 ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM1u2 a1 ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -66,10 +68,10 @@ XM2u14 a2 ng rs VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58
 XM2u15 a2 ng rs VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRs rs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=157.4          ; ~75 kohm sets Iref (2 uA a branch, dVgs ~ 0.15 V); w=0.69 halves the width-CD term
 * ---- copy of the core current, 1/2, into the nbias unit diode (isolates the core from the DAC gates)
-XMP3u0 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 3 units of XMP1's -> 1.0 uA
-XMP3u1 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP3u2 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP3c nbias pc x3 VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.6 ps=12.6   ; half of XMP1c: same Vsd on XMP3 as on XMP1/2
+XMP3u0 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 3 units of XMP1's -> 1.0 uA
+XMP3u1 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3u2 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3c nbias pc x3 VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; half of XMP1c: same Vsd on XMP3 as on XMP1/2
 XMnb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; the shared nbias unit (brief): diode carrying Iref
 * ---- vswref: lvt diode at ~1.5 uA with a res_high_po divider across its Vsg
 XMPd vg vg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=12 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; Vsg ~ 0.80 V; 48 um2 (W/L 1/3 as before): sigma(Vt) ~2 mV, 0.25 % of the swing
