@@ -5,12 +5,13 @@
 # Writes build/ht_ring.gds. Units are um; devices come from magic::gencell (sky130), wires are
 # explicit rectangles.
 #
-# Floor plan: six stage columns in a row, S1 S2 S3 R S4 S5 (the replica among the ring's stages), one
-# stage cell drawn once, with a dummy column at each end. In a column, bottom to top: tail units Mt,
-# their cascodes Mc, the input pair, the MOS node capacitors, the loads; the two MIM node capacitors
-# lie over the tail and pair rows; the converter's dummy loads (stages 1-4) sit in a row above.
-# Layers: li and metal1 in the devices, metal1 rails and gate buses across the row, metal2 for the
-# verticals inside a column, metal3 for the links between stages, metal4 for the MIM plates.
+# Floor plan: six stage columns in a row, S1 S2 S3 R S4 S5 (the replica among the ring's stages), the
+# stage drawn by one procedure, with a dummy column at each end. In a column, bottom to top: tail
+# units Mt, their cascodes Mc, the input pair, the node capacitors (pfet_01v8_lvt XA, then
+# pfet_01v8 XQ, each output's two in one n-well on that output, gates on a VDD bus), the loads
+# (two fingers each, in the VDD n-well across the row); the converter's dummy loads (stages 1-4)
+# sit in a row above. Layers: li and metal1 in the devices, metal1 rails and gate buses across the
+# row, metal2 for the verticals inside a column, metal3 for the links between stages.
 
 set out [file join [pwd] build ht_ring.gds]
 if {[info exists env(HT_RING_GDS)]} { set out $env(HT_RING_GDS) }
@@ -19,17 +20,20 @@ if {[info exists env(HT_RING_GDS)]} { set out $env(HT_RING_GDS) }
 set Wt 1.0;   set Lt 2.0     ;# tail unit Mt
 set Wc 1.0;   set Lc 0.5     ;# tail cascode Mc
 set Wp 2.0;   set Lp 0.5     ;# input pair
-set Wn 4.145; set Ln 2.5     ;# MOS node capacitor
-set Wl 0.42;  set Ll 1.0     ;# load (pfet_01v8_lvt)
+set Wa 5.84;  set La 5.84    ;# node capacitor, pfet_01v8_lvt
+set Wq 3.3;   set Lq 3.3     ;# node capacitor, pfet_01v8
+set Wl 1.3;   set Ll 2.85    ;# load (pfet_01v8_lvt), drawn as two fingers of Wl/2
+set nl 2
 set Wd 1.0;   set Ld 0.5     ;# converter dummy
-set Cm 5.155                 ;# MIM side
-set CW 16.5                  ;# column pitch (MIM capm to the next MIM's metal3 >= 1.34)
+set CW 18.4                  ;# column pitch (the two outputs' capacitor wells 1.27 apart)
 set DW 4.4                   ;# dummy column width
 
-# ---- geometry of the generated devices (nf 1, guard ring, its metal1 on the rail side) ----------
-# nfet (botc 0): channel 0.155 below the origin; gate pad W/2 + 0.275 above the channel centre;
-# ring metal1 W/2 + 0.475 below it. pfet (topc 0): channel 0.18 above the origin; gate pad
-# W/2 + 0.32 below; ring metal1 W/2 + 0.475 above. Source and drain strips at +-(L/2 + 0.145).
+# ---- geometry of the generated devices (guard ring, its metal1 on the rail side) ---------------
+# nfet (botc 0): channel 0.155 below the origin; gate pad W/2 + 0.275 above the channel centre; ring
+# metal1 W/2 + 0.475 below it; ring outside W/2 + 0.56 below, W/2 + 0.87 above. pfet (topc 0):
+# channel 0.18 above the origin; gate pad W/2 + 0.32 below; ring metal1 W/2 + 0.475 above; n-well
+# W/2 + 1.1 below and W/2 + 0.74 above, hw(L, nf) + 0.265 to the sides. One finger's source and
+# drain at +-(L/2 + 0.145); two fingers' drain in the middle, sources at +-(L + 0.29).
 set sn -0.155
 set sp 0.18
 proc sd {L} { return [expr {$L / 2.0 + 0.145}] }
@@ -86,19 +90,18 @@ proc dev {name gen x y llx lly args} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     magic::gencell sky130::$gen $name {*}$args
 }
-# nfet whose channel centre is at (x, c); pfet likewise; MIM by its origin
-proc nfet {name x c W L} {
+# nfet whose channel centre is at (x, c); pfet likewise (thin-oxide pfet_01v8 with lvt 0); nf fingers
+proc hw {L nf} { return [expr {($nf * $L + ($nf - 1) * 0.29) / 2.0 + 0.715}] }
+proc nfet {name x c W L {nf 1}} {
     global sn
-    dev $name sky130_fd_pr__nfet_01v8 $x [expr {$c - $sn}] [expr {-$L / 2 - 0.715}] [expr {-$W / 2 - 0.63}] \
-        w $W l $L nf 1 guard 1 viagb 100 botc 0 topc 1
+    dev $name sky130_fd_pr__nfet_01v8 $x [expr {$c - $sn}] [expr {-[hw $L $nf]}] [expr {-$W / 2 - 0.63}] \
+        w $W l $L nf $nf guard 1 viagb 100 botc 0 topc 1
 }
-proc pfet {name x c W L} {
+proc pfet {name x c W L {nf 1} {lvt 1}} {
     global sp
-    dev $name sky130_fd_pr__pfet_01v8_lvt $x [expr {$c - $sp}] [expr {-$L / 2 - 0.715}] [expr {-$W / 2 - 0.655}] \
-        w $W l $L nf 1 guard 1 viagt 100 topc 0 botc 1
-}
-proc mim {name x y C} {
-    dev $name sky130_fd_pr__cap_mim_m3_1 $x $y [expr {-$C / 2 - 0.93}] [expr {-$C / 2 - 0.2025}] w $C l $C
+    set gen [expr {$lvt ? "sky130_fd_pr__pfet_01v8_lvt" : "sky130_fd_pr__pfet_01v8"}]
+    dev $name $gen $x [expr {$c - $sp}] [expr {-[hw $L $nf]}] [expr {-$W / 2 - 0.655}] \
+        w $W l $L nf $nf guard 1 viagt 100 topc 0 botc 1
 }
 proc label_on {name layer x y} {
     global ox
@@ -108,142 +111,136 @@ proc label_on {name layer x y} {
     port make
 }
 
-# ---- rows: channel centres (nfet rings 0.4 apart, the pfet well 0.5 from the last nfet ring) ---
-# nfet ring: W/2 + 0.56 below and W/2 + 0.87 above the channel centre
+# ---- rows: channel centres (nfet rings 0.4 apart, a well 0.5 from an nfet ring, 1.27 between
+# wells of other nets) --------------------------------------------------------------------------
 set cA [expr {0.3 + $Wt / 2 + 0.56}]
 set cB [expr {$cA + $Wt / 2 + 0.87 + 0.4 + 0.56 + $Wc / 2}]
 set cC [expr {$cB + $Wc / 2 + 0.87 + 0.4 + 0.56 + $Wp / 2}]
-set cD [expr {$cC + $Wp / 2 + 0.87 + 0.4 + 0.56 + $Wn / 2}]
-set cE [expr {$cD + $Wn / 2 + 0.87 + 0.5 + 1.31}]
-set cF [expr {$cE + 0.95 + 0.5 + 0.56 + $Wd / 2}]
-# VSS rails (ring metal1 of each nfet row), VDD rail (load ring), gate buses
-foreach r {A B C D F} W [list $Wt $Wc $Wp $Wn $Wd] {
-    set rail$r [expr {[set c$r] - $W / 2 - 0.475}]
-}
-set railE [expr {$cE + $Wl / 2 + 0.475}]
+set cD [expr {$cC + $Wp / 2 + 0.87 + 0.5 + 1.1 + $Wa / 2}]
+set cE [expr {$cD + $Wa / 2 + 0.74 + 0.2 + 1.1 + $Wq / 2}]
+set cG [expr {$cE + $Wq / 2 + 0.74 + 1.27 + 1.1 + $Wl / (2 * $nl)}]
+set cF [expr {$cG + $Wl / (2 * $nl) + 0.74 + 0.5 + 0.56 + $Wd / 2}]
+# VSS rails (ring metal1 of each nfet row), ring metal1 of the pfet rows, gate buses
+foreach r {A B C F} W [list $Wt $Wc $Wp $Wd] { set rail$r [expr {[set c$r] - $W / 2 - 0.475}] }
+set ringD [expr {$cD + $Wa / 2 + 0.475}]               ;# XA's ring: the node
+set ringE [expr {$cE + $Wq / 2 + 0.475}]               ;# XQ's ring: the node
+set railG [expr {$cG + $Wl / (2 * $nl) + 0.475}]       ;# the loads' ring: VDD
 set bus_vbn  [expr {$cA + $Wt / 2 + 0.275}]
 set bus_vbnc [expr {$cB + $Wc / 2 + 0.275}]
 set pad_in   [expr {$cC + $Wp / 2 + 0.275}]
-set pad_cap  [expr {$cD + $Wn / 2 + 0.275}]
-set bus_vbp  [expr {$cE - $Wl / 2 - 0.32}]
+set bus_vddD [expr {$cD - $Wa / 2 - 0.32}]             ;# XA's gates: VDD
+set bus_vddE [expr {$cE - $Wq / 2 - 0.32}]             ;# XQ's gates: VDD
+set bus_vbp  [expr {$cG - $Wl / (2 * $nl) - 0.32}]
 set pad_dum  [expr {$cF + $Wd / 2 + 0.275}]
-set y_tail   [expr {($cB + $cC) / 2.0}]         ;# metal2 tail bus between the Mc and pair rows
-set y_mim    [expr {0.5 + 0.2 + $Cm / 2}]       ;# MIM centre; its metal3 reaches Cm/2 + 0.2 out
-set y_stack  $cC                                ;# node via stack to the MIM's top plate
-# link tracks (metal3) over the MOS capacitor row
+set y_tail   [expr {($cB + $cC) / 2.0}]                ;# metal2 tail bus between the Mc and pair rows
+# link tracks (metal3) over the XA row
 set tracks {}
 for {set i 0} {$i < 6} {incr i} { lappend tracks [expr {round(($cD - 2.1 + 0.85 * $i) * 100) / 100.0}] }
 
 # ---- x lanes in a column (mirror-symmetric about CW/2) ------------------------------------------
-set x_on  5.0                                   ;# outn vertical; outp at CW - x_on
-set x_in  4.5                                   ;# inp vertical; inn at CW - x_in
+set x_on  4.6                                   ;# outn vertical; outp at CW - x_on
+set x_in  [expr {$x_on - 0.5}]                  ;# inp vertical; inn at CW - x_in
 set x_p1  [expr {$x_on - [sd $Lp]}]             ;# XM1 (drain right); XM2 mirrored
-set x_l1  [expr {$x_on - [sd $Ll]}]             ;# XMbn (drain right); XMbp mirrored
-set x_n1  [expr {$x_on - 1.1}]                  ;# XNn, its gate pad under x_on
-set x_t   {2.25 6.25 10.25 14.25}               ;# tail stacks
-set x_mim 3.8                                   ;# left MIM origin; the right one at CW - 4.4
+set x_t   {2.9 7.1 11.3 15.5}                   ;# tail stacks
+set x_vdd [expr {$CW - 0.8}]                    ;# VDD tie between the buses
 proc mx {x} { global CW; return [expr {$CW - $x}] }
 
 # ===== one stage column, at x offset x0; device names carry the stage's name =====================
 load ht_ring
 proc stage {S x0} {
     global ox
-    foreach v {Wt Lt Wc Lc Wp Lp Wn Ln Wl Ll Cm CW cA cB cC cD cE railA railB railC railD railE
-               bus_vbn bus_vbnc bus_vbp pad_in pad_cap y_tail y_mim y_stack x_on x_in x_p1 x_l1
-               x_n1 x_t x_mim} { global $v }
+    foreach v {Wt Lt Wc Lc Wp Lp Wa La Wq Lq Wl Ll nl CW cA cB cC cD cE cG railA railB railC ringD
+               ringE railG bus_vbn bus_vbnc bus_vbp bus_vddD bus_vddE pad_in y_tail x_on x_in x_p1
+               x_t x_vdd} { global $v }
     set ox $x0
-# tails: Mt (source left to VSS, drain right), Mc above it (source right, drain left to the tail bus)
-set i 0
-foreach x $x_t {
-    incr i
-    nfet ${S}_Mt$i $x $cA $Wt $Lt
-    nfet ${S}_Mc$i $x $cB $Wc $Lc
-    set st [sd $Lt]
-    set sc [sd $Lc]
-    m1 [expr {$x - $st}] $cA [expr {$x - $st}] $railA             ;# Mt source to VSS
-    v1 [expr {$x + $st}] $cA                                        ;# Mt drain
-    m2 [expr {$x + $st}] $cA [expr {$x + $st}] $cB
-    m2 [expr {$x + $sc}] $cB [expr {$x + $st}] $cB
-    v1 [expr {$x + $sc}] $cB                                        ;# Mc source
-    v1 [expr {$x - $sc}] $cB                                        ;# Mc drain
-    m2 [expr {$x - $sc}] $cB [expr {$x - $sc}] $y_tail
-}
-m2 [expr {[lindex $x_t 0] - [sd $Lc]}] $y_tail [expr {[lindex $x_t end] - [sd $Lc]}] $y_tail
-# input pair: XM1 drain outn (right), XM2 drain outp (left); sources to the tail bus
-nfet ${S}_XM1 $x_p1 $cC $Wp $Lp
-nfet ${S}_XM2 [mx $x_p1] $cC $Wp $Lp
-foreach x [list [expr {$x_p1 - [sd $Lp]}] [mx [expr {$x_p1 - [sd $Lp]}]]] {
-    v1 $x $cC
-    m2 $x $y_tail $x $cC
-}
-# MOS node capacitors: source and drain to VSS, gate on the node
-nfet ${S}_XNn $x_n1 $cD $Wn $Ln
-nfet ${S}_XNp [mx $x_n1] $cD $Wn $Ln
-foreach x [list $x_n1 [mx $x_n1]] {
-    foreach s {-1 1} {
-        set xs [expr {$x + $s * [sd $Ln]}]
-        m1 $xs $cD $xs $railD
+    # tails: Mt (source left to VSS, drain right), Mc above it (source right, drain left to the tail bus)
+    set i 0
+    foreach x $x_t {
+        incr i
+        nfet ${S}_Mt$i $x $cA $Wt $Lt
+        nfet ${S}_Mc$i $x $cB $Wc $Lc
+        set st [sd $Lt]
+        set sc [sd $Lc]
+        m1 [expr {$x - $st}] $cA [expr {$x - $st}] $railA
+        v1 [expr {$x + $st}] $cA
+        m2 [expr {$x + $st}] $cA [expr {$x + $st}] $cB
+        m2 [expr {$x + $sc}] $cB [expr {$x + $st}] $cB
+        v1 [expr {$x + $sc}] $cB
+        v1 [expr {$x - $sc}] $cB
+        m2 [expr {$x - $sc}] $cB [expr {$x - $sc}] $y_tail
     }
-}
-# loads: source to VDD (up to the ring's metal1), drain on the node, gate on vbp
-pfet ${S}_XMbn $x_l1 $cE $Wl $Ll
-pfet ${S}_XMbp [mx $x_l1] $cE $Wl $Ll
-foreach x [list [expr {$x_l1 - [sd $Ll]}] [mx [expr {$x_l1 - [sd $Ll]}]]] {
-    m1 $x $cE $x $railE
-}
-# MIM node capacitors: top plate on the node, bottom plate (metal3, brought up on metal4) to VDD
-mim ${S}_XCn $x_mim $y_mim $Cm
-mim ${S}_XCp [mx 4.4] $y_mim $Cm
-# the nodes: a metal2 vertical from the pair's drain to the load's drain, via the capacitor's gate
-foreach x [list $x_on [mx $x_on]] {
-    v1 $x $cC
-    m2 $x $cC $x $cE
-    v1 $x [expr {$pad_cap + 0.05}]
-    m1 [expr {$x - 0.2}] $pad_cap [expr {$x + 0.2}] $pad_cap
-    v1 $x $cE
-    # stack to the MIM's top plate
-    v2 $x $y_stack
-    v3 $x $y_stack
-    m4 $x $y_stack $x [expr {$y_mim + $Cm / 2 - 0.5}]
-}
-# MIM bottom plates up to the VDD rail
-foreach xb [list [expr {$x_mim + $Cm / 2 + 0.67}] [expr {[mx 4.4] + $Cm / 2 + 0.67}]] {
-    m4 $xb [expr {$y_mim + $Cm / 2}] $xb $railE
-    v3 $xb $railE
-    v2 $xb $railE
-    v1 $xb $railE
-}
-# rails and gate buses across the column
-foreach y [list $railA $railB $railC $railD $railE] { m1 0 $y $CW $y }
-m1 0 $bus_vbn $CW $bus_vbn
-m1 0 $bus_vbnc $CW $bus_vbnc
-m1 0 $bus_vbp $CW $bus_vbp
-# input gates: a via beside each pad, its metal2 left to the top cell
-foreach x [list $x_in [mx $x_in]] {
-    m1 $x $pad_in [expr {$x < $CW / 2 ? $x + 0.3 : $x - 0.3}] $pad_in
-    v1 $x [expr {$pad_in + 0.05}]
-}
-# VSS rails tied at the column's left edge
-m2 0.2 $railA 0.2 $railD
-foreach y [list $railA $railB $railC $railD] { v1 0.2 $y }
+    m2 [expr {[lindex $x_t 0] - [sd $Lc]}] $y_tail [expr {[lindex $x_t end] - [sd $Lc]}] $y_tail
+    # input pair: XM1 drain outn (right), XM2 drain outp (left); sources to the tail bus
+    nfet ${S}_XM1 $x_p1 $cC $Wp $Lp
+    nfet ${S}_XM2 [mx $x_p1] $cC $Wp $Lp
+    foreach x [list [expr {$x_p1 - [sd $Lp]}] [mx [expr {$x_p1 - [sd $Lp]}]]] {
+        v1 $x $cC
+        m2 $x $y_tail $x $cC
+    }
+    # node capacitors, centred on the node's lane: source, drain and ring on the node, gate on VDD
+    foreach side {n p} x [list $x_on [mx $x_on]] {
+        pfet ${S}_XA$side $x $cD $Wa $La 1 1
+        pfet ${S}_XQ$side $x $cE $Wq $Lq 1 0
+        foreach k {-1 1} {
+            m1 [expr {$x + $k * [sd $La]}] $cD [expr {$x + $k * [sd $La]}] $ringD
+            m1 [expr {$x + $k * [sd $Lq]}] $cE [expr {$x + $k * [sd $Lq]}] $ringE
+        }
+        # one n-well for the node's two capacitors
+        rect nwell [expr {$x - [hw $La 1] - 0.265}] [expr {$cD + $Wa / 2}] \
+            [expr {$x + [hw $La 1] + 0.265}] [expr {$cE - $Wq / 2}]
+    }
+    # loads, two fingers: drain (middle) on the node, sources to VDD, gates on vbp
+    foreach side {n p} x [list $x_on [mx $x_on]] {
+        pfet ${S}_XMb$side $x $cG [expr {$Wl / $nl}] $Ll $nl 1
+        foreach k {-1 1} {
+            set xs [expr {$x + $k * ($Ll + 0.29)}]
+            m1 $xs $cG $xs $railG
+        }
+    }
+    # the nodes: a metal2 vertical from the pair's drain to the load's drain, via both capacitors' rings
+    foreach x [list $x_on [mx $x_on]] {
+        v1 $x $cC
+        m2 $x $cC $x $cG
+        v1 $x $ringD
+        v1 $x $ringE
+        v1 $x $cG
+    }
+    # rails and buses across the column
+    foreach y [list $railA $railB $railC $railG $bus_vbn $bus_vbnc $bus_vbp $bus_vddD $bus_vddE] {
+        m1 0 $y $CW $y
+    }
+    # input gates: a via beside each pad, its metal2 left to the top cell
+    foreach x [list $x_in [mx $x_in]] {
+        m1 $x $pad_in [expr {$x < $CW / 2 ? $x + 0.3 : $x - 0.3}] $pad_in
+        v1 $x [expr {$pad_in + 0.05}]
+    }
+    # VSS rails tied at the column's left edge; VDD buses tied near its right edge
+    m2 0.2 $railA 0.2 $railC
+    foreach y [list $railA $railB $railC] { v1 0.2 $y }
+    m2 $x_vdd $bus_vddD $x_vdd $railG
+    foreach y [list $bus_vddD $bus_vddE $railG] { v1 $x_vdd $y }
     set ox 0.0
 }
 
 # ===== a dummy column at x offset x0 (every device shorted to its rail) ==========================
 proc dummy {S x0} {
     global ox
-    foreach v {Wt Lt Wc Lc Wp Lp Wn Ln Wl Ll DW cA cB cC cD cE railA railB railC railD railE railF} { global $v }
+    foreach v {Wt Lt Wc Lc Wp Lp Wa La Wq Lq Wl Ll nl DW cA cB cC cD cE cG railA railB railC railG
+               bus_vddD bus_vddE} { global $v }
     set ox $x0
-set xd [expr {$DW / 2}]
-foreach r {A B C D} W [list $Wt $Wc $Wp $Wn] L [list $Lt $Lc $Lp $Ln] {
-    nfet ${S}_D$r $xd [set c$r] $W $L
-    rect metal1 [expr {$xd - $L / 2 - 0.26}] [set rail$r] [expr {$xd + $L / 2 + 0.26}] [expr {[set c$r] + $W / 2 + 0.39}]
-}
-pfet ${S}_DE $xd $cE $Wl $Ll
-rect metal1 [expr {$xd - $Ll / 2 - 0.26}] [expr {$cE - $Wl / 2 - 0.435}] [expr {$xd + $Ll / 2 + 0.26}] $railE
-foreach y [list $railA $railB $railC $railD $railE $railF] { m1 0 $y $DW $y }
-m2 0.2 $railA 0.2 $railF
-foreach y [list $railA $railB $railC $railD $railF] { v1 0.2 $y }
+    set xd [expr {$DW / 2}]
+    foreach r {A B C} W [list $Wt $Wc $Wp] L [list $Lt $Lc $Lp] {
+        nfet ${S}_D$r $xd [set c$r] $W $L
+        rect metal1 [expr {$xd - $L / 2 - 0.26}] [set rail$r] [expr {$xd + $L / 2 + 0.26}] \
+            [expr {[set c$r] + $W / 2 + 0.39}]
+    }
+    # a load finger, tied to VDD
+    pfet ${S}_DG $xd $cG [expr {$Wl / $nl}] $Ll 1 1
+    rect metal1 [expr {$xd - $Ll / 2 - 0.26}] [expr {$cG - $Wl / (2 * $nl) - 0.435}] \
+        [expr {$xd + $Ll / 2 + 0.26}] $railG
+    foreach y [list $railA $railB $railC $railG] { m1 0 $y $DW $y }
+    m2 0.2 $railA 0.2 $railC
+    foreach y [list $railA $railB $railC] { v1 0.2 $y }
     set ox 0.0
 }
 
@@ -262,11 +259,13 @@ foreach s {S1 S2 S3 S4} i {1 2 3 4} {
     foreach side {n p} x [list [expr {$x0 + $x_on}] [expr {$x0 + [mx $x_on]}]] {
         nfet XD$i$side $x $cF $Wd $Ld
         foreach k {-1 1} { m1 [expr {$x + $k * [sd $Ld]}] $cF [expr {$x + $k * [sd $Ld]}] $railF }
-        m2 $x $cE $x $pad_dum
+        m2 $x $cG $x $pad_dum
         v1 $x $pad_dum
     }
 }
-foreach s $order { v1 [expr {[col $s] + 0.2}] $railF; m2 [expr {[col $s] + 0.2}] $railD [expr {[col $s] + 0.2}] $railF }
+foreach s $order { v1 [expr {[col $s] + 0.2}] $railF; m2 [expr {[col $s] + 0.2}] $railC [expr {[col $s] + 0.2}] $railF }
+# the loads' n-well (VDD) across the row
+rect nwell [expr {-$DW}] [expr {$cG - $Wl / (2 * $nl) - 1.1}] [expr {$xend + $DW}] [expr {$cG + $Wl / (2 * $nl) + 0.74}]
 # links on metal3: stage k's outp -> stage k+1's inp, outn -> inn; S5 back to S1 crossed
 proc link {from to tp tn cross} {
     global x_on x_in tracks pad_in
@@ -298,12 +297,13 @@ link S4 S5 2 3 0
 set l5 [link S5 S1 4 5 1]
 # the replica: inp to VDD, inn to VSS; outn is vrep
 set xr [col R]
-m2 [expr {$xr + $x_in}] $pad_in [expr {$xr + $x_in}] $railE
-v1 [expr {$xr + $x_in}] $railE
-m2 [expr {$xr + [mx $x_in]}] $pad_in [expr {$xr + [mx $x_in]}] $railD
-v1 [expr {$xr + [mx $x_in]}] $railD
+m2 [expr {$xr + $x_in}] $pad_in [expr {$xr + $x_in}] $bus_vddD
+v1 [expr {$xr + $x_in}] $bus_vddD
+set xt [expr {$xr + [mx $x_in] + 1.2}]
+m1 [expr {$xr + [mx $x_in]}] $pad_in $xt $pad_in
+m1 $xt $pad_in $xt $railC
 # ports
-label_on VDD metal1 [expr {$xend / 2}] $railE
+label_on VDD metal1 [expr {$xend / 2}] $railG
 label_on VSS metal1 [expr {$xend / 2}] $railA
 label_on vbn metal1 [expr {$xend / 2 + 1}] $bus_vbn
 label_on vbnc metal1 [expr {$xend / 2 + 1}] $bus_vbnc
