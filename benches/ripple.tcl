@@ -6,7 +6,9 @@
 # nearest the nearest integer ratio of 50 MHz at the corner's temperature (findings SR5, SR11: 5:1 at
 # tt, 6:1 at ss, 4:1 at ff), found from the trimmed code's frequency there and the trim search's reads
 # at 27 C. The shift of each code is |f_ripple / f_clean - 1|; the worst is printed, turned into C with
-# the nominal curve's slope at the corner's temperature (DR4). Runs go RIPPLE_JOBS at once (4).
+# the nominal curve's slope at the corner's temperature (DR4). Runs go RIPPLE_JOBS at once (4). Both
+# runs step at most 0.5 ns: at the 5 ns of the other benches the time points lock to the ripple's
+# edges and read a pull of ~0.6 % with no ripple at all (doc/failures.md).
 #
 # In the trimmed code's two runs the counter's first flop (sky130_fd_sc_hd__dfrbp_1 as a toggle, as
 # ht_counter's bit 0) loads clk_ring, and clk_ring's rising crossings of VDD/2 (runt pulses included)
@@ -57,7 +59,7 @@ $load
 Ikick 0 xdut.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control
 save v(xdut.ringp) v(xdut.ringn) [expr {$flop ? "v(clk)" : ""}]
-tran 5n [format %.4gu [expr {$tstop * 1e6}]]
+tran 5n [format %.4gu [expr {$tstop * 1e6}]] 0 0.5n
 meas tran ta when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=1
 meas tran tb when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=$n2
 let fr = $ncyc / (tb - ta)

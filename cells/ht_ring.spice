@@ -4,8 +4,8 @@
 * into stage 1) plus one replica stage, all drawn from one stage cell, ht_ring_stage.
 * Stage: NMOS differential pair; tail = 4 tail unit stacks of the shared definition (Mt W=1 L=2 on vbn,
 * Mc W=1 L=0.5 on vbnc, each 1 uA at code 64) drawn as separate instances; on each side a load of a
-* pfet_01v8_lvt on vbp (triode at 4 uA); a node capacitor
-* (MIM to VDD and NMOS gate cap to VSS) on each output.
+* pfet_01v8_lvt on vbp (triode at 4 uA); a node capacitor (two PMOS in accumulation, gate on VDD)
+* on each output.
 * Replica: the same stage with inp at VDD and inn at VSS (fully switched, as the ring's static state),
 * its low-side output is vrep; ht_rbamp drives vbp so that vrep = vswref = VDD - 0.40 V.
 * The low level sets the swing: Vsw = VDD - vrep; f ~ I / (C * Vsw).
@@ -16,32 +16,15 @@
 *        vrep      replica low-side output, to ht_rbamp's + input (gate load only)
 *        outp outn stage 5's outputs, to ht_d2s's input pair (nfet_01v8 W=1 L=0.5 per side)
 * Current (tt, 1.8 V, 27 C, code 64): ring 5 x 4 uA = 20.0 uA, replica 4.0 uA; all from the tails.
-* Frequency: 10.00 MHz at tt, 1.8 V, 27 C, code 64 with the real blocks (trim bench: untrimmed 100.01 %).
 *
-* The load (ring3: a plain pfet_01v8_lvt on vbp, no resistor, no diode device):
-*  The replica loop must hold Vsw over the whole tail range of corners and codes: 1.79 uA (ss -40 C
-*  code 0) .. 5.8 uA (ss 125 C code 127) .. 8.7 uA (ff 125 C code 127), with vbp between ht_rbamp's
-*  follower ceiling (VDD - 0.76 V: 0.83 V ss -40 C, 1.04 V tt, 1.23 V ff) and ~0.2 V. A resistor beside
-*  the vbp device carries ~Vsw/R at every current, so the device must cover a wider current ratio:
-*  with 200 kohm the resistor alone fell short of Vsw at the low end (loop railed at ss code 0), with
-*  300..500 kohm and a stronger device the low end needed vbp above the ceiling (tt/ff code 0 railed).
-*  Without the resistor one device spans it (real blocks, loop bench): vbp 0.61/0.46 V at ss -40 C
-*  codes 0/127, 0.35 V at ss 125 C code 118, 1.05 V at ff code 0, 0.88 V at tt code 0.
-*  Cost: the own coefficient (tails and Vsw fixed, ideal bias) is -0.070 %/C (-0.043 with the
-*  resistor); a 1 Mohm resistor gained only 0.004 %/C and cost the ff code-0 loop gain (11 -> fail).
-*  Vsw at ss, 1.57 V, -40 C, 4 uA: Vsg - |Vt| = 0.53 V >= Vsw + 50 mV (triode); at 1.8 uA (code 0) the
-*  device is saturated at the low level (0.35 V), which the loop still regulates.
+* Load: a plain pfet_01v8_lvt on vbp a side (no resistor, no diode device), in triode at the low
+*  level. The replica loop holds Vsw over the whole tail range of corners and codes (1.8 uA at ss
+*  -40 C code 0 to 8.7 uA at ff 125 C code 127) with vbp between ht_rbamp's follower ceiling
+*  (VDD - 0.76 V) and its sink's floor (~0.2 V), which sets the load's W/L.
 *
-* Node capacitor: ~40 % MIM to VDD + ~60 % NMOS gate cap to VSS (by frequency share).
-*  - Spread: MIM is +-11.5 % at the cap corners, the MOS cap ~+-4 %. With MIM alone the untrimmed f was
-*    75.0 % (ss) .. 142.7 % (ff), and the ss part could not be trimmed (DAC reaches ~130 % of code 64);
-*    all MOS cap: 84.3 .. 123.8 %; this mix: 79.6 .. 131.2 %.
-*  - Supply: a cap to VDD moves with the supply and needs no load charge; a cap to VSS must be recharged
-*    through the loads when VDD steps, and its inversion capacitance grows with the gate voltage.
-*    tt, ideal bias, 1.62 -> 1.98 V: MIM alone +0.26 %, MOS alone -0.69 %, this mix -0.25 %;
-*    100 mVpp 50 MHz square ripple: MIM 0.00 %, MOS +0.29 %, this mix +0.12 % (ff 125 C: -0.24 %, +0.09 %).
-*  - The mix is the most MOS cap that keeps the ripple shift well under 1 C at ~0.2-0.25 %/C.
-*  Layout: MIM bottom plate (metal3) on VDD, top plate (metal4) on the output; the MOS caps sit under the MIM caps.
+* Node capacitor: pfet_01v8 and pfet_01v8_lvt in accumulation, gates on VDD, the rail that the swing
+*  is referred to; at the output only the pair's drains, the converter's (or dummy's) gate and the
+*  capacitors' n-well junction are referred to VSS.
 *
 * Dummies: stages 1-4 carry on each output a dummy of ht_d2s's input device (nfet_01v8 W=1 L=0.5,
 * gate on the output, S/D/B at VSS) so that all five stages see the same load; stage 5 carries the real
@@ -49,8 +32,7 @@
 
 .subckt ht_ring_stage VDD VSS inp inn outp outn vbn vbnc vbp
 * input pair: W=2 keeps Vgs low (tail at >= 0.56 V at ss, 1.57 V, -40 C, so the tail stacks keep
-* Vds - Vdsat >= 70 mV) and switches fully with 0.35 V of input swing; L=0.5 for matching
-* (W=1 or W=4 moves the ring's own coefficient by < 0.002 %/C)
+* Vds - Vdsat >= 70 mV) and switches fully with 0.33 V of input swing; L=0.5 for matching
 XM1 outn inp tail VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2 outp inn tail VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail: 4 unit stacks of the shared definition (4 uA at code 64), separate instances for mismatch
@@ -62,20 +44,23 @@ XMc3 tail vbnc t3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMt3 t3 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMc4 tail vbnc t4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt4 t4 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* load: one pfet_01v8_lvt on vbp per side, W/L = 0.42 (W=0.42 L=1, 0.42 um2 of gate, half the old
-* channel charge). W/L from the vbp window: W=0.5 L=1 left ff code 0 at vbp 1.09 V (loop gain 11,
-* too near the 1.23 V ceiling); W=0.42 L=1.5 let vbp reach 0 V at ss 125 C, 6 uA. This size: loop
-* gain >= 24 at every corner/code, vbp 0.35 V at ss 125 C code 118, 0.37 V at ss 1.57 V -40 C 4 uA
-XMbn outn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMbp outp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* node capacitors, ~40 % of the frequency-setting charge: MIM to VDD, 5.155 x 5.155 um (~53 fF);
-* re-sized with the NMOS part (x1.10 both) for 10.00 MHz at tt code 64 after the load change
-XCn outn VDD sky130_fd_pr__cap_mim_m3_1 w=5.155 l=5.155
-XCp outp VDD sky130_fd_pr__cap_mim_m3_1 w=5.155 l=5.155
-* node capacitors, ~60 %: NMOS gate cap to VSS (gate on the output at 1.4..1.8 V, well inverted),
-* W=4.145 L=2.5 (~88 fF); the total sized by the trim bench for 10.00 MHz at tt, code 64
-XNn VSS outn VSS VSS sky130_fd_pr__nfet_01v8 W=4.145 L=2.5 nf=1 ad=1.202 as=1.202 pd=8.87 ps=8.87
-XNp VSS outp VSS VSS sky130_fd_pr__nfet_01v8 W=4.145 L=2.5 nf=1 ad=1.202 as=1.202 pd=8.87 ps=8.87
+* load: one pfet_01v8_lvt on vbp per side; W/L = 0.46 from the vbp window (ss/sf 125 C, 1.62 V,
+* code 127 at the sink's floor, fs 125 C, 1.98 V, code 0 below the follower's ceiling); W=1.3 L=2.85,
+* 3.7 um2: sigma(Vt) 7.2 mV (13.89 mV*um), a third of 0.42 um2's. Its channel charge on the output
+* grows as it goes deeper into triode (hot, high current): a node capacitance rising with temperature
+XMbn outn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.3 L=2.85 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMbp outp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.3 L=2.85 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* node capacitors, all MOS in accumulation with the gate on VDD and S/D/well on the output (Vgb 0 to
+* 0.4 V): referred to VDD like the swing, so supply ripple needs no load charge to reach the node, and
+* MOS only, so their shares do not move with the cap corner (MIM moves +-11.5 % there).
+* pfet_01v8, 3.3 x 3.3 um (~55 fF mean over the swing): its capacitance falls as it warms, which
+* cancels the load's coefficient above; its share against the lvt one sets that balance
+XQn outn VDD outn outn sky130_fd_pr__pfet_01v8 W=3.3 L=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XQp outp VDD outp outp sky130_fd_pr__pfet_01v8 W=3.3 L=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+* pfet_01v8_lvt, 5.84 x 5.84 um (~75 fF): temperature-flat; the total sets 10.00 MHz at tt, 1.8 V,
+* 27 C, code 64. Layout: XQ and XA of one output share one n-well on that output
+XAn outn VDD outn outn sky130_fd_pr__pfet_01v8_lvt W=4.67 L=4.67 nf=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92
+XAp outp VDD outp outp sky130_fd_pr__pfet_01v8_lvt W=4.67 L=4.67 nf=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92
 .ends ht_ring_stage
 
 .subckt ht_ring VDD VSS vbn vbnc vbp vrep outp outn

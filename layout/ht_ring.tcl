@@ -20,7 +20,7 @@ if {[info exists env(HT_RING_GDS)]} { set out $env(HT_RING_GDS) }
 set Wt 1.0;   set Lt 2.0     ;# tail unit Mt
 set Wc 1.0;   set Lc 0.5     ;# tail cascode Mc
 set Wp 2.0;   set Lp 0.5     ;# input pair
-set Wa 5.84;  set La 5.84    ;# node capacitor, pfet_01v8_lvt
+set Wa 4.67;  set La 4.67    ;# node capacitor, pfet_01v8_lvt
 set Wq 3.3;   set Lq 3.3     ;# node capacitor, pfet_01v8
 set Wl 1.3;   set Ll 2.85    ;# load (pfet_01v8_lvt), drawn as two fingers of Wl/2
 set nl 2
