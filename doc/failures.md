@@ -203,3 +203,57 @@ Runs in the bias chain's run folder (block decks over seeds 1..10, `signoff sim 
 - **Iref goes as 1/R^2.01** (the core in strong inversion): the resistor corner alone moves the
   tail current 0.69..1.40 x; with a 7-bit DAC, reach (B ≤ 65) and the largest step ≤ 0.9 %
   (B + lowest code ≥ 103) cannot both hold over the crossings' 75..138 % (finding SR3). Open.
+- **The reference's supply rejection at the hot corner** (first round's cell): Iref moved 7.8 % and
+  VDD − vswref 4.2 % over 1.62..1.98 V at ff, 125 C. Cause: the left branch needs the mirror's and its
+  cascode's Vsd(sat) over nc, about 1.73 V at ff, 125 C: the cascodes left saturation below ~1.8 V.
+  Fix: mirror units W=2 L=16, PMOS cascodes W=48 L=4, smaller Rp and Rn, wider NMOS cascodes: every
+  device saturated at ff, 125 C, 1.62 V; Iref spans 0.65 %, the supply row at ff 0.41 C.
+- **A wider setting pair** (moderate inversion, for a smaller exponent of 1/R and supply span): the
+  supply span fell to 0.34..0.42 % but Iref's slope fell from +0.315 to +0.20..0.25 %/C: the +0.31 %/C
+  comes from deep strong inversion at long L. Withdrawn.
+- **Settling with the wider mirror**: Iref within 1 % at 6.42 us at ss (from 4.31 us): a 4..6x overshoot
+  after the injector, then the core's own slow mode (τ ≈ 0.9 us). A weaker injector, a stronger
+  turn-off and smaller cascodes left it at 5.8..12 us (block deck).
+
+## Second round: ht_ring (SR2, SR5, SR10)
+Runs in the ring's run folder (an ideal-bias block bench: ideal tail current at +0.33 %/C into a copy
+of the tail unit diode, ideal 0.40 V swing, an integrating loop on vbp; `signoff sim ... tempsweep`).
+- **Ideal loop unbounded**: a false operating point at sf (vbp −9.3 V). Fix: vbp clamped to the rails
+  (also in benches/ring_block.sp).
+- **Own coefficient read with a flat tail current**: −0.071 %/C at tt, half the review's −0.120: f goes
+  as I^0.87, so the current's +0.33 %/C adds (γ − 1)·0.33 = −0.043 %/C. The bench drives the tail with
+  +0.33 %/C.
+- **Larger loads at the same W/L** (W=0.84 L=2 / W=1 L=2.4 / W=1.5 L=3.6): own coefficient −0.114 →
+  −0.136 / −0.152 / −0.188 %/C at tt. Cause: the load's channel charge on the output grows as it goes
+  deeper into triode (hot, high current).
+- **A more linear (lower W/L) load** (W=0.42 L=1.5, W=0.84 L=2.8): −0.084 / −0.122 %/C, but vbp railed
+  at ss and sf, 125 C, 1.62 V, code 127: the tail current spans ~4x over corners and codes, which
+  W/L ≈ 0.42 already stretches across the amplifier's output window.
+- **A series res_high_po in the load** (~93 kohm): the loop railed at every corner (I·R alone exceeds
+  Vsw at 4 uA; one small enough for 8.7 uA carries a current-dependent 17..37 % of the swing).
+- **A pfet_01v8 accumulation capacitor beside the MIM**: own coefficient +0.003 %/C at tt but spread
+  0.049 %/C over corners; whole core: error 6.12 C over 0..100 C at ss. Cause: the MIM moves ±11.5 %
+  with the cap corner and the PMOS capacitor does not, so the compensating share moved with it.
+  Fix: no MIM; the flat part is a pfet_01v8_lvt accumulation capacitor: own coefficient −0.007..+0.010
+  %/C at tt, ss, ff, sf, fs (was −0.092..−0.130).
+- **Ripple pull at the 5 ns step**: 0.52 to 0.60 % at tt, 5:1, with the old or new ring, a filtered
+  supply or a ripple of zero amplitude. Cause: the ripple source's breakpoints every 10 ns set the
+  time steps, while the clean run has none. With a 0.5 ns maximum step the zero-amplitude pull is
+  0.003 %, the real one 0.114 % (old ring) and 0.001 % (new ring) at +0.6 % detuning. Fix: the ripple
+  bench steps at most 0.5 ns.
+- **A tail-to-VDD capacitor** (20 / 60 fF), tried while that artefact was taken for coupling: no
+  change at 20 fF, +13 % frequency at 60 fF. Dropped.
+- **Mismatch, tt, ten seeds** (schematic ring): slope 0.301..0.394 %/C (−11..+16 % of nominal),
+  error over 0..100 C 0.42..9.73 C, three samples over 5 C, one below the curve's −55 C point at
+  −40 C (before: worst 23.9 C, five below). The worst samples are those whose VDD − vswref (0.357 /
+  0.382 / 0.435 V against 0.40) and vrep − vswref (+5 to +6 mV) move most: ht_iref's swing diode and
+  divider, and ht_rbamp's lvt mirror. Open (`temp_error_0_100_mismatch`).
+
+## Layout: the drawn ring ran 17 % slower than its schematic
+- Seen: the ring block bench (`signoff sim signoff/ht_ring.toml ringblock`) read 8.07 MHz extracted
+  against 9.67 MHz on the schematic at tt.
+- Cause: about 25 fF more on each output: the capacitors' n-well to the substrate (12.8 fF to VSS on
+  n1), wiring to VDD (7.7 fF) and the links' coupling (~4 fF).
+- Fix: the lvt capacitor from 5.84 to 4.67 um a side (the temperature-flat share, so the pfet_01v8
+  share that cancels the own coefficient stays): the whole core reads 99.95 % of 10 MHz at code 64
+  on the extracted ring (trim bench, tt).
