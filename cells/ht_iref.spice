@@ -39,8 +39,8 @@ XMP2u2 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.5
 XMP2u3 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2u4 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2u5 x2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1c nc pc x1 VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; cascode, weak inversion (W/L = 12, low Vdsat); L=4 for gm*ro: its Vsd follows VDD
-XMP2c pg pc x2 VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; same as XMP1c
+XMP1c nc pc x1 VDD sky130_fd_pr__pfet_01v8_lvt W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; cascode, weak inversion (W/L = 12, low Vdsat); L=3: gm*ro for supply rejection (its Vsd follows VDD) against the gate area on pc, which slows the core's settling
+XMP2c pg pc x2 VDD sky130_fd_pr__pfet_01v8_lvt W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; same as XMP1c
 XRp pg pc VSS sky130_fd_pr__res_high_po w=0.35 l=50   ; ~47 kohm: I*Rp ~0.09 V sets the mirror's Vsd under its cascodes (just over its Vsd(sat))
 * ---- NMOS setting pair, K = 4, and its cascodes
 XRn nc ng VSS sky130_fd_pr__res_high_po w=0.35 l=15   ; ~14 kohm: lifts nc just enough above ng for XM1/XM2's Vdsat; small, as nc sets XMP1c's Vsd at ff 125 C 1.62 V
@@ -71,7 +71,7 @@ XRs rs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=157.4          ; ~75 kohm sets
 XMP3u0 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 3 units of XMP1's -> 1.0 uA
 XMP3u1 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3u2 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3c nbias pc x3 VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=4 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; half of XMP1c: same Vsd on XMP3 as on XMP1/2
+XMP3c nbias pc x3 VDD sky130_fd_pr__pfet_01v8_lvt W=18 L=3 ad=5.22 as=5.22 pd=36.58 ps=36.58   ; half of XMP1c: same Vsd on XMP3 as on XMP1/2
 XMnb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; the shared nbias unit (brief): diode carrying Iref
 * ---- vswref: lvt diode at ~1.5 uA with a res_high_po divider across its Vsg
 XMPd vg vg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=12 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; Vsg ~ 0.80 V; 48 um2 (W/L 1/3 as before): sigma(Vt) ~2 mV, 0.25 % of the swing
@@ -84,4 +84,6 @@ XMs   k ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 p
 XMSp  s nc VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; weak pull-up, lvt so it still lifts s at ss -40 C low VDD; ~70 nA once started (tt)
 XMSd  s ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; copy of XM1: holds s at ~0 V once the core runs (triode by design)
 XMSi  pg s VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; injector: pulls pg (the mirror gates) straight to VSS while s is high; was pc->nc, whose current was limited by the ng diode near Vt (8 us at ss -40 C); off (Vgs ~0) once started
+* ---- settling: a lead on the left branch's mirror drain speeds the core's slow mode (pg, pc, ng); more rings
+XCx x1 VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=40   ; ~3 pF MIM (linear, over the mirror): critically damped at ss -40 C; about 4 pF rings
 .ends ht_iref
