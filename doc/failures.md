@@ -257,3 +257,18 @@ of the tail unit diode, ideal 0.40 V swing, an integrating loop on vbp; `signoff
 - Fix: the lvt capacitor from 5.84 to 4.67 um a side (the temperature-flat share, so the pfet_01v8
   share that cancels the own coefficient stays): the whole core reads 99.95 % of 10 MHz at code 64
   on the extracted ring (trim bench, tt).
+
+## Second round: ht_iref's settling (SR7)
+Runs in the reference's third run folder (block deck at ss, −40 C, 1.62 V, 1 us ramp; the settle bench).
+- **A bounded injector** (a resistor in XMSi's source, 50 k..1 M, or a weaker XMSi): Iref within 1 %
+  at 4.2..10 us (strong injector 5.84 us): too little current leaves pg and pc (~8 pF of gates) high for
+  longer, and the core then rises with the same ~1 us tail. Cause: the core's own slow mode.
+- **An NMOS-side start-up** (a pfet from VDD into ng or nc, switched by s): 1 % only after 9 us or
+  never in 10 us: XMSd turns s off as ng nears Vt, and the core climbs at its weak-inversion current.
+- **A lead capacitor on the mirror's drain x1**: a kick at pg showed τ = 1.02 us; a capacitor to VSS on
+  x1 speeds that mode (on pg, pc, ng or nc it slows it, 0.22..0.38 us/pF): 3 pF gives τ ≈ 0.5 us,
+  4..5 pF rings, 10 pF oscillates. Kept: a 3 pF MIM to VSS (an ideal one to VDD rang step to step).
+- **PMOS cascodes W=24 L=2** with the lead: settle 4.04 us at ss, but Iref's span over the supply at
+  ff, 125 C rose 0.65 → 0.79 % (low gm·ro). Kept W=36 L=3: settle 4.28 / 4.21 / 4.99 us at ss / tt /
+  ff (from 7.06 / 7.73 / 7.46), Iref's span 0.69 %. Still open: a start-up that hands over near the
+  final current (the injector overshoots 4..10x).
