@@ -60,7 +60,7 @@ curve: counter
 CROSSINGS = tt_rchi tt_rclo ss_rchi ss_rclo ff_rchi ff_rclo sf_rchi sf_rclo fs_rchi fs_rclo sf fs ff_1v62
 crossings: counter
 	signoff sim benches/crossings/crossings.toml trim tempsweep supply loop --corner $$(echo $(CROSSINGS) | tr ' ' ,) \
-	  --samples 0 --out build/crossings
+	  --samples 0 -j $$(nproc) --out build/crossings
 	python3 tools/crossings_table.py build/crossings > doc/crossings.md
 
 clean:
