@@ -57,8 +57,8 @@ XMbp outp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.3 L=2.85 nf=1 ad=0.377 as=
 * cancels the load's coefficient above; its share against the lvt one sets that balance
 XQn outn VDD outn outn sky130_fd_pr__pfet_01v8 W=3.3 L=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 XQp outp VDD outp outp sky130_fd_pr__pfet_01v8 W=3.3 L=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
-* pfet_01v8_lvt, 5.84 x 5.84 um (~75 fF): temperature-flat; the total sets 10.00 MHz at tt, 1.8 V,
-* 27 C, code 64. Layout: XQ and XA of one output share one n-well on that output
+* pfet_01v8_lvt, 4.67 x 4.67 um (~48 fF): temperature-flat; with the drawn ring's wiring and wells
+* the total sets 10.00 MHz at tt, 1.8 V, 27 C, code 64. Layout: XQ and XA of one output share one n-well on that output
 XAn outn VDD outn outn sky130_fd_pr__pfet_01v8_lvt W=4.67 L=4.67 nf=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92
 XAp outp VDD outp outp sky130_fd_pr__pfet_01v8_lvt W=4.67 L=4.67 nf=1 ad=1.3543 as=1.3543 pd=9.92 ps=9.92
 .ends ht_ring_stage
