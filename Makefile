@@ -58,10 +58,13 @@ curve: counter
 
 # crossings (outside CI): the MOS corners against the passives, and ff at 1.62 V, for doc/crossings.md
 CROSSINGS = tt_rchi tt_rclo ss_rchi ss_rclo ff_rchi ff_rclo sf_rchi sf_rclo fs_rchi fs_rclo sf fs ff_1v62
-crossings: counter
+# the table is written even when runs fail (it lists them), and the target then fails with them
+crossings: counter layout
+	rc=0
 	signoff sim benches/crossings/crossings.toml trim tempsweep supply loop --corner $$(echo $(CROSSINGS) | tr ' ' ,) \
-	  --samples 0 -j $$(nproc) --out build/crossings
+	  --samples 0 -j $$(nproc) --out build/crossings || rc=$$?
 	python3 tools/crossings_table.py build/crossings > doc/crossings.md
+	exit $$rc
 
 clean:
 	rm -rf build
