@@ -34,10 +34,11 @@ XM6 vbp oa VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=1
 * its operating point (with one unit M6 cut off, oa ran to VDD and vbp undershot on its return);
 * L=4 for output resistance and a floor of ~0.2 V on vbp
 XM7 vbp nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Miller compensation: Cc ~0.8 pF (MIM, bias-independent) sets the integral part; Rz ~230 kohm
-* puts its zero near the crossover and sets the proportional gain against the replica's gm_L/C
-XRz vbp cz VSS sky130_fd_pr__res_high_po w=0.35 l=250
-XCc cz oa sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Miller compensation: Cc ~1.2 pF (MIM, bias-independent) sets the integral part; Rz ~170 kohm
+* puts its zero near the crossover and sets the proportional gain against the replica's gm_L/C (the
+* ring's 44 um2 of load gates on vbp)
+XRz vbp cz VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XCc cz oa sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * vbp decoupling to VDD (~0.3 pF, with the load gates): keeps vbp quiet at the ring's frequency
 * (less coupled onto nbias); no larger, as it lowers the second stage's pole; M6's source is VDD,
 * so vbp follows supply ripple through it as well

@@ -272,3 +272,11 @@ Runs in the reference's third run folder (block deck at ss, −40 C, 1.62 V, 1 u
   ff, 125 C rose 0.65 → 0.79 % (low gm·ro). Kept W=36 L=3: settle 4.28 / 4.21 / 4.99 us at ss / tt /
   ff (from 7.06 / 7.73 / 7.46), Iref's span 0.69 %. Still open: a start-up that hands over near the
   final current (the injector overshoots 4..10x).
+
+## Replica loop: 28 degrees at ss once the ring's larger loads and the drawn ring landed
+- Seen: loop bench at ss (`signoff sim signoff/hortherm.toml loop --corner ss`): 57 / 37 / 28 deg at
+  codes 0 / 64 / 127, crossover up to 4.1 MHz (the amplifier was tuned on the first ring's 5 um2 of
+  load gates on vbp; the ring now puts 44 um2 there).
+- Fix: Miller Cc 20 → 24 um a side and Rz 250 → 180 squares: 74.2 / 77.5 / 87.8 deg at ss / tt / ff,
+  65..79 deg at the crossings tried (sf_rchi, ss_rclo, sf, tt_rchi); settle row 4.12 us at ss
+  (4.00 us before). Cc 28 um with Rz 150 squares held 71 deg but settled in 5.15 us at ss.
