@@ -22,10 +22,10 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 
 | block | file | what it is |
 |---|---|---|
-| ht_iref | `cells/ht_iref.spice` | cascoded beta multiplier on res_high_po with start-up; lvt swing diode and divider (vswref) |
-| ht_tdac | `cells/ht_tdac.spice` | 7-bit binary-weighted PMOS DAC, I = I_u·(B + code), into a low-voltage cascode diode (vbn, vbnc) |
-| ht_rbamp | `cells/ht_rbamp.spice` | five-transistor OTA (+ vrep, − vswref) with a level-shifting follower onto vbp |
-| ht_ring | `cells/ht_ring.spice` | five current-starved differential stages with symmetric lvt loads, and the replica stage |
+| ht_iref | `cells/ht_iref.spice` | cascoded beta multiplier on res_high_po (mirror and setting pair as separate units), start-up injector and a lead capacitor; lvt swing diode and divider (vswref) |
+| ht_tdac | `cells/ht_tdac.spice` | 7-bit binary-weighted PMOS DAC, I = I_u·(B + code), into a low-voltage cascode diode of four tail unit stacks (vbn, vbnc) |
+| ht_rbamp | `cells/ht_rbamp.spice` | two-stage amplifier: NMOS pair with lvt mirror, lvt common source driving vbp directly; Miller compensation |
+| ht_ring | `cells/ht_ring.spice`, `layout/ht_ring.tcl` | five current-starved differential stages with lvt triode loads and PMOS accumulation node capacitors to VDD, and the replica stage; drawn in Magic |
 | ht_d2s | `cells/ht_d2s.spice` | differential-to-CMOS converter on stage 5 |
 | ht_counter | `rtl/ht_counter.sv` | window of 2^k clk_ref cycles, edges synchronised into the ring domain, ripple count behind a clock gate, time-out and count floor raise `fault` |
 | hortherm | `cells/hortherm.spice` | top wiring (`ht_core` is its analog part); included by the benches |
@@ -88,13 +88,14 @@ temperature the count reads through the nominal curve (about 8.5 minutes on one 
 Its run of 2026-12-23 at commit 02982ee (`make main`, schematic): code 64, count 1281 (10.008 MHz),
 reading 27.38 C at 27 C. At k = 7 one count is about 0.35 C.
 
-Run the tests (builds the counter from source, runs `signoff run` whole on each configuration in
-`signoff/`, then prints `signoff/pending`):
+Run the tests (builds the counter from source and draws ht_ring's layout, runs `signoff run` whole on
+each configuration in `signoff/` (`hortherm.toml`, every row of the specification; `ht_ring.toml`,
+the drawn ring's DRC, LVS, its own row and its layout fault), then prints `signoff/pending`):
 
     make test
 
 Both need PDK_ROOT (the folder that holds sky130A) and, on PATH, ngspice (with d_cosim and Icarus's
-ivlng), iverilog, yosys (with read_slang), tclsh, python3 and `signoff`; the Makefile stops with a
+ivlng), iverilog, yosys (with read_slang), magic, netgen, tclsh, python3 and `signoff`; the Makefile stops with a
 clear error when one is missing. `.ci/run` installs the Debian packages the scripts use and runs
 `make test`.
 
@@ -102,7 +103,10 @@ Other targets: `make counter` (the counter's gate netlist, `build/ht_counter.spi
 hangs on clk_ring, `build/ht_counter_load.spice`), `make cosim` (the gate netlist on the kit's
 functional Verilog models for d_cosim, `build/ht_counter_cosim.vvp`), `make curve` (the nominal
 curve, typical corner, −55 to 140 C), `make oppoint` (operating point at ss, −40 C, 1.57 V, into
-`doc/oppoint_ss_1v57.txt`).
+`doc/oppoint_ss_1v57.txt`), `make layout` (ht_ring's GDS, `build/ht_ring.gds`, from
+`layout/ht_ring.tcl` in Magic), `make layout-png` (`doc/ht_ring_layout.png` from the GDS),
+`make crossings` (outside CI, about 10 minutes on 8 cores: the trim, tempsweep, supply and loop
+benches at the MOS corners against the passives' corners, into `doc/crossings.md`).
 
 ## Sign-off
 
@@ -120,4 +124,6 @@ with its measured figure and its reason; that list also holds what is not built 
   its result.
 - `doc/failures.md`: each design failure met on the way, with cause and fix.
 - `doc/cpu.md`: each bench's CPU minutes on this machine.
+- `doc/crossings.md`: the crossings' figures (`make crossings`).
+- `doc/ht_ring_layout.png`: the drawn ring (`make layout-png`).
 - `doc/oppoint_ss_1v57.txt`: the operating-point printout (`make oppoint`).

@@ -280,3 +280,18 @@ Runs in the reference's third run folder (block deck at ss, −40 C, 1.62 V, 1 u
 - Fix: Miller Cc 20 → 24 um a side and Rz 250 → 180 squares: 74.2 / 77.5 / 87.8 deg at ss / tt / ff,
   65..79 deg at the crossings tried (sf_rchi, ss_rclo, sf, tt_rchi); settle row 4.12 us at ss
   (4.00 us before). Cc 28 um with Rz 150 squares held 71 deg but settled in 5.15 us at ss.
+
+## Ripple row still over 1 C with the node capacitors on VDD
+- Seen (CI on a clean clone of 0fae550, ripple bench at 0.5 ns steps): 1.14 C at tt (code 64 at 5:1,
+  0.37 % pull), 1.10 C at ss (code 105 at 6:1); the first cut read 2.25 / 1.05 / 2.03 C at the 5 ns
+  step, whose own artefact was ~0.6 %.
+- Cause, not yet separated: the ring alone with ideal bias pulls 0.001 % at +0.6 % detuning (the
+  ring's run folder), so the coupling enters through the bias chain: candidates are ht_iref's 3 pF
+  lead capacitor from the mirror's drain to VSS, the capacitors' n-wells to the substrate and the
+  amplifier's vbp (7.6 mVpp of ripple relative to VDD). Open (`hortherm:spec:ripple_shift`).
+
+## Mismatch on the extracted ring
+- Seen (same CI run): tempsweep over ten seeds at tt: 0.98..9.00 C over 0..100 C, three samples over
+  5 C, all ten inside the nominal curve (the schematic ring read 0.42..9.73 C with one below it);
+  trim over thirty samples: every residual within 0.37 % (ss sample 9 trims at code 127), untrimmed
+  93.0..103.3 % at tt (first cut 85..118 %).
