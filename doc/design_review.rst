@@ -4,11 +4,12 @@ Review table
 The design review's findings (hortherm: design review of the architecture: DR1-DR10 on the plan, the
 second review's two cases, SR1-SR13 on the first cut), one row each: the failing case, its severity,
 the fix or the reason for none, the test or run that covers it, and its result. A result comes from
-the CI run of commit 8527ccf (``.ci/run``, that is ``make test`` and ``signoff run
-signoff/hortherm.toml``, on a clean clone with an empty HOME, 2026-12-23, 8 cores: SIGNOFF OPEN)
-unless it names another run; that run read the analog rows' figures to the last digit as the first
-cut's run did (commit 1e68edb), since no cell changed. Every block is a schematic: the ring is not
-drawn yet. Per-run figures are in that run's build/signoff/hortherm/spec/<bench>/<corner>/.
+the CI run of commit 0fae550 (``.ci/run``, that is ``make test``: ``signoff run`` on
+signoff/hortherm.toml and signoff/ht_ring.toml, on a clean clone with an empty HOME, 2026-12-23, 8
+cores) unless it names another run; ht_ring is simulated from its drawn layout (extracted,
+capacitance only), the other blocks from their schematics. Block runs named in a row were made in
+the block's run folder outside the repository, and are summarised in doc/failures.md. Per-run figures
+of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
 
 .. list-table::
    :header-rows: 1
@@ -95,45 +96,45 @@ drawn yet. Per-run figures are in that run's build/signoff/hortherm/spec/<bench>
    * - SR1
      - ht_iref's lvt PMOS mirror sized for the wrong mismatch figure (13.89 mV·um): 6 to 8 % σ of Iref.
      - high
-     - Open: not mended yet; to be sized for the kit's figure, matched units as separate instances.
-     - rows ``temp_error_0_100_mismatch``, ``trim_residual_mismatch``; a ten-seed block run of ht_iref (not run yet)
-     - Not run. Rows open in signoff/pending (first-cut figures: 23.9 C worst, six of thirty samples out of trim range)
+     - Mirror as separate lvt units, W=2 L=16, six a side (192 um² a side), the copy as three units, the setting pair as 4 + 16 separate units, the swing diode W=4 L=12; 2 uA branches. pfet_01v8 does not fit the headroom at ss, −40 C, 1.57 V (doc/failures.md). 1 % of Iref would need ~1000 um² a side: another topology (degenerated mirror, inverted multiplier), not done.
+     - ten-seed block deck of ht_iref at tt and ss, 27 and 100 C (the bias chain's run folders); rows ``temp_error_0_100_mismatch``, ``trim_residual_mismatch``
+     - σ(Iref) 14.3 → 1.99 % at tt, 15.7 → 2.23 % at ss; σ of Iref(100 C)/Iref(27 C) 2.0 → 0.33 % (tt); σ(VDD − vswref) 5.5 → 1.02 %. Partly met (aim 1 %); mismatch rows: tempsweep over ten seeds at tt 0.98..9.00 C (three samples over 5 C, all inside the curve; first cut 23.9 C with five below it); trim over thirty samples every residual within 0.37 % (first cut: six out of reach)
    * - SR2
      - One 0.42 um² replica load sets the bias of all ten ring loads: about 10 % of swing per σ, temperature-dependent.
      - high
-     - Open: not mended yet; replica and ring loads to be sized for matching and placed common-centroid.
-     - row ``temp_error_0_100_mismatch``; a ten-seed run of ht_ring with ht_rbamp at 27 and 100 C (not run yet)
-     - Not run. Row open (first-cut figures: 23.9 C worst, six of thirty samples out of trim range)
+     - Loads pfet_01v8_lvt W=1.3 L=2.85 (3.7 um², σVt 7.2 mV, a third of before), drawn as two fingers; the replica among the stages in the drawn row (S1 S2 S3 R S4 S5), every stage from one procedure. A larger load or a lower W/L leaves the amplifier's vbp window (doc/failures.md).
+     - row ``temp_error_0_100_mismatch`` (ten seeds at tt); ring alone with ideal bias over ten seeds (the ring's run folder)
+     - ring alone: σ of its own coefficient 0.047 → 0.016 %/C; whole core: tempsweep over ten seeds at tt 0.98..9.00 C (three samples over 5 C, all inside the curve; first cut 23.9 C with five below it); trim over thirty samples every residual within 0.37 % (first cut: six out of reach). Open: the worst samples are those whose swing reference and amplifier offset move most (ht_iref's swing diode and divider, ht_rbamp's lvt mirror)
    * - SR3
      - The DAC's reach was checked only at paired corners; res and cap high on a slow-NMOS corner read 75 % untrimmed.
      - high
-     - Open: not mended yet; cut the spread at its sources and set B from the crossings.
-     - crossings run (not run yet); rows ``trim_residual``, ``trim_residual_mismatch``
-     - ``trim_residual`` 0.023 / 0.178 / 0.123 % at tt / ss / ff (met at the paired corners); mismatch open; crossings not run
+     - Spread cut at two sources: no MIM in the ring's node capacitor (MOS only, about ±3 % with the MOS corner), SR1 and SR4. Not cut: Iref goes as 1/R^2.01 (the core in strong inversion; a weaker inversion loses the slope, doc/failures.md). B kept at 128: with 7 bits, reach (B ≤ 65) and a largest step ≤ 0.9 % (B + lowest code ≥ 103) cannot both hold over the crossings.
+     - ``make crossings`` (doc/crossings.md): the trim bench's ``untrimmed_pct``, ``reach_lo_pct``, ``reach_hi_pct`` at the 13 crossing corners; rows ``trim_residual``, ``trim_residual_mismatch``
+     - crossings: untrimmed 78.0 (sf_rchi) .. 141.1 % (fs_rclo); sf_rchi out of reach (code 127 at 95.2 %, residual 4.81 %), fs_rclo trims at code 1 (reach_lo 99.3 %); every other crossing trims within 0.14 %. trim_residual 0.036 / 0.113 / 0.110 % at tt / ss / ff; untrimmed 99.96 / 86.35 / 122.0 %, reach 73.3..126.0 / 64.7..107.1 / 87.5..155.8 %; thirty mismatch samples all within 0.37 %. Open (``sr3_dac_reach`` in signoff/pending)
    * - SR4
      - One tail-unit stack in ht_tdac sets all ring tail currents: about 6 % per σ.
      - high
-     - Open: not mended yet; output diode of several unit stacks as separate instances.
-     - mismatch rows; untrimmed spread at tt
-     - Not mended; mismatch rows open
+     - Output diode of four separate unit stacks, the DAC's input copy four nbias units (each diode stack carries one ring tail stack's current).
+     - ten-seed block deck of ht_tdac at tt, code 64 (the bias chain's run folder); mismatch rows
+     - σ of the unit tail current against Iref 3.87 → 1.56 % at tt, code 64; DNL −0.84..+1.07 LSB, all ten monotonic. Partly met (aim 1 %: XMnb as several units and eight stacks, +4 uA, not done)
    * - SR5
      - Each part is trimmed onto the ripple's 5:1 lock; the NMOS gate cap to VSS couples each ripple edge into the timing nodes.
      - high
-     - Open: not mended yet; ripple to be kept out of the timing nodes; codes around each corner's nearest lock.
-     - row ``ripple_shift`` at every corner with its worst code; lock-range make target (not built)
-     - 2.25 / 1.05 / 2.03 C at tt / ss / ff. Open
+     - Node capacitance referred to VDD only: two PMOS in accumulation (gate on VDD, S/D/well on the output); the ripple bench runs the codes nearest each corner's nearest lock, in parallel, and steps at most 0.5 ns (at 5 ns its time points locked to the ripple and read a 0.6 % pull with no ripple, doc/failures.md).
+     - row ``ripple_shift`` at tt, ss, ff with ``code_worst`` and ``ratio`` printed; the lock-range make target is not built (``lock_range`` in signoff/pending)
+     - 1.14 C at tt (code 64, 5:1, 0.37 % pull), 1.10 C at ss (code 105, 6:1), 1.09 C at ff (code 17, 4:1); first cut 2.25 / 1.05 / 2.03 C (at the 5 ns step). Open: the ring alone pulls 0.001 % with ideal bias, so the coupling enters through the bias chain (``hortherm:spec:ripple_shift``)
    * - SR6
      - The replica loop's gain at ff, 125 C is too low for row 4 (OTA gain about 18, follower 1/n).
      - high
-     - Open: not mended yet; OTA gain ≥ 400 at ff, a follower without body effect or none.
-     - row ``supply_sensitivity`` at ff; a DC sweep of VDD on ht_rbamp (not run yet)
-     - 0.14 / 0.33 / 9.19 C at tt / ss / ff. Open
+     - ht_rbamp: no follower; a second gain stage (lvt PMOS common source on VDD, NMOS sink) drives vbp directly (gain ≥ 4,370 at ff, 125 C, code 64). The rest of row 4 at ff was ht_iref's supply rejection at the hot corner (its cascodes left saturation): every device of ht_iref now saturated at ff, 125 C, 1.62 V.
+     - a DC sweep of VDD on ht_rbamp with the replica at ff, 125 C, code 16 (the amplifier's run folder); row ``supply_sensitivity``
+     - Δ(vrep − vswref) over 1.62..1.98 V 1.0 → 0.25 mV; row 4: 1.33 / 1.78 / 2.14 C at tt / ss / ff (was 0.14 / 0.33 / 9.19; stretch 1 C not met). Met
    * - SR7
      - Settling at ss is slew and start-up (Cc, Cd slewed by sub-uA currents after Iref's 3.8 us).
      - high
-     - Open: not mended yet; smaller Cc and Cd, more slew current, a faster reference start.
-     - row ``settle_time``; loop bench at ss
-     - 8.06 us at ss. Open
+     - ht_rbamp: a low-gm/I pair on a whole nbias unit of tail current slews the Miller Cc, the sink at twice the tail, Cd 12x12 um; ht_iref: shorter PMOS cascodes and a 3 pF lead capacitor on the mirror's drain that damps the core's slow mode.
+     - row ``settle_time`` at ss; the settle bench at tt and ff once; loop bench at tt, ss, ff and the crossings
+     - row 6: 4.12 us at ss (was 8.06; Iref 3.04, swing 3.42, period 4.12 us); loop margin 77.5 / 74.2 / 87.8 deg at tt / ss / ff, 71..92 deg at the crossings. Met; the injector still overshoots 4..10x (a start-up that hands over near the final current is not built)
    * - SR8
      - The whole-circuit bench could not count: the start pulse held no clk_ref edge; reltol = 1e-3 and the trapezoidal method flip the kit's flip-flops clocked from the ring.
      - high
@@ -149,21 +150,21 @@ drawn yet. Per-run figures are in that run's build/signoff/hortherm/spec/<bench>
    * - SR10
      - The slope follows the NMOS-to-PMOS skew: sf errs −14.3 C at 100 C, fs +12.2 C.
      - high
-     - Open: not mended yet; a load whose overdrive-to-swing ratio is fixed, or a replica of the ring's own levels.
-     - crossings run at sf and fs (not run yet)
-     - Not run
+     - Node capacitor of two PMOS in accumulation: a pfet_01v8 share whose capacitance falls as it warms cancels the load's coefficient, a pfet_01v8_lvt share is flat; no MIM, so the share does not move with the cap corner. The ring's own coefficient (ideal bias) is −0.007..+0.010 %/C at tt, ss, ff, sf, fs (was −0.092..−0.130).
+     - ``make crossings`` (doc/crossings.md): tempsweep at sf, fs and the passives' corners; rows 1 and 2 at tt, ss, ff
+     - slope at 27 C 0.252 (sf) / 0.322 (tt, curve) %/C; sf errs 8.11 C over 0..100 C and 19.7 C over −40..125 C; fs (nominal passives) reads below the nominal curve at −40 C and fails the bench; ss_rclo errs 21.3 C (code 10). Open: the rest of sf's slope gap is the reference and the swing, not the ring (``crossings_slope`` in signoff/pending)
    * - SR11
      - Row 5's worst case at ss and ff is the 6:1 and 4:1 lock, not 5:1.
      - high
-     - Open: not mended yet; codes nearest each corner's nearest integer ratio of 50 MHz.
-     - row ``ripple_shift`` with its code and ratio printed (not built yet)
-     - Not built
+     - At each corner the bench finds the nearest integer ratio of 50 MHz from the trimmed code's frequency at the corner's temperature and runs the three codes nearest it (interpolated between the trim search's reads), with the trimmed code.
+     - row ``ripple_shift``, ``code_worst`` and ``ratio`` printed at tt, ss, ff
+     - ratios 5 / 6 / 4 at tt / ss / ff, worst codes 64 / 105 / 17 (the trimmed codes 64 / 105 / 23): met as a bench; row 5 open
    * - SR12
      - A layout fault without its build leaves the GDS as drawn; a clean clone without a drawn layout fails DRC and LVS.
      - medium
-     - Open: not mended yet; the ring is not drawn yet (``ht_ring_layout`` in signoff/pending).
-     - the layout fault caught in CI (not built)
-     - Not built
+     - The fault lives in signoff/ht_ring.toml with ``build = "make layout"`` and ``fails = "lvs"``; ``make test`` depends on ``make layout``, so a clean clone draws the GDS before ``signoff run``.
+     - ``[[fault]]`` tests/faults/load_finger_short.patch (stage 1's outn load drawn one finger short), in CI
+     - caught: ``faults`` PASS in signoff/ht_ring.toml (lvs fails in the patched copy); DRC 0, LVS match on a clean clone. Met
    * - SR13
      - The model's own row cannot catch a circuit fault: the model takes its parameters from the same faulted blocks.
      - medium

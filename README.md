@@ -33,48 +33,58 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 
 ## Results
 
-Figures of `.ci/run` (`make test`, that is `signoff run signoff/hortherm.toml`) on a clean clone of
-commit 8527ccf with an empty HOME, 2026-12-23 (8 cores, 37 minutes; SIGNOFF OPEN); every block is a
-schematic (the ring is not drawn yet). The analog rows read the same figures as the first cut's run
-(1e68edb): no cell has changed since. Unmet rows stand in `signoff/pending` with their reasons. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, res and
-cap high; ff 1.98 V 125 C, res and cap low.
+Figures of `.ci/run` (`make test`: `signoff run signoff/hortherm.toml` and `signoff/ht_ring.toml`) on a
+clean clone of commit 0fae550 with an empty HOME, 2026-12-23, 8 cores. ht_ring is simulated from its
+drawn layout (extracted, capacitance only; rows 1, 2 and 5 read the extracted ring), the other
+blocks from their schematics. Unmet rows stand in `signoff/pending` with their reasons. Corners:
+tt 1.8 V 27 C; ss 1.62 V −40 C, res and cap high; ff 1.98 V 125 C, res and cap low.
 
 | row (specification) | limit | tt | ss | ff | met |
 |---|---|---|---|---|---|
-| (1) temperature error 0..100 C after trim | ±5 C | 0.12 | 4.59 | 5.90 | no (ff) |
-| (1) the same, 10 mismatch samples at tt | ±5 C | 0.62..23.9; 5 samples read below the curve | | | no |
-| (2) temperature error −40..125 C | ±8 C | 0.12 | 7.49 | 8.35 | no (ff) |
-| (3) trim residual | 0.5 % | 0.023 | 0.178 | 0.123 | yes |
-| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.18 | 5 of 10 out of range | 1 of 10 out of range | no |
-| (4) static supply 1.62..1.98 V | 3 C | 0.14 | 0.33 | 9.19 | no (ff) |
-| (5) 100 mVpp 50 MHz ripple, mean shift (tt: worst of codes 62..66 and two phases) | 1 C | 2.25 (code 62; 0.23 at the trimmed 64) | 1.05 | 2.03 | no |
+| (1) temperature error 0..100 C after trim (extracted ring) | ±5 C | 0.15 | 2.79 | 2.57 | yes |
+| (1) the same, 10 mismatch samples at tt | ±5 C | 0.98..9.00 (3 over 5 C) | | | no |
+| (2) temperature error −40..125 C (extracted ring) | ±8 C | 0.17 | 9.67 | 8.88 | no (ss, ff) |
+| (3) trim residual | 0.5 % | 0.036 | 0.113 | 0.110 | yes |
+| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.16 | ≤ 0.36 | ≤ 0.26 | yes |
+| (4) static supply 1.62..1.98 V | 3 C | 1.33 | 1.78 | 2.14 | yes |
+| (5) 100 mVpp 50 MHz ripple, worst of the trimmed code and the three codes nearest the corner's lock (extracted ring) | 1 C | 1.14 (code 64, 5:1) | 1.10 (code 105, 6:1) | 1.09 (code 17, 4:1) | no |
 | clk_ring edges against ring cycles under ripple (second review, case 1) | 2 | 0 | 0 | 0 | yes |
-| (6) settling after a 1 us power-up ramp | 5 us | | 8.06 | | no |
-| (7) active power over a k = 2 window, counter on transistors (1.60 uA of it) | 150 uW | 66.9 | | | yes |
-| (a) stretch: error 0..100 C | ±3 C | 0.12 | 4.59 | 5.90 | no |
-| (b) stretch: supply | 1 C | 0.14 | 0.33 | 9.19 | no |
-| whole circuit from power-up, counter's gate netlist co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (40 of 40) | 0 (29 of 29) | 0 (65 of 65) | yes |
-| replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 86.0 | 75.2 | 95.0 | yes |
+| (6) settling after a 1 us power-up ramp | 5 us | | 4.12 | | yes |
+| (7) active power over a k = 2 window, counter on transistors | 150 uW | 86.3 (counter 1.60 uA) | | | yes |
+| (a) stretch: error 0..100 C | ±3 C | 0.15 | 2.79 | 2.57 | yes |
+| (b) stretch: supply | 1 C | 1.33 | 1.78 | 2.14 | no |
+| whole circuit from power-up, counter's gate netlist co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (40) | 0 (29) | 0 (67) | yes |
+| replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 77.5 | 74.2 | 87.8 | yes |
 | reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | yes |
 | stopped ring: fault and done at the end (DR6), counter co-simulated | 1 | 1, 1 | | | yes |
+| ht_ring alone at its nominal bias, extracted (`signoff/ht_ring.toml`) | 8..12 MHz | 9.93 | 8.98 | 10.73 | yes |
 | real-number model, counter bench, reset test, flow | | not built | | | pending |
 
 The whole-circuit rows run ht_core on transistors with the counter's gate netlist co-simulated in
 Icarus (the kit's functional Verilog models, through ngspice's d_cosim; clk_ring loaded by the kit
 cells that the netlist puts on it); the power row runs the counter's gate netlist on transistors.
 
-Design figures the DAC's span and the slope spread rest on (findings DR3 and DR9), from the same run:
+Design figures that the DAC's span and the slope rest on (findings DR3, DR9, SR3, SR10), from the
+same run; the crossings (the MOS corners against the passives' corners, sf and fs) are in
+`doc/crossings.md` (`make crossings`, schematic blocks and the extracted ring):
 
-| figure | tt | ss | ff | bench |
-|---|---|---|---|---|
-| untrimmed f at code 64, % of 10 MHz | 100.0 | 81.9 | 128.6 | trim |
-| untrimmed, 10 mismatch samples | 85.3..118.1 | 82.3..99.6 (5 out of range) | 112.2..140.4 (1 out of range) | trim |
-| trimmed code | 64 | 116 | 16 | trim |
-| slope d ln f/dT at 27 C, %/C | 0.224 | 0.211 | 0.239 | tempsweep |
-| slope, 10 mismatch samples at tt, %/C | 0.139..0.226 (5 samples gave none) | | | tempsweep |
+| figure | tt | ss | ff | worst crossing | bench |
+|---|---|---|---|---|---|
+| untrimmed f at code 64, % of 10 MHz | 99.96 | 86.35 | 122.0 | 78.0 (sf_rchi) .. 141.1 (fs_rclo) | trim |
+| DAC reach, f at codes 0..127, % of 10 MHz | 73.3..126.0 | 64.7..107.1 | 87.5..155.8 | sf_rchi 59.4..95.2: out of reach | trim |
+| untrimmed, 10 mismatch samples | 93.0..103.3 | 79.6..88.8 | 114.7..126.5 | | trim |
+| trimmed code | 64 | 105 | 23 | 1 (fs_rclo) .. 127 (sf_rchi) | trim |
+| slope d ln f/dT at 27 C, %/C | 0.322 | 0.292 | 0.341 | 0.244 (sf_rclo) | tempsweep |
+| slope, 10 mismatch samples at tt, %/C | 0.299..0.364 | | | | tempsweep |
 
-The nominal curve (`model/nominal_curve.csv`, `make curve`) rises 0.26 %/C at −40 C, 0.225 %/C at
-27 C and 0.20 %/C at 125 C.
+The nominal curve (`model/nominal_curve.csv`, `make curve`, the extracted ring at tt) rises
+0.322 %/C at 27 C.
+
+The drawn ring (`layout/ht_ring.tcl`, `make layout`; picture `doc/ht_ring_layout.png`) measures
+119.6 x 28.4 um, 3395 um² (signoff's `ht_ring.area_um2`): six stage columns S1 S2 S3 R S4 S5 with a
+dummy column at each end; DRC 0 (KLayout and Magic), LVS match.
+
+![ht_ring layout](doc/ht_ring_layout.png)
 
 ## Commands
 
