@@ -32,13 +32,13 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - high
      - lvt loads, swing PMOS and mirrors; low-voltage cascode diode under the DAC; headroom budget at 1.57 V.
      - ``make oppoint``: every device's Vds − Vdsat, the replica load's Vsg − \|Vt\| − Vsw and vbp against ht_rbamp's output range at ss, −40 C, 1.57 V, codes 64 and 127, in ``doc/oppoint_ss_1v57.txt`` (``make oppoint`` at the first cut's closing commit, 1e68edb)
-     - vbp 0.685 V above the follower's floor and 0.309 V below its top (code 64): met. Open: the ring's and DAC's tail devices Mt keep only 42 mV at code 127 (rule 50 mV); the replica load's Vsg − \|Vt\| − Vsw is −7 mV at code 64 (+59 mV at code 127), so the load leaves triode at the low level at low tail current; ht_tdac's slew-helper sense device XKN2 sits in triode (−67 mV): it is off in operation
+     - From the first cut's printout (``make oppoint`` at 1e68edb): vbp 0.685 V above the follower's floor and 0.309 V below its top (code 64); Mt keeps 42 mV at code 127 (rule 50 mV). Not re-run this round: the follower is gone (ht_rbamp drives vbp from about 0.23 V to VDD − 0.34 V at ff, the amplifier's run folder), and the reference's headroom was printed by its block decks (every device saturated at ss, −40 C, 1.57 V and at ff, 125 C, 1.62 V; doc/failures.md); ``make oppoint`` and doc/oppoint_ss_1v57.txt are the first cut's
    * - DR3
      - The DAC could not reach the kit's corners; a pinned code was written silently.
      - high
      - Spread budget; B set from the measured spread; the trim fails a part whose best code misses ±0.5 %.
-     - trim bench: ``untrimmed_pct`` and ``code`` at every corner and mismatch sample; a pinned code stops the search with an error (trim/trim.tcl); the trim tests' pinned-code case is not built yet (``trim_tests`` in signoff/pending)
-     - untrimmed 100.0 / 81.9 / 128.6 % at tt / ss / ff, codes 64 / 116 / 16; mismatch samples 82..140 %, six of thirty out of the DAC's reach: row ``trim_residual_mismatch`` open. The search stops on a pinned code with an error naming the readout (seen on those samples)
+     - trim bench: ``untrimmed_pct``, ``reach_lo_pct``, ``reach_hi_pct`` and ``code`` at every corner and mismatch sample, and at the crossings (doc/crossings.md); a pinned code stops the search with an error (trim/trim.tcl), and the bench prints that part's residual, which fails the row; the trim tests' pinned-code case is not built yet (``trim_tests`` in signoff/pending)
+     - untrimmed 99.96 / 86.35 / 122.0 % at tt / ss / ff, codes 64 / 105 / 23, DAC reach printed (``reach_lo_pct``, ``reach_hi_pct``); thirty mismatch samples all within 0.37 %: ``trim_residual_mismatch`` met. Crossings: sf_rchi out of reach (SR3). The search stops on a pinned code with an error naming the readout
    * - DR4
      - One C equivalent taken at the 27 C slope, not at the row's own temperature.
      - medium
@@ -49,8 +49,8 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - The ripple bench missed the injection-lock worst case near 5:1.
      - high
      - 40 us windows, interpolated edges, codes ±1 and ±2 and two phases, worst taken; lock-range make target.
-     - ripple bench: windows of about 40 us, frequency from interpolated crossings, codes ±1 and ±2 and a second ripple phase at tt, worst taken; per-case figures in its bench.log. The lock-range make target is not built yet (``lock_range`` in signoff/pending)
-     - tt: shift 0.23 C at the trimmed code 64, 2.0 / 2.25 C at codes 63 / 62 and 1.43 C at 65, 0.06 C with the second phase: the lock's edge is the worst case, as the finding said; ss 1.05 C, ff 2.03 C. Row 5 open; lock-range sweep not built
+     - ripple bench: windows of about 40 us, frequency from interpolated crossings, the trimmed code and the three codes nearest each corner's nearest lock (SR11), at most 0.5 ns a step; per-case figures in its bench.log. The lock-range make target is not built yet (``lock_range`` in signoff/pending)
+     - ripple bench at 0.5 ns steps: 1.14 / 1.10 / 1.09 C at tt / ss / ff (worst codes 64 / 105 / 17, locks 5:1 / 6:1 / 4:1). Row 5 open; lock-range sweep not built
    * - DR6
      - A stopped ring read as cold, or hung the readout.
      - high
@@ -62,25 +62,25 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - medium
      - Ripple counter behind a clock gate, read after the window.
      - power bench: ``i_counter_ua`` (the counter's gate netlist on transistors, its own supply source, method = gear) beside ``p_active_uw``
-     - ``i_counter_ua`` 1.60 uA of ``p_active_uw`` 66.9 uW at tt over a k = 2 window: inside the 3 uA share. Met
+     - ``i_counter_ua`` 1.60 uA of ``p_active_uw`` 86.3 uW at tt over a k = 2 window: inside the 3 uA share. Met
    * - DR8
      - Counting k ≥ 8 windows on transistors would overrun CI.
      - medium
      - Frequency from edge times over 32 cycles; counting judged by the system row and the logic bench.
      - benches read the frequency from edge times over 32 cycles after a 1.5 us settle; the whole-circuit rows co-simulate the counter (SR9); doc/cpu.md gives each bench's minutes
-     - CI took 37 minutes of wall time on 8 cores, 161 CPU-minutes (doc/cpu.md); under the 120 minutes that 2 cores would need to stay under (81 CPU-minutes a core), over the aim of 30 on 8 cores: open as the project row ``ci_time``
+     - CI took 43.5 minutes of wall time on 8 cores, 243 CPU-minutes (doc/cpu.md): over the aim of 30 minutes on 8 cores and, from the CPU time, about 122 minutes on 2 cores: open as the project row ``ci_time``
    * - DR9
      - The slope and its spread rested on unchecked assumptions (bin-dependent mobility exponent, zero-TC swing PMOS).
      - medium
      - Setting NMOS and bin named in ht_iref; slope spread budgeted (±3 %).
      - tempsweep bench: ``slope_27_pct`` at every corner and mismatch sample; the setting NMOS and its bin are named in ht_iref's header (nfet_01v8 W=0.5 L=12, bin 41)
-     - ``slope_27_pct`` 0.224 / 0.211 / 0.239 %/C at tt / ss / ff (−6 % / +7 % of nominal against the budget's ±3 %); mismatch samples 0.139..0.226 %/C. Open (rows 1, 2)
+     - ``slope_27_pct`` 0.322 / 0.292 / 0.341 %/C at tt / ss / ff (−9 % / +6 % of nominal against the budget's ±3 %); mismatch samples 0.299..0.364 %/C. Row 1 met at every corner; row 2 open at ss and ff
    * - DR10
      - Temperature error judged at the corners only, though the reference pair's offset enters the slope.
      - high
      - A locked row over ten fixed-seed mismatch samples at tt; setting pair sized for its offset.
      - row ``temp_error_0_100_mismatch``: tempsweep over ten fixed-seed samples at tt
-     - worst 23.9 C, five of ten samples read below the curve at −40 C: open
+     - 0.98..9.00 C over the ten samples, three over 5 C, all inside the curve (first cut 23.9 C, five below it): open
    * - Case 1 (second review)
      - Ripple could add clk_ring edges that the ring's frequency does not show: the counter would count them while the ripple bench read the ring alone.
      - high
@@ -140,13 +140,13 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - high
      - One stimulus (benches/lib/conversion.sp) places start across a clk_ref edge after the reference domain leaves reset, by construction. The rows that read the count co-simulate the counter's gate netlist (the kit's functional Verilog models, zero delay) in Icarus through d_cosim, clk_ring loaded by the kit cells that the netlist puts on it. The power row keeps the transistor-level counter with method = gear, reltol = 1e-4.
      - row ``system_count`` at tt, ss, ff (count against clk_ring's rising edges in the window found from clk_ref, start and k in the waveform); rows ``stopped_ring_fault``, ``stopped_ring_done``
-     - count_error 0 / 0 / 0 at tt / ss / ff (count 40 / 29 / 65 for 40 / 29 / 65 edges, k = 2), done high and fault low; stopped ring: fault and done high. Met
+     - count_error 0 / 0 / 0 at tt / ss / ff (40 / 29 / 67 edges, k = 2), done high and fault low; stopped ring: fault and done high. Met
    * - SR9
      - CI took 51 minutes on 8 cores; the transistor-level counter runs held it above 30.
      - high
      - Whole-circuit runs at k = 2 with the counter co-simulated (about 2 CPU-minutes each); power alone keeps the transistor counter over a k = 2 window from the operating point. XSPICE's cut of trtol to 1 is undone (``.options xtrtol=7``), so the co-simulated runs step as the other benches do.
      - CI's time; doc/cpu.md
-     - 37 minutes of wall time on 8 cores, 161 CPU-minutes. Against the aim of 30 minutes: open (``ci_time``); the ripple bench's tt runs, fourteen in a row (about 20 minutes), are now the longest path
+     - 43.5 minutes of wall time on 8 cores, 243 CPU-minutes (doc/cpu.md): against the aim of 30, open (``ci_time``); the ripple bench's runs now go four at once, but its 0.5 ns step costs 50 CPU-minutes, and the power row's single run 25 minutes
    * - SR10
      - The slope follows the NMOS-to-PMOS skew: sf errs −14.3 C at 100 C, fs +12.2 C.
      - high
