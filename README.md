@@ -91,12 +91,13 @@ dummy column at each end; DRC 0 (KLayout and Magic), LVS match.
 Set up and run the main job: the trim search at 27 C, then the whole circuit at the typical corner for
 one k = 7 conversion at the trimmed code (ht_core on transistors, ht_counter's gate netlist
 co-simulated in Icarus through ngspice's d_cosim); it prints the trimmed code, the count and the
-temperature the count reads through the nominal curve (about 8.5 minutes on one core):
+temperature the count reads through the nominal curve (about 9 minutes on one core):
 
     make main
 
-Its run of 2026-12-23 at commit 02982ee (`make main`, schematic): code 64, count 1281 (10.008 MHz),
-reading 27.38 C at 27 C. At k = 7 one count is about 0.35 C.
+Its run of 2026-12-23 at commit 3b193a0 (`make main`, extracted ring, other blocks schematics): code
+64, count 1280 (10.000 MHz), reading 27.02 C at 27 C, in 9 minutes 59 seconds of wall time (8.7
+CPU-minutes, beside a CI run on the same 8 cores). At k = 7 one count is about 0.31 C.
 
 Run the tests (builds the counter from source and draws ht_ring's layout, runs `signoff run` whole on
 each configuration in `signoff/` (`hortherm.toml`, every row of the specification; `ht_ring.toml`,
