@@ -3,7 +3,7 @@
 # co-simulated (its gate netlist on the kit's functional models in Icarus through d_cosim; design
 # review, SR9). Prints the trimmed code, the count, the frequency it stands for (count * f_ref / 2^k)
 # and the temperature read from it through the nominal curve. At k = 7 one count is 0.08 % of the
-# frequency, about 0.35 C.
+# frequency, about 0.24 C at the nominal curve's slope.
 source [file join [file dirname [info script]] lib ring.tcl]
 set k 7
 set vdd  [ring::env SIGNOFF_VDD]

@@ -97,7 +97,7 @@ temperature the count reads through the nominal curve (about 9 minutes on one co
 
 Its run of 2026-12-23 at commit 3b193a0 (`make main`, extracted ring, other blocks schematics): code
 64, count 1280 (10.000 MHz), reading 27.02 C at 27 C, in 9 minutes 59 seconds of wall time (8.7
-CPU-minutes, beside a CI run on the same 8 cores). At k = 7 one count is about 0.31 C.
+CPU-minutes, beside a CI run on the same 8 cores). At k = 7 one count is 0.078 % of the frequency, about 0.24 C at the curve's 0.322 %/C.
 
 Run the tests (builds the counter from source and draws ht_ring's layout, runs `signoff run` whole on
 each configuration in `signoff/` (`hortherm.toml`, every row of the specification; `ht_ring.toml`,
