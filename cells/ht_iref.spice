@@ -72,7 +72,7 @@ XMP3u0 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.5
 XMP3u1 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3u2 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3c nbias pc x3 VDD sky130_fd_pr__pfet_01v8_lvt W=18 L=3 ad=5.22 as=5.22 pd=36.58 ps=36.58   ; half of XMP1c: same Vsd on XMP3 as on XMP1/2
-XMnb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; the shared nbias unit (brief): diode carrying Iref
+XMnb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; the shared nbias unit (architecture): diode carrying Iref
 * ---- vswref: lvt diode at ~1.5 uA with a res_high_po divider across its Vsg
 XMPd vg vg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=12 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; Vsg ~ 0.80 V; 48 um2 (W/L 1/3 as before): sigma(Vt) ~2 mV, 0.25 % of the swing
 XRa   VDD vswref VSS sky130_fd_pr__res_high_po w=0.35 l=842.1   ; divider top, alpha = Ra/(Ra+Rb) = 0.490

@@ -273,13 +273,8 @@ proc link {from to tp tn cross} {
     set yn [lindex $tracks $tn]
     set fp [expr {[col $from] + [mx $x_on]}]
     set fn [expr {[col $from] + $x_on}]
-    if {$cross} {
-        set ti [expr {[col $to] + $x_in}]
-        set tj [expr {[col $to] + [mx $x_in]}]
-    } else {
-        set ti [expr {[col $to] + $x_in}]
-        set tj [expr {[col $to] + [mx $x_in]}]
-    }
+    set ti [expr {[col $to] + $x_in}]
+    set tj [expr {[col $to] + [mx $x_in]}]
     # from outp to the gate that it drives, and from outn
     if {$cross} { set gp $tj; set gn $ti } else { set gp $ti; set gn $tj }
     foreach f [list $fp $fn] g [list $gp $gn] y [list $yp $yn] {
