@@ -3,7 +3,7 @@
 corner and supply that signoff sets (the Makefile's `oppoint` target: ss, -40 C, 1.57 V, the
 1.62 V supply less the ripple trough). For every MOS of the leaf cells it lists Vds - Vdsat (for a
 PMOS |Vds| - |Vdsat|), flagging those under 50 mV; for the replica stage's loads (the ring's low
-level) Vsg - |Vt| - Vsw; and vbp against ht_rbamp's output range. The ring's own stages sit at their
+level) Vsg - |Vt| - Vsw; and vbp against ht_rbamp's output range (its second stage's). The ring's own stages sit at their
 balanced operating point here, which is not the switched state that the replica holds.
 
 Run through `signoff sim ... oppoint --schematic` (device names are kept); writes oppoint.txt in
@@ -89,8 +89,9 @@ for code in (64, 127):
         p = ".".join(path)
         # judged elsewhere or not by this rule: switches and idle devices (|Vds| < 20 mV), the
         # ring's loads (triode by design, judged by the load rule below), the converter's
-        # inverters, the dummies and the start-up branch
-        exempt = (abs(vds) < 0.02 or re.search(r"\.xm[bd][np]$|xd2s\.xi|\.xd\d[np]$|xiref\.xms[pdi]$", p))
+        # inverters, the dummies, the reference's start-up branch and the DAC's power-up slew
+        # helper (its sink is two long devices in series, the lower one in triode by design)
+        exempt = (abs(vds) < 0.02 or re.search(r"\.xm[bd][np]$|xd2s\.xi|\.xd\d[np]$|xiref\.xms[pdi]$|xtdac\.xk", p))
         flag = ("  (exempt: switch, load, inverter or start-up)" if exempt
                 else "  < 50 mV" if m < 0.05 else "")
         report.append(f"{'.'.join(path):28s} {master[14:]:14s} vds {vds:+.3f} vdsat {abs(vdsat):.3f} "
@@ -104,15 +105,15 @@ for code in (64, 127):
         if p.startswith("xdut.xring.xr.xmb"):
             vsg, vt = abs(val[f"d{i}_vgs"]), abs(val[f"d{i}_vth"])
             report.append(f"{p:28s} Vsg - |Vt| - Vsw = {vsg - vt - vsw:+.3f} V (rule >= +0.050)")
-    oa, tail = val["n_xamp_oa"], val["n_xamp_tail"]
+    oa = val["n_xamp_oa"]
     vbp = val["n_vbp"]
     idx = {".".join(p): i for i, (_, _, p) in enumerate(devs)}
-    vgs6 = val[f"d{idx['xdut.xamp.xm6']}_vgs"]
-    lo = tail + abs(val[f"d{idx['xdut.xamp.xm2']}_vdsat"]) - vgs6
-    hi = vdd - abs(val[f"d{idx['xdut.xamp.xm4']}_vdsat"]) - vgs6
-    report.append(f"== vbp = {vbp:.3f} V; ht_rbamp's output range through its follower "
+    # the second stage drives vbp: from the sink's Vdsat (XM7) to VDD less the common source's (XM6)
+    lo = abs(val[f"d{idx['xdut.xamp.xm7']}_vdsat"])
+    hi = vdd - abs(val[f"d{idx['xdut.xamp.xm6']}_vdsat"])
+    report.append(f"== vbp = {vbp:.3f} V; ht_rbamp's output range (second stage) "
                   f"{lo:.3f} .. {hi:.3f} V: {vbp - lo:+.3f} V above the floor, {hi - vbp:+.3f} V "
-                  f"below the top (rule >= 0.050 each side); OTA output {oa:.3f} V")
+                  f"below the top (rule >= 0.050 each side); first stage's output {oa:.3f} V")
     report.append(f"== worst margin of the conducting devices the budget binds: {worst:+.3f} V")
     print(f"margin_mv_code{code} = {1e3 * worst:.4g}")
     print(f"vbp_floor_mv_code{code} = {1e3 * (vbp - lo):.4g}")

@@ -1,14 +1,15 @@
 # ripple bench (specification row 5)
-# The trim search at 27 C and the corner's supply, then the ring at the corner's temperature for about
-# 40 us with and without a 100 mVpp, 50 MHz square ripple with 1 ns edges on VDD; the mean frequency
-# comes from interpolated crossings over a fixed count of ring cycles (finding DR5: near a lock the
-# beat outlasts a 20 us window). Codes run: the trimmed one, and the three codes that put the ring
-# nearest the nearest integer ratio of 50 MHz at the corner's temperature (findings SR5, SR11: 5:1 at
-# tt, 6:1 at ss, 4:1 at ff), found from the trimmed code's frequency there and the trim search's reads
-# at 27 C. The shift of each code is |f_ripple / f_clean - 1|; the worst is printed, turned into C with
-# the nominal curve's slope at the corner's temperature (DR4). Runs go RIPPLE_JOBS at once (4). Both
-# runs step at most 0.5 ns: at the 5 ns of the other benches the time points lock to the ripple's
-# edges and read a pull of ~0.6 % with no ripple at all (doc/failures.md).
+# The trim search at 27 C and the corner's supply, then the ring at the corner's temperature with a
+# 100 mVpp, 50 MHz square ripple with 1 ns edges on VDD for about 40 us, and clean for about 10 us;
+# the mean frequency comes from interpolated crossings over a fixed count of ring cycles (finding DR5:
+# near a lock the beat outlasts a 20 us window; the clean ring has no beat). Codes run: the trimmed
+# one, and the two codes on either side of the nearest integer ratio of 50 MHz at the corner's
+# temperature (findings SR5, SR11: 5:1 at tt, 6:1 at ss, 4:1 at ff), found from the trimmed code's
+# frequency there and the trim search's reads at 27 C. The shift of each code is
+# |f_ripple / f_clean - 1|; the worst is printed, turned into C with the nominal curve's slope at the
+# corner's temperature (DR4). Runs go RIPPLE_JOBS at once (3). Every run steps at most 1 ns and the
+# clean supply is a pulse of zero amplitude with the ripple's edges: the time points then fall alike
+# in both runs (at a 5 ns step and a plain clean supply the step alone read ~0.6 %, doc/failures.md).
 #
 # In the trimmed code's two runs the counter's first flop (sky130_fd_sc_hd__dfrbp_1 as a toggle, as
 # ht_counter's bit 0) loads clk_ring, and clk_ring's rising crossings of VDD/2 (runt pulses included)
@@ -21,17 +22,18 @@ source [file join [file dirname [info script]] lib ring.tcl]
 set vdd  [ring::env SIGNOFF_VDD]
 set temp [ring::env SIGNOFF_TEMP]
 set curve [ring::curve]
-set jobs 4
+set jobs 3
 if {[info exists ::env(RIPPLE_JOBS)]} { set jobs $::env(RIPPLE_JOBS) }
 set hd [file join [ring::env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set f_rip 50.0e6
-set window 40e-6
+set window 40e-6        ;# with ripple
+set window_clean 10e-6  ;# clean
 
-# The supply: steady, or 100 mVpp square at 50 MHz with 1 ns edges.
+# The supply: 100 mVpp square at 50 MHz with 1 ns edges, or the same edges at zero amplitude.
 proc supply {ripple} {
     global vdd
-    if {!$ripple} { return "VDD VDD 0 $vdd" }
-    return "VDD VDD 0 PULSE([expr {$vdd - 0.05}] [expr {$vdd + 0.05}] 0 1n 1n 9n 20n)"
+    set a [expr {$ripple ? 0.05 : 0.0}]
+    return "VDD VDD 0 PULSE([expr {$vdd - $a}] [expr {$vdd + $a}] 0 1n 1n 9n 20n)"
 }
 
 # One run's deck body: ncyc ring cycles from the first crossing after the settle, at code; with flop
@@ -59,7 +61,7 @@ $load
 Ikick 0 xdut.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control
 save v(xdut.ringp) v(xdut.ringn) [expr {$flop ? "v(clk)" : ""}]
-tran 5n [format %.4gu [expr {$tstop * 1e6}]] 0 0.5n
+tran 5n [format %.4gu [expr {$tstop * 1e6}]] 0 1n
 meas tran ta when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=1
 meas tran tb when v(xdut.ringp)=v(xdut.ringn) td=${td}u cross=$n2
 let fr = $ncyc / (tb - ta)
@@ -92,65 +94,65 @@ set f0 [ring::curve_f $curve $temp]
 set fexp [expr {0.85 * $f0}]
 set slope [ring::slope $curve $temp]
 
-# The trimmed code at the corner's temperature (clean, short), then the code nearest the lock: the
-# ring's frequency at other codes scales as at 27 C, interpolated between the trim search's reads.
-set fc [dict get [ring::ngspice ripple [body $code [expr {int(10e-6 * $f0)}] $fexp 0 0 probe] {fr}] fr]
+# The trimmed code's clean run at the corner's temperature, then the codes nearest the lock: the
+# ring's frequency at other codes scales as at 27 C, by the DAC's step there from the trim's reads.
+set ncyc [dict create 0 [expr {int($window_clean * $f0)}] 1 [expr {int($window * $f0)}]]
+set probe [ring::ngspice ripple [body $code [dict get $ncyc 0] $fexp 0 1 c${code}r0] {fr ta tb}]
+set fc [dict get $probe fr]
 set n [expr {max(1, round($f_rip / $fc))}]
 set f_lock [expr {$f_rip / $n}]
-set want [expr {[ring::f_code $code $vdd] * $f_lock / $fc}]
-set codes [lsort -integer [dict keys $ring::freqs]]
-set c_lock [lindex $codes end]
-if {$want <= [dict get $ring::freqs [lindex $codes 0]]} { set c_lock [lindex $codes 0] }
-for {set i 1} {$i < [llength $codes]} {incr i} {
-    set a [lindex $codes [expr {$i - 1}]]
-    set b [lindex $codes $i]
-    set fa [dict get $ring::freqs $a]
-    set fb [dict get $ring::freqs $b]
-    if {$want >= $fa && $want <= $fb} {
-        set c_lock [expr {$a + ($b - $a) * ($want - $fa) / ($fb - $fa)}]
-        break
-    }
+set f_trim [ring::f_code $code $vdd]
+set want [expr {$f_trim * $f_lock / $fc}]
+# the DAC's local step at 27 C, from the trim search's read nearest the trimmed code
+set near ""
+foreach c [dict keys $ring::freqs] {
+    if {$c != $code && ($near eq "" || abs($c - $code) < abs($near - $code))} { set near $c }
 }
-set c0 [expr {round($c_lock)}]
+set step [expr {([dict get $ring::freqs $near] - $f_trim) / ($near - $code)}]
+set c_lock [expr {$code + ($want - $f_trim) / $step}]
 set cases [list $code]
-foreach d {-1 0 1} {
-    set c [expr {min(127, max(0, $c0 + $d))}]
+foreach c [list [expr {int(floor($c_lock))}] [expr {int(floor($c_lock)) + 1}]] {
+    set c [expr {min(127, max(0, $c))}]
     if {[lsearch $cases $c] < 0} { lappend cases $c }
 }
 ring::say [format "trimmed code %d at %g C: %.6g Hz; lock %d:1 at %.6g Hz near code %.2f; codes %s" \
     $code $temp $fc $n $f_lock $c_lock $cases]
 
-# Every run at once (RIPPLE_JOBS at a time): each code clean and with ripple, the same cycle count.
-set ncyc [expr {int($window * $f0)}]
+# Every other run at once (RIPPLE_JOBS at a time): each code with ripple, and clean.
 set decks {}
 set runs {}
 foreach c $cases {
     set flop [expr {$c == $code}]
-    foreach rip {0 1} {
+    foreach rip {1 0} {
+        if {$flop && !$rip} continue
         set tag "c${c}r$rip"
-        lappend decks [ring::deck ripple [body $c $ncyc $fexp $rip $flop $tag]]
+        lappend decks [ring::deck ripple [body $c [dict get $ncyc $rip] $fexp $rip $flop $tag]]
         lappend runs [list $c $rip $flop $tag]
     }
 }
 set res [dict create]
+set e [edges c${code}r0 [dict get $probe ta] [dict get $probe tb]]
+dict set res $code 0 [list $fc [expr {$e - [dict get $ncyc 0]}]]
+ring::say [format "code %d ripple 0: %d cycles, f=%.7g Hz, clk_ring edges %d" $code [dict get $ncyc 0] $fc $e]
 foreach run $runs out [ring::run_decks $decks $jobs] {
     lassign $run c rip flop tag
     set d [ring::parse $out {fr ta tb}]
-    set e $ncyc
+    set cyc [dict get $ncyc $rip]
+    set e $cyc
     if {$flop} { set e [edges $tag [dict get $d ta] [dict get $d tb]] }
-    dict set res $c $rip [list [dict get $d fr] $e]
-    ring::say [format "code %d ripple %d: %d cycles, f=%.7g Hz, clk_ring edges %d" $c $rip $ncyc [dict get $d fr] $e]
+    dict set res $c $rip [list [dict get $d fr] [expr {$e - $cyc}]]
+    ring::say [format "code %d ripple %d: %d cycles, f=%.7g Hz, clk_ring edges %d" $c $rip $cyc [dict get $d fr] $e]
 }
 
 set worst 0.0
 set worst_code $code
 set worst_extra 0
 foreach c $cases {
-    lassign [dict get $res $c 0] fcl tcl
-    lassign [dict get $res $c 1] frp trp
+    lassign [dict get $res $c 0] fcl dcl
+    lassign [dict get $res $c 1] frp drp
     set shift [expr {abs($frp / $fcl - 1.0)}]
-    set extra [expr {max(abs($trp - $ncyc), abs($tcl - $ncyc))}]
-    if {$extra > 2} { set shift [expr {max($shift, $extra / double($ncyc))}] }
+    set extra [expr {max(abs($drp), abs($dcl))}]
+    if {$extra > 2} { set shift [expr {max($shift, $extra / double([dict get $ncyc 1]))}] }
     ring::say [format "code %d (%.4f of %d:1): shift %.4f %% = %.3f C, extra edges %d" \
         $c [expr {$n * $fcl / $f_rip}] $n [expr {100 * $shift}] [expr {$shift / $slope}] $extra]
     if {$shift > $worst} { set worst $shift; set worst_code $c }

@@ -9,7 +9,7 @@ set curve [ring::curve]
 set code [dict get [ring::trim $vdd] code]
 set fs {}
 foreach v {1.62 1.71 1.80 1.89 1.98} {
-    set f [dict get [ring::freq $code $temp $v 5e6] f]
+    set f [dict get [ring::freq $code $temp $v [expr {0.9 * [ring::curve_f $curve $temp]}]] f]
     ring::say [format "VDD=%.2f V: f=%.6g Hz" $v $f]
     lappend fs $f
 }

@@ -2,20 +2,26 @@
 # 10 C from -40 to 120 C and at 125 C, at the corner's process and supply. Each frequency is read
 # back through the nominal curve (model/nominal_curve.csv); the error is the reading less the
 # temperature. Prints err_0_100_c and err_m40_125_c (worst |error|, C) and slope_27_pct (d ln f/dT at
-# 27 C, %/C, finding DR9).
+# 27 C, %/C, finding DR9). A mismatch sample (SIGNOFF_SEED set) is judged over 0 to 100 C alone
+# (row 1's mismatch row): it runs 0 to 100 C and prints no err_m40_125_c.
 source [file join [file dirname [info script]] lib ring.tcl]
 set vdd [ring::env SIGNOFF_VDD]
 set curve [ring::curve]
 set r [ring::trim $vdd]
 set code [dict get $r code]
+set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
 set temps {}
-for {set t -40} {$t <= 120} {incr t 10} { lappend temps $t }
-lappend temps 125
+if {$sample} {
+    for {set t 0} {$t <= 100} {incr t 10} { lappend temps $t }
+} else {
+    for {set t -40} {$t <= 120} {incr t 10} { lappend temps $t }
+    lappend temps 125
+}
 set e0100 0.0
 set eall 0.0
 foreach t $temps {
-    # expected frequency: the trimmed 10 MHz less 0.5 %/C below 27 C, and 15 % margin
-    set fexp [expr {0.85 * 1.0e7 * (1.0 + 0.005 * min(0, $t - 27))}]
+    # expected frequency: the nominal curve's, less 10 % (a 10 C error is about 3 %)
+    set fexp [expr {0.9 * [ring::curve_f $curve $t]}]
     set f [dict get [ring::freq $code $t $vdd $fexp] f]
     dict set fs $t $f
     set err [expr {[ring::reading $curve $f] - $t}]
@@ -24,6 +30,6 @@ foreach t $temps {
     set eall [expr {max($eall, abs($err))}]
 }
 ring::figure err_0_100_c $e0100
-ring::figure err_m40_125_c $eall
+if {!$sample} { ring::figure err_m40_125_c $eall }
 ring::figure slope_27_pct [expr {100.0 * log([dict get $fs 30] / [dict get $fs 20]) / 10.0}]
 ring::figure code $code

@@ -84,6 +84,9 @@ XMs   k ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 p
 XMSp  s nc VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; weak pull-up, lvt so it still lifts s at ss -40 C low VDD; ~70 nA once started (tt)
 XMSd  s ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; copy of XM1: holds s at ~0 V once the core runs (triode by design)
 XMSi  pg s VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; injector: pulls pg (the mirror gates) straight to VSS while s is high; was pc->nc, whose current was limited by the ng diode near Vt (8 us at ss -40 C); off (Vgs ~0) once started
-* ---- settling: a lead on the left branch's mirror drain speeds the core's slow mode (pg, pc, ng); more rings
-XCx x1 VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=40   ; ~3 pF MIM (linear, over the mirror): critically damped at ss -40 C; about 4 pF rings
+* ---- settling: a lead on the left branch's mirror drain speeds the core's slow mode (pg, pc, ng); more rings.
+*      Split between VSS and VDD: under supply ripple the rectification in the cascodes' Vsg then cancels
+*      (all on VSS it lowered Iref's mean, all on VDD it raised it and the start-up slowed)
+XCx  x1 VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=20   ; ~1.5 pF MIM (linear, over the mirror)
+XCxd x1 VDD sky130_fd_pr__cap_mim_m3_1 w=36 l=20   ; ~1.5 pF: with XCx critically damped at ss -40 C; 4 pF in all rings
 .ends ht_iref

@@ -11,7 +11,7 @@ namespace eval ring {
     variable root   [file normalize [file join [file dirname [info script]] .. ..]]
     variable f_ref  1.0e6
     variable k_trim 8          ;# window of the trim readout: 2^8 reference cycles
-    variable settle 1.5e-6     ;# settle after the operating point, s (f moves < 0.01 % from 1 to 3 us)
+    variable settle 1.0e-6     ;# settle after the operating point, s (f within 0.01 % for 0.5 to 2.5 us)
     variable cycles 32         ;# ring cycles in a frequency reading
     variable nrun   0
     variable log    ""
@@ -107,7 +107,13 @@ proc ring::ngspice {tag body expect} {
 # The ring's frequency at (code, temp, vdd): a dict with f (Hz), vrep, vswref, vbp, idd. fexp is
 # the lowest frequency expected (it sets the run's length; a slower ring fails the measurement).
 proc ring::freq {code temp vdd {fexp 6e6} {extra ""}} {
-    set r [ngspice ring [freq_body $code $temp $vdd $fexp $extra] {fr vrep vswref vbp idd}]
+    set expect {fr vrep vswref vbp idd}
+    if {[catch {ngspice ring [freq_body $code $temp $vdd $fexp $extra] $expect} r]} {
+        # a ring slower than fexp ends the run before its last crossing: once more, twice as long
+        if {![regexp {measure +tb .*out of interval} $r]} { error $r }
+        say "freq code=$code temp=$temp vdd=$vdd: slower than [format %.3g $fexp] Hz, run again"
+        set r [ngspice ring [freq_body $code $temp $vdd [expr {$fexp / 2.0}] $extra] $expect]
+    }
     return [freq_result $code $temp $vdd $r]
 }
 
@@ -171,12 +177,13 @@ proc ring::count_of {f k} {
 }
 
 # The ring's frequency at code at 27 C and vdd, each code read once a run (the trim search's reads
-# are kept). The expected frequency scales the code-64 reading by the DAC's ratio, less 15 %.
+# are kept). The expected frequency scales the code-64 reading by the DAC's ratio, less 15 %; code
+# 64's own is 65 % of the target (the slowest crossing reads 78 %).
 proc ring::f_code {code vdd} {
     variable freqs
     if {![info exists freqs]} { set freqs [dict create] }
     if {![dict exists $freqs $code]} {
-        set fexp 5e6
+        set fexp 6.5e6
         if {[dict exists $freqs 64]} {
             set fexp [expr {0.85 * [dict get $freqs 64] * (128.0 + $code) / 192.0}]
         }

@@ -285,10 +285,25 @@ Runs in the reference's third run folder (block deck at ss, −40 C, 1.62 V, 1 u
 - Seen (CI on a clean clone of 0fae550, ripple bench at 0.5 ns steps): 1.14 C at tt (code 64 at 5:1,
   0.37 % pull), 1.10 C at ss (code 105 at 6:1); the first cut read 2.25 / 1.05 / 2.03 C at the 5 ns
   step, whose own artefact was ~0.6 %.
-- Cause, not yet separated: the ring alone with ideal bias pulls 0.001 % at +0.6 % detuning (the
-  ring's run folder), so the coupling enters through the bias chain: candidates are ht_iref's 3 pF
-  lead capacitor from the mirror's drain to VSS, the capacitors' n-wells to the substrate and the
-  amplifier's vbp (7.6 mVpp of ripple relative to VDD). Open (`hortherm:spec:ripple_shift`).
+- Cause: not a lock. Every code read the same ~0.35 % drop, near the lock or 0.85 % from it. Runs of
+  ht_core at tt, code 72 (1.03 of 5:1), each block on its own supply (run folder ripple3): ripple on
+  every block −0.51 %, on ht_iref alone −0.51 %, on the ring and converter alone −0.13 %, on ht_rbamp
+  alone −0.02 %. ht_iref alone (its copy into a 1 V sink): Iref's mean −0.62 % and VDD − vswref
+  −0.25 % under ripple. Its 3 pF lead capacitor held x1 to VSS while pc follows VDD, so XMP1c's Vsg
+  carried the ripple and the cascode rectified it.
+- Tried (ht_iref alone, Iref's mean under ripple; Iref's 1 % settling at ss −40 C after a 1 us ramp):
+  lead capacitor on VSS −0.62 %, 3.09 us; on VDD +0.17 %, 2.72 us; on VSS with 1 pF from pc to x1
+  −0.77 %, 4.31 us; from x1 to pg +0.18 %, 6.81 us; split, 1.5 pF to each rail, −0.05 %, 2.78 us.
+  All on VDD settled the whole core late (settle bench at ss 5.67 us against 4.12: the DAC's mirror
+  started late behind the gentler Iref, and the replica loop railed vbp and slewed back at the tail's
+  I/Cc); a first stage at 2 Iref with a 4 Iref sink recovered 0.5 us of it at +3 Iref of power.
+- Fix (third attempt): the lead capacitor split, 1.5 pF to VSS and 1.5 pF to VDD. Ripple bench at tt
+  (`signoff sim signoff/hortherm.toml ripple --corner tt`): 0.56 C (0.18 %), clk_ring's edges equal
+  to the ring's cycles; settle bench at ss 4.49 us. The rest is the ring's own (−0.13 % with its
+  supply alone rippled).
+- The bench: clean runs take the ripple's edges at zero amplitude and both runs step at most 1 ns
+  (at 1 ns, a plain clean supply against the zero-amplitude one read 0.02 %; at 0.5 ns 0.003 %); the
+  clean run is 10 us (no beat), the rippled one 40 us.
 
 ## Mismatch on the extracted ring
 - Seen (same CI run): tempsweep over ten seeds at tt: 0.98..9.00 C over 0..100 C, three samples over
