@@ -40,8 +40,12 @@ proc supply {ripple} {
 # the counter's first flop loads clk_ring and clk_ring is written to clk.TAG.dat.
 proc body {code ncyc fexp ripple flop tag} {
     global temp hd
-    set td [expr {$ring::settle * 1e6}]
-    set tstop [expr {$ring::settle + ($ncyc + 4) / $fexp}]
+    # under ripple the operating point is taken at the trough (the pulse's first value), and the bias
+    # chain takes ~3 us to recover (a window from 1 us read 0.8 % low at ss); a PWL that starts at the
+    # mean and repeats steps to 0 V at one of its repeats in ngspice 45
+    set settle [expr {$ring::settle + ($ripple ? 3e-6 : 0.0)}]
+    set td [expr {$settle * 1e6}]
+    set tstop [expr {$settle + ($ncyc + 4) / $fexp}]
     set n2 [expr {2 * $ncyc + 1}]
     if {$flop} {
         set load "* the counter's first flop, as a toggle (D = Q_N), and the rest of its clock load

@@ -304,6 +304,12 @@ Runs in the reference's third run folder (block deck at ss, −40 C, 1.62 V, 1 u
 - The bench: clean runs take the ripple's edges at zero amplitude and both runs step at most 1 ns
   (at 1 ns, a plain clean supply against the zero-amplitude one read 0.02 %; at 0.5 ns 0.003 %); the
   clean run is 10 us (no beat), the rippled one 40 us.
+- The bench's own bias, found at ss (ripple bench 0.96 C, 0.29 %, at codes 102, 103 and 105): the
+  ripple run starts from the operating point at the pulse's first value, the trough, and the bias
+  chain takes ~3 us to recover; windows of 40 cycles from 1, 3, 5, 8, 12, 18 and 24 us read −0.82,
+  −0.23, −0.19, −0.19, −0.23, −0.22 and −0.21 % (ss, code 105). The rippled run now settles 4 us
+  before its window. A PWL source that starts at the mean and repeats (r=) was tried: ngspice 45
+  steps it to 0 V at one of its repeats (1.2005 us).
 
 ## Mismatch on the extracted ring
 - Seen (same CI run): tempsweep over ten seeds at tt: 0.98..9.00 C over 0..100 C, three samples over
