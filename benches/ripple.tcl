@@ -7,7 +7,7 @@
 # temperature (findings SR5, SR11: 5:1 at tt, 6:1 at ss, 4:1 at ff), found from the trimmed code's
 # frequency there and the trim search's reads at 27 C. The shift of each code is
 # |f_ripple / f_clean - 1|; the worst is printed, turned into C with the nominal curve's slope at the
-# corner's temperature (DR4). Runs go RIPPLE_JOBS at once (3). Every run steps at most 1 ns and the
+# corner's temperature (DR4). Runs go RIPPLE_JOBS at once (5, every run). Every run steps at most 1 ns and the
 # clean supply is a pulse of zero amplitude with the ripple's edges: the time points then fall alike
 # in both runs (at a 5 ns step and a plain clean supply the step alone read ~0.6 %, doc/failures.md).
 #
@@ -22,7 +22,7 @@ source [file join [file dirname [info script]] lib ring.tcl]
 set vdd  [ring::env SIGNOFF_VDD]
 set temp [ring::env SIGNOFF_TEMP]
 set curve [ring::curve]
-set jobs 3
+set jobs 5
 if {[info exists ::env(RIPPLE_JOBS)]} { set jobs $::env(RIPPLE_JOBS) }
 set hd [file join [ring::env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set f_rip 50.0e6
@@ -73,6 +73,7 @@ echo \"fr = \$&fr\"
 echo \"ta = \$&ta\"
 echo \"tb = \$&tb\"
 $dump
+rusage all
 .endc"
 }
 

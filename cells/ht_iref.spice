@@ -17,7 +17,7 @@
 *   so the lvt mirror (13.89 mV*um) is the setting device. pfet_01v8 does not fit: its Vsg (~1.3 V
 *   at ss -40 C) leaves pg too low for the NMOS stack at 1.57 V. The mirror is therefore lvt, sized
 *   for area at the largest Vov that the right branch's headroom leaves (XM2c, XM2 and the mirror
-*   each keep >= 0.06 V over Vdsat at ss -40 C 1.57 V), as separate unit instances W=2 L=16 (bin
+*   each saturated at ss -40 C 1.57 V; `make oppoint`), as separate unit instances W=2 L=16 (bin
 *   L 8..20.2, the kit's longest lvt): 6 per side, 3 for the copy, 192 um2 a side. The left branch
 *   (Vsd(sat) of XMP1 and XMP1c above nc = Vgs(XM1) + I*Rn) sets VDD min at ff 125 C, where both
 *   Vovs are largest: the wider mirror and the small Rn keep it under 1.62 V.

@@ -31,8 +31,8 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - The 0.4 V swing sits below every PMOS threshold; the OTA and converter could not take their inputs at ss, −40 C, 1.62 V.
      - high
      - lvt loads, swing PMOS and mirrors; low-voltage cascode diode under the DAC; headroom budget at 1.57 V.
-     - ``make oppoint``: every device's Vds − Vdsat, the replica load's Vsg − \|Vt\| − Vsw and vbp against ht_rbamp's output range at ss, −40 C, 1.57 V, codes 64 and 127, in ``doc/oppoint_ss_1v57.txt`` (``make oppoint`` at the first cut's closing commit, 1e68edb)
-     - From the first cut's printout (``make oppoint`` at 1e68edb): vbp 0.685 V above the follower's floor and 0.309 V below its top (code 64); Mt keeps 42 mV at code 127 (rule 50 mV). Not re-run this round: the follower is gone (ht_rbamp drives vbp from about 0.23 V to VDD − 0.34 V at ff, the amplifier's run folder), and the reference's headroom was printed by its block decks (every device saturated at ss, −40 C, 1.57 V and at ff, 125 C, 1.62 V; doc/failures.md); ``make oppoint`` and doc/oppoint_ss_1v57.txt are the first cut's
+     - ``make oppoint``: every device's Vds − Vdsat, the replica load's Vsg − \|Vt\| − Vsw and vbp against ht_rbamp's output range (its second stage's, from XM7's to VDD less XM6's Vdsat) at ss, −40 C, 1.57 V, codes 64 and 127, in ``doc/oppoint_ss_1v57.txt``
+     - ``make oppoint`` at commit a9fc693 (2026-12-24, schematic blocks): replica loads +0.068 V over the rule's Vsw (rule +0.050); vbp 0.408 / 0.346 V above the second stage's floor and 0.94 / 1.00 V below its top (codes 64 / 127). Under the 50 mV budget: ht_iref's mirror units keep 37 mV at both codes, and the tail units Mt of the ring and the DAC 42 mV at code 127 (worst 37 mV; pending ``headroom_budget``). The DAC's power-up slew helper (two long devices in series) is exempt as a start-up device
    * - DR3
      - The DAC could not reach the kit's corners; a pinned code was written silently.
      - high

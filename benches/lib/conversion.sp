@@ -4,7 +4,8 @@
 *   the trim code as logic levels of VDD (t0 the LSB); the frequency benches use it alone.
 * ht_stim VDD clk_ref rst_n start k3 k2 k1 k0 t6..t0   params k code t_rst
 *   clk_ref 1 MHz, rising at 0.5 us + n us; rst_n released at t_rst, a whole microsecond, halfway
-*   between clk_ref's rising edges. The reference domain leaves reset at the second rising edge after
+*   between clk_ref's rising edges (or 1 ns, before the first; the times below are then to the
+*   nearest edge). The reference domain leaves reset at the second rising edge after
 *   (t_rst + 1.5 us), so start is high from t_rst + 2 us to t_rst + 3 us: it spans exactly the rising
 *   edge at t_rst + 2.5 us, and the window runs from t_rst + 3.5 us for 2^k reference cycles. done
 *   follows about four reference cycles after the window. k and the trim code are logic levels of VDD.

@@ -166,6 +166,7 @@ meas tran vrep avg v(xdut.vrep) from=${td}u
 meas tran vswref avg v(xdut.vswref) from=${td}u
 meas tran vbp avg v(xdut.vbp) from=${td}u
 meas tran idd avg i(VDD) from=${td}u
+rusage all
 .endc"
     return $body
 }
@@ -178,12 +179,12 @@ proc ring::count_of {f k} {
 
 # The ring's frequency at code at 27 C and vdd, each code read once a run (the trim search's reads
 # are kept). The expected frequency scales the code-64 reading by the DAC's ratio, less 15 %; code
-# 64's own is 65 % of the target (the slowest crossing reads 78 %).
+# 64's own is 75 % of the target (the slowest crossing reads 78 %; a slower part runs again).
 proc ring::f_code {code vdd} {
     variable freqs
     if {![info exists freqs]} { set freqs [dict create] }
     if {![dict exists $freqs $code]} {
-        set fexp 6.5e6
+        set fexp 7.5e6
         if {[dict exists $freqs 64]} {
             set fexp [expr {0.85 * [dict get $freqs 64] * (128.0 + $code) / 192.0}]
         }
