@@ -34,26 +34,26 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 ## Results
 
 Figures of `.ci/run` (`make test`: `signoff run signoff/hortherm.toml` and `signoff/ht_ring.toml`) on a
-clean clone of commit 0fae550 with an empty HOME, 2026-12-23, 8 cores. ht_ring is simulated from its
+clean clone of commit a16eff9 with an empty HOME, 2026-12-24, 8 cores (29.3 minutes of wall time). ht_ring is simulated from its
 drawn layout (extracted, capacitance only; rows 1, 2 and 5 read the extracted ring), the other
 blocks from their schematics. Unmet rows stand in `signoff/pending` with their reasons. Corners:
 tt 1.8 V 27 C; ss 1.62 V −40 C, res and cap high; ff 1.98 V 125 C, res and cap low.
 
 | row (specification) | limit | tt | ss | ff | met |
 |---|---|---|---|---|---|
-| (1) temperature error 0..100 C after trim (extracted ring) | ±5 C | 0.15 | 2.79 | 2.57 | yes |
-| (1) the same, 10 mismatch samples at tt | ±5 C | 0.98..9.00 (3 over 5 C) | | | no |
-| (2) temperature error −40..125 C (extracted ring) | ±8 C | 0.17 | 9.67 | 8.88 | no (ss, ff) |
-| (3) trim residual | 0.5 % | 0.036 | 0.113 | 0.110 | yes |
-| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.16 | ≤ 0.36 | ≤ 0.26 | yes |
-| (4) static supply 1.62..1.98 V | 3 C | 1.33 | 1.78 | 2.14 | yes |
-| (5) 100 mVpp 50 MHz ripple, worst of the trimmed code and the three codes nearest the corner's lock (extracted ring) | 1 C | 1.14 (code 64, 5:1) | 1.10 (code 105, 6:1) | 1.09 (code 17, 4:1) | no |
+| (1) temperature error 0..100 C after trim (extracted ring) | ±5 C | 0.16 | 2.79 | 2.58 | yes |
+| (1) the same, 10 mismatch samples at tt | ±5 C | 0.81..10.50 (4 over 5 C) | | | no |
+| (2) temperature error −40..125 C (extracted ring) | ±8 C | 0.16 | 9.69 | 8.92 | no (ss, ff) |
+| (3) trim residual | 0.5 % | 0.039 | 0.116 | 0.110 | yes |
+| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.28 | ≤ 0.50 (sample 6 at code 127) | ≤ 0.23 | yes |
+| (4) static supply 1.62..1.98 V | 3 C | 1.32 | 1.73 | 2.19 | yes |
+| (5) 100 mVpp 50 MHz ripple, worst of the trimmed code and the two codes either side of the corner's lock (extracted ring) | 1 C | 0.36 (code 64, 5:1) | 0.73 (code 103, 6:1) | 0.32 (code 23, 4:1) | yes |
 | clk_ring edges against ring cycles under ripple (second review, case 1) | 2 | 0 | 0 | 0 | yes |
-| (6) settling after a 1 us power-up ramp | 5 us | | 4.12 | | yes |
-| (7) active power over a k = 2 window, counter on transistors | 150 uW | 86.3 (counter 1.60 uA) | | | yes |
-| (a) stretch: error 0..100 C | ±3 C | 0.15 | 2.79 | 2.57 | yes |
-| (b) stretch: supply | 1 C | 1.33 | 1.78 | 2.14 | no |
-| whole circuit from power-up, counter's gate netlist co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (40) | 0 (29) | 0 (67) | yes |
+| (6) settling after a 1 us power-up ramp | 5 us | | 4.49 | | yes |
+| (7) active power over a k = 0 window, counter on transistors | 150 uW | 86.6 (counter 1.73 uA) | | | yes |
+| (a) stretch: error 0..100 C | ±3 C | 0.16 | 2.79 | 2.58 | yes |
+| (b) stretch: supply | 1 C | 1.32 | 1.73 | 2.19 | no |
+| whole circuit from power-up, counter's gate netlist co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (40) | 0 (30) | 0 (67) | yes |
 | replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 77.5 | 74.2 | 87.8 | yes |
 | reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | yes |
 | stopped ring: fault and done at the end (DR6), counter co-simulated | 1 | 1, 1 | | | yes |
@@ -70,12 +70,12 @@ same run; the crossings (the MOS corners against the passives' corners, sf and f
 
 | figure | tt | ss | ff | worst crossing | bench |
 |---|---|---|---|---|---|
-| untrimmed f at code 64, % of 10 MHz | 99.96 | 86.35 | 122.0 | 78.0 (sf_rchi) .. 141.1 (fs_rclo) | trim |
+| untrimmed f at code 64, % of 10 MHz | 99.96 | 86.36 | 122.0 | 78.0 (sf_rchi) .. 141.1 (fs_rclo) | trim |
 | DAC reach, f at codes 0..127, % of 10 MHz | 73.3..126.0 | 64.7..107.1 | 87.5..155.8 | sf_rchi 59.4..95.2: out of reach | trim |
-| untrimmed, 10 mismatch samples | 93.0..103.3 | 79.6..88.8 | 114.7..126.5 | | trim |
+| untrimmed, 10 mismatch samples | 93.2..104.4 | 80.1..89.8 | 114.4..127.5 | | trim |
 | trimmed code | 64 | 105 | 23 | 1 (fs_rclo) .. 127 (sf_rchi) | trim |
-| slope d ln f/dT at 27 C, %/C | 0.322 | 0.292 | 0.341 | 0.244 (sf_rclo) | tempsweep |
-| slope, 10 mismatch samples at tt, %/C | 0.299..0.364 | | | | tempsweep |
+| slope d ln f/dT at 27 C, %/C | 0.321 | 0.292 | 0.341 | 0.244 (sf_rclo) | tempsweep |
+| slope, 10 mismatch samples at tt, %/C | 0.305..0.374 | | | | tempsweep |
 
 The nominal curve (`model/nominal_curve.csv`, `make curve`, the extracted ring at tt) rises
 0.322 %/C at 27 C.

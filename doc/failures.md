@@ -316,3 +316,20 @@ Runs in the reference's third run folder (block deck at ss, −40 C, 1.62 V, 1 u
   5 C, all ten inside the nominal curve (the schematic ring read 0.42..9.73 C with one below it);
   trim over thirty samples: every residual within 0.37 % (ss sample 9 trims at code 127), untrimmed
   93.0..103.3 % at tt (first cut 85..118 %).
+
+## CI over 30 minutes
+- Seen: `.ci/run` took 43.5 minutes on 8 cores (clean clone of 0fae550), against 30.
+- Cause: the ripple bench ran four ngspice runs at once at each corner, 48 us at 0.5 ns steps, about
+  165 CPU-minutes that the CPU table (its run folders' wall time) counted as 50; the power run, a
+  25-minute k = 2 conversion with the counter on transistors, started 19 minutes in, behind the rows
+  ahead of it in the limits file; every frequency read ran 1.5 us of settle and a window sized for a
+  ring 15 % slower than the corner's coldest; the tempsweep's mismatch samples swept −40..125 C
+  though their row reads 0..100 C.
+- Fix: ripple runs at 1 ns with clean runs of 10 us (both with the ripple's edges), two codes either
+  side of the lock; power over a k = 0 window with reset released at once (10.3 minutes alone; at
+  1 ns steps the counter drew 19 % more, so 0.5 ns stays); 1 us settle (0.5..2.5 us read within
+  0.01 % at ss, −40 C) and windows sized from the nominal curve; the mismatch samples sweep 0..100 C.
+  Each frequency deck prints its elapsed time, which the CPU table sums. CI on a clean clone of
+  a16eff9: 29.3 minutes; the power run ended it (started at 14.7 minutes, slowed beside the ripple
+  bench's runs).
+
