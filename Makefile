@@ -10,7 +10,7 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter cosim layout layout-png check-env main test curve oppoint crossings clean
+.PHONY: all counter cosim layout layout-png check-env main test trimtests curve oppoint crossings clean
 
 all: counter cosim layout
 
@@ -69,9 +69,15 @@ crossings: counter layout
 clean:
 	rm -rf build
 
-# the README's test command: every configuration in signoff/, whole, then the pending list
+# the trim procedure's tests: known count sequences from tests/cases/trim through a fake tester
+trimtests:
+	tclsh tests/trim/trim.test
+
+# the README's test command: the trim tests, every configuration in signoff/, whole, then the
+# pending list
 test: counter cosim layout
 	rc=0
+	tclsh tests/trim/trim.test || rc=1
 	for c in signoff/*.toml; do
 	  case "$$c" in *.limits.toml) continue ;; esac
 	  signoff run "$$c" || rc=1

@@ -8,6 +8,7 @@
 # and returning the count of one conversion at that code over 2^k reference cycles.
 #
 # The search stops with an error, and returns no code, when
+#   - a readout fails (the readout procedure raises an error),
 #   - a readout is not an integer between half and twice the target count (a garbled readout),
 #   - counts fall as the code rises (a broken DAC or readout),
 #   - the best code still leaves the count outside +-0.5 % of the target (a part out of trim range,
@@ -44,7 +45,9 @@ proc ht::trim {readout k} {
     # One readout, checked and remembered.
     set read {{readout target reads code} {
         if {[dict exists $reads $code]} { return [dict get $reads $code] }
-        set n [{*}$readout $code]
+        if {[catch {{*}$readout $code} n]} {
+            error "trim: readout at code $code failed: $n"
+        }
         if {![string is integer -strict $n]} {
             error "trim: readout at code $code is not an integer: '$n'"
         }
