@@ -10,7 +10,7 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter cosim layout layout-png check-env main test trimtests curve oppoint crossings clean
+.PHONY: all counter cosim layout layout-png check-env main test trimtests curve oppoint crossings lockrange clean
 
 all: counter cosim layout
 
@@ -65,6 +65,12 @@ crossings: counter layout
 	  --samples 0 -j $$(nproc) --out build/crossings || rc=$$?
 	python3 tools/crossings_table.py build/crossings > doc/crossings.md
 	exit $$rc
+
+# ripple shift against detuning around 4, 5 and 6 times the ripple (outside CI), into doc/lockrange.md
+lockrange: counter layout
+	LOCKRANGE_JOBS=$${LOCKRANGE_JOBS:-2} signoff sim $(CONFIG) lockrange --corner tt --samples 0 --out build/lockrange
+	python3 tools/lockrange_table.py build/lockrange/spec/lockrange/tt \
+	  "\`make lockrange\` (signoff sim, corner tt) at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" > doc/lockrange.md
 
 clean:
 	rm -rf build
