@@ -17,19 +17,19 @@
 //   busy      high from start until done
 //   done      high once the count is valid, until the next start
 //   fault     with done: the ring domain did not answer within 2^k + 8 reference cycles, or the
-//             count is below the -55 C count (FLOOR_Q2); the firmware reads it as hot.
+//             count is below the floor (FLOOR_Q2); the firmware reads it as hot.
 //
-// FLOOR_Q2 is the ring frequency at -55 C on the nominal curve in units of f_ref/4, rounded down:
-// the count is below the floor when count * 4 / 2^k < FLOOR_Q2. A quarter of f_ref (0.25 MHz,
-// about 10 C at -55 C) is resolution enough for a floor whose job is to catch a stopped or crawling
-// ring, and keeps the comparison to a shift of the count's top bits.
+// FLOOR_Q2 is the floor in units of f_ref/4: the count is below it when count * 4 / 2^k < FLOOR_Q2.
+// It sits under the slowest working ring (the nominal curve reads 7.76 MHz at -55 C, an untrimmed
+// part at ss, -40 C about 7.3 MHz), so it catches a stopped or crawling ring; a quarter of f_ref
+// is resolution enough for that, and keeps the comparison to a shift of the count's top bits.
 //
 // Gate count matters beyond area: the whole circuit, counter included, is simulated at transistor
 // level in ngspice, so the window is timed by bit k of a cycle counter rather than by a comparator.
 
 module ht_counter #(
     parameter int W = 20,
-    parameter int FLOOR_Q2 = 26  // 6.5 MHz at -55 C (first cut, ahead of the -55 C nominal curve)
+    parameter int FLOOR_Q2 = 26  // 6.5 MHz
 ) (
     input  logic         clk_ref,
     input  logic         rst_n,
