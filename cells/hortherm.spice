@@ -1,4 +1,6 @@
-* hortherm: on-die temperature sensor macro, top level (included by the benches; not a sign-off cell).
+* hortherm: temperature sensor macro, top level
+* Ports: VDD VSS clk_ref rst_n start k3..k0 trim6..trim0 count19..count0 busy done fault (ht_core: the
+* analog part, VDD VSS trim6..trim0 clk_ring). Included by the benches; not a sign-off cell.
 *
 * ht_iref -> nbias, vswref; ht_tdac (trim code) -> vbn, vbnc; ht_rbamp holds the replica's low level at
 * vswref through vbp; ht_ring runs at ~10 MHz; ht_d2s squares stage 5 into clk_ring; ht_counter counts

@@ -1,4 +1,5 @@
-* ht_d2s: hortherm's differential-to-CMOS converter on the ring's stage 5.
+* ht_d2s: differential-to-CMOS converter
+* Ports: VDD VSS nbias inp inn clk_ring
 *
 * The ring's outputs swing 0.34..0.40 V just below VDD. An NMOS pair steers a 2 uA tail into two
 * pfet_01v8_lvt diodes; one side is mirrored straight to the output, the other through an NMOS mirror,

@@ -1,6 +1,8 @@
-* ht_iref -- hortherm current reference: cascoded constant-gm (beta-multiplier) core on
-* sky130_fd_pr__res_high_po, a copy into the shared nbias unit diode, a pfet_01v8_lvt diode with a
-* res_high_po divider for vswref, and a start-up branch.
+* ht_iref: current and swing reference
+* Ports: VDD VSS nbias vswref
+*
+* A cascoded constant-gm (beta-multiplier) core on sky130_fd_pr__res_high_po, a copy into the shared
+* nbias unit diode, a pfet_01v8_lvt diode with a res_high_po divider for vswref, and a start-up branch.
 *
 * Ports (in order):
 *   VDD     supply, 1.62..1.98 V (headroom checked at 1.57 V)

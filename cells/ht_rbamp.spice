@@ -1,4 +1,7 @@
-* ht_rbamp: hortherm's replica-bias amplifier, two stages, no follower.
+* ht_rbamp: replica-bias amplifier
+* Ports: VDD VSS nbias vswref vrep vbp
+*
+* Two stages, no follower.
 *
 * Stage 1: NMOS pair with an lvt PMOS mirror; vswref on the mirror's diode side (d1), vrep on the
 * output side (oa). Stage 2: an lvt PMOS common source (gate oa) with an NMOS sink drives vbp

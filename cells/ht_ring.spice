@@ -1,4 +1,7 @@
-* ht_ring: replica-biased differential ring oscillator of hortherm, ~10 MHz, with its replica stage.
+* ht_ring: differential ring oscillator and replica stage
+* Ports: VDD VSS vbn vbnc vbp vrep outp outn
+*
+* A replica-biased ring near 10 MHz.
 *
 * Five current-starved differential delay stages in a ring (one inversion: stage 5's outputs cross back
 * into stage 1) plus one replica stage, all drawn from one stage cell, ht_ring_stage.

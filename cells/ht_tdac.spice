@@ -1,6 +1,7 @@
-* ht_tdac: 7-bit binary-weighted PMOS trim current DAC for the hortherm ring tails (sky130A)
-*
+* ht_tdac: 7-bit trim current DAC
 * Ports: VDD VSS nbias trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbn vbnc
+*
+* Binary-weighted PMOS DAC for the ring's tails.
 *   nbias   in : gate of ht_iref's diode unit (nfet_01v8 W=2 L=4 carrying Iref, 1 uA at tt 27 C)
 *   trim<i> in : static logic level 0 / VDD; a bit at VDD adds its 2^i units (trim0 = LSB)
 *   vbn     out: tail-unit gate (Mt, nfet_01v8 W=1 L=2); vbnc out: tail-unit cascode gate
