@@ -76,16 +76,16 @@ XMP3u2 x3 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 ad=0.58 as=0.58 pd=4.5
 XMP3c nbias pc x3 VDD sky130_fd_pr__pfet_01v8_lvt W=18 L=3 ad=5.22 as=5.22 pd=36.58 ps=36.58   ; half of XMP1c: same Vsd on XMP3 as on XMP1/2
 XMnb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58      ; the shared nbias unit (architecture): diode carrying Iref
 * ---- vswref: lvt diode at ~1.5 uA with a res_high_po divider across its Vsg
-XMPd vg vg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=12 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; Vsg ~ 0.80 V; 48 um2 (W/L 1/3 as before): sigma(Vt) ~2 mV, 0.25 % of the swing
+XMPd vg vg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=12 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; Vsg ~ 0.80 V; 48 um2 (W/L 1/3): sigma(Vt) ~2 mV, 0.25 % of the swing
 XRa   VDD vswref VSS sky130_fd_pr__res_high_po w=0.35 l=842.1   ; divider top, alpha = Ra/(Ra+Rb) = 0.490
 XRb   vswref vg VSS sky130_fd_pr__res_high_po w=0.35 l=877.9   ; divider bottom; Ra+Rb ~ 1.6 Mohm -> ~0.5 uA
 XMsc  vg nc k VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3   ; cascode of the sink (gate nc like XM1c), small: nc load
-XMs   k ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; one W=0.5 L=4 (~3 x XM1 current, 2 um2 instead of 18 um2 on ng); vswref needs ~1.5 uA, not a matched ratio
+XMs   k ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; one W=0.5 L=4 (~3 x XM1 current, 2 um2 of gate on ng); vswref needs ~1.5 uA, not a matched ratio
 * ---- start-up: s is high only while nc is low (zero-current state); XMSi then pulls pg to VSS. The bare
 *      core (XMSi open) stays at zero current: a start-up bench must fail without it
 XMSp  s nc VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; weak pull-up, lvt so it still lifts s at ss -40 C low VDD; ~70 nA once started (tt)
 XMSd  s ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; copy of XM1: holds s at ~0 V once the core runs (triode by design)
-XMSi  pg s VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; injector: pulls pg (the mirror gates) straight to VSS while s is high; was pc->nc, whose current was limited by the ng diode near Vt (8 us at ss -40 C); off (Vgs ~0) once started
+XMSi  pg s VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; injector: pulls pg (the mirror gates) straight to VSS while s is high, past the ng diode's slow start near Vt; off (Vgs ~0) once started
 * ---- settling: a lead on the left branch's mirror drain speeds the core's slow mode (pg, pc, ng); more rings.
 *      Split between VSS and VDD: under supply ripple the rectification in the cascodes' Vsg then cancels
 *      (all on VSS it lowered Iref's mean, all on VDD it raised it and the start-up slowed)

@@ -35,7 +35,7 @@ XN1c n1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps
 XN1d n1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNC vpb vbnc n1 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode, gate vbnc; lvt and wide (4 Iref) for a low Vgs: n1 ~0.37 V at tt, Vds-Vdsat >= 0.1 V for XN1 and XNC at ss -40 C 1.57 V
 * --- PMOS reference diode: B+64 units, low-voltage cascode diode (gate vpb at cascode drain)
-XPR sr vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={B+64} mult={B+64} ; unit: W=1 L=4 at ~5 nA (weak inversion); 4 um2 (was W=1 L=8): halves the ~20 pF on vpb, MSB-carry DNL sigma ~0.5 LSB (was ~0.35)
+XPR sr vpb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={B+64} mult={B+64} ; unit: W=1 L=4 at ~5 nA (weak inversion); 4 um2: keeps vpb's gate load near 10 pF, MSB-carry DNL sigma ~0.5 LSB
 XSR cr VSS sr VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={B+64} mult={B+64} ; always-on dummy switch: same stack as the DAC units
 XCR vpb vpc cr VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={B+64} mult={B+64} ; cascode unit, gate vpc
 * --- always-on part: B units
