@@ -10,7 +10,7 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter cosim layout layout-png check-env main test trimtests curve oppoint crossings lockrange clean
+.PHONY: all counter cosim layout layout-png plots check-env main test trimtests curve oppoint crossings lockrange clean
 
 all: counter cosim layout
 
@@ -50,6 +50,14 @@ build/ht_ring.gds: layout/ht_ring.tcl
 # doc/ht_ring_layout.png from the GDS (KLayout's Python module)
 layout-png: build/ht_ring.gds
 	$${PYTHON_EXE:-python3} tools/layout_png.py build/ht_ring.gds doc/ht_ring_layout.png
+
+# the datasheet's curves (doc/*.png) from a `make test` run's logs and `make lockrange`'s record;
+# installs Debian's matplotlib for the system Python when it is missing
+RUN ?= build/signoff/hortherm/spec
+plots:
+	/usr/bin/python3 -c 'import matplotlib' 2>/dev/null || \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends python3-matplotlib
+	/usr/bin/python3 tools/plots.py $(RUN) build/lockrange/spec/lockrange/tt/lockrange.csv doc
 
 # the nominal curve (typical corner, -55..140 C), committed: model/nominal_curve.csv
 curve: counter

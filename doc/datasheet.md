@@ -1,0 +1,126 @@
+# hortherm datasheet
+
+On-die temperature sensor hard macro for SKY130 (sky130A), 1.8 V. A replica-biased differential ring
+oscillator near 10 MHz speeds up about 0.32 %/C; a counter counts its cycles over 2^k periods of a
+1 MHz reference. Trimmed once at 27 C by a 7-bit tail-current DAC; the firmware turns the count into
+temperature through the nominal curve, `model/nominal_curve.csv`.
+
+Every figure below names its source: **schematic** (the analog blocks' SPICE netlists), **extracted**
+(ht_ring from its drawn layout, capacitance only, the other blocks schematic), **model** (the
+real-number model) or **flow** (the counter through the kit's OpenROAD flow), and the run that made
+it. Unless a figure says otherwise, the run is `.ci/run` (`make test`) on a clean clone of commit
+a16eff9, 2026-12-24 (rows of `signoff/hortherm.toml` read the extracted ring); its per-run logs are
+under `build/signoff/hortherm/spec/`. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, resistors and
+capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met stands in
+`signoff/pending` and in the last section here.
+
+## Pins
+
+| pin | dir | domain | function |
+|---|---|---|---|
+| VDD | supply | | 1.62 to 1.98 V, shared with switching logic |
+| VSS | ground | | |
+| clk_ref | in | | 1 MHz reference clock |
+| rst_n | in | async | reset, active low; released synchronously in each clock domain |
+| start | in | clk_ref | one-cycle pulse that opens a conversion; ignored while busy |
+| k[3:0] | in | clk_ref | window of 2^k reference cycles, 0 to 15; held during a conversion |
+| trim[6:0] | in | static | trim code from the fuses (0 to 127) |
+| count[19:0] | out | clk_ref | ring cycles in the window; stable while done is high |
+| busy | out | clk_ref | high from start until done |
+| done | out | clk_ref | high once count is valid, until the next start |
+| fault | out | clk_ref | with done: the ring did not answer within 2^k + 8 reference cycles, or the count is below the floor; read it as hot |
+
+## Use
+
+**Power-up.** Apply VDD with rst_n low and trim[6:0] driven. The reference, the replica loop and the
+ring settle within 4.49 us of a 1 us supply ramp at ss (row 6); release rst_n after that.
+
+**Conversion.** Pulse start for one clk_ref cycle. The counter clears for one reference cycle, opens
+the window at the next clk_ref edge for 2^k cycles, closes it, waits for the ring domain to answer and
+for the ripple count to settle, then raises done about four reference cycles after the window (busy
+falls at the same edge). Read count while done is high. A conversion takes 2^k + about 6 reference
+cycles: 134 us at k = 7.
+
+**Reading.** f = count · f_ref / 2^k; the temperature is the nominal curve read backwards,
+T = N⁻¹(f), linear between its points (every 5 C, −55 to 140 C). At k = 7 one count is 0.078 % of
+the frequency, about 0.24 C at the curve's 0.321 %/C at 27 C; k = 4 reads about 2 C a count. A
+frequency outside the curve is not a temperature. With done, fault high means a stopped or crawling
+ring (the floor is 6.5 MHz, below the curve's 7.76 MHz at −55 C): treat it as hot.
+
+**Trim** (once, on the tester, at 27 C). `trim/tester.tcl` runs `trim/trim.tcl`'s search through the
+tester's procedures `tester::write_trim`, `tester::read_count` and `tester::burn_trim`: a seven-bit
+successive approximation on the count at k = 8 to 15, then the nearer of the final code and its upper
+neighbour, to 10.000 MHz. It burns the code only when the best count lies within ±0.5 % of the
+target; a readout that fails, is not an integer, lies outside half to twice the target, or falls as
+the code rises stops the search with a message naming that readout, and nothing is burnt
+(`make trimtests`: twelve cases in `tests/cases/trim/`, all passing).
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| supply ripple (square, 1 ns edges, up to 50 MHz) | | | 100 | mVpp |
+| die temperature (accuracy rows 1 and 2) | −40 | | 125 | C |
+| clk_ref | | 1 | | MHz |
+| k | 0 | 7 | 15 | |
+| k during trim | 8 | | 15 | |
+
+## Electrical characteristics
+
+| parameter | tt | ss | ff | limit | source, run |
+|---|---|---|---|---|---|
+| temperature error 0..100 C after trim | 0.16 | 2.79 | 2.58 | ±5 C | extracted, CI |
+| the same, ten mismatch samples at tt | 0.81..10.50 C, four over 5 C | | | ±5 C | extracted, CI (not met) |
+| temperature error −40..125 C after trim | 0.16 | 9.69 | 8.92 | ±8 C | extracted, CI (not met at ss, ff) |
+| trim residual at 27 C | 0.039 | 0.116 | 0.110 | 0.5 % | extracted, CI |
+| the same, ten mismatch samples a corner | ≤ 0.28 | ≤ 0.50 | ≤ 0.23 | 0.5 % | extracted, CI |
+| trimmed code | 64 | 105 | 23 | | extracted, CI |
+| untrimmed f at code 64, % of 10 MHz | 99.96 | 86.36 | 122.0 | | extracted, CI |
+| DAC reach, f at codes 0 and 127, % of 10 MHz | 73.3, 126.0 | 64.7, 107.1 | 87.5, 155.8 | | extracted, CI |
+| slope d ln f/dT at 27 C | 0.321 | 0.292 | 0.341 | %/C | extracted, CI |
+| static supply 1.62..1.98 V, trimmed | 1.32 | 1.73 | 2.19 | 3 C | extracted, CI |
+| 100 mVpp 50 MHz ripple, worst code near the lock | 0.36 | 0.73 | 0.32 | 1 C | extracted, CI |
+| settling after a 1 us ramp | | 4.49 | | 5 us | extracted, CI |
+| active power, k = 0 conversion, counter on transistors | 86.6 | | | 150 uW | extracted, CI |
+| of which the counter | 1.73 uA | | | 3 uA | extracted, CI |
+| replica loop phase margin, worst of codes 0, 64, 127 | 77.5 | 74.2 | 87.8 | ≥ 45 deg | schematic, CI |
+| whole circuit, count against clk_ring's edges (k = 2) | 0 | 0 | 0 | 1 count | extracted, counter co-simulated, CI |
+| ht_ring alone at 4 uA a stage, 0.40 V swing | 9.93 | 8.98 | 10.73 | 8..12 MHz | extracted, CI (`signoff/ht_ring.toml`) |
+| ht_ring area | 119.6 × 28.4 = 3395 um² | | | | layout, `make layout` |
+
+The ripple shift does not depend on the detuning from the nearest lock (next figure): at every ratio
+the shift stays within a few hundredths of a percent as the ring is tuned through n · f_ring = 50 MHz.
+
+## Curves
+
+Frequency and error against temperature, each corner trimmed at 27 C (tempsweep bench, extracted
+ring, CI run of a16eff9):
+
+![frequency against temperature](freq_temp.png)
+
+![error against temperature](error_temp.png)
+
+Frequency against static supply at each corner's temperature (supply bench, the same run):
+
+![supply](supply.png)
+
+Mean shift under 100 mVpp, 50 MHz ripple against the ring's detuning from 4, 5 and 6 times the
+ripple's period, tt, 27 C (`make lockrange`, doc/lockrange.md):
+
+![ripple against detuning](ripple_detuning.png)
+
+The drawn ring (`make layout`, `make layout-png`):
+
+![ht_ring layout](ht_ring_layout.png)
+
+The curves are made by `make plots` (tools/plots.py) from a `make test` run's logs and
+`make lockrange`'s record.
+
+## Not met
+
+From `signoff/pending` (reasons and attempts there and in doc/failures.md): the error over
+−40..125 C at ss and ff, where the slope leaves the typical curve's at the cold end; the 0..100 C
+error over mismatch (four of ten samples over 5 C); the DAC's reach and the slope at the skewed and
+passive crossings (doc/crossings.md); 37 to 42 mV of headroom against the 50 mV budget at ss, 1.57 V;
+the supply stretch row.
