@@ -67,7 +67,7 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - Counting k ≥ 8 windows on transistors would overrun CI.
      - medium
      - Frequency from edge times over 32 cycles; counting judged by the system row and the logic bench.
-     - benches read the frequency from edge times over 32 cycles after a 1 us settle (0.5 to 2.5 us read within 0.01 % at ss, −40 C); the whole-circuit rows co-simulate the counter (SR9); doc/cpu.md gives each bench's budget and minutes
+     - benches read the frequency from edge times over 32 cycles after a 0.5 us settle (0.5 to 2.5 us read within 0.01 % at ss, −40 C); the whole-circuit rows co-simulate the counter (SR9); doc/cpu.md gives each bench's budget and minutes
      - CI took 29.3 minutes of wall time on 8 cores (doc/cpu.md). Met
    * - DR9
      - The slope and its spread rested on unchecked assumptions (bin-dependent mobility exponent, zero-TC swing PMOS).
@@ -144,7 +144,7 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
    * - SR9
      - CI took 51 minutes on 8 cores; the transistor-level counter runs held it above 30.
      - high
-     - Whole-circuit runs at k = 2 with the counter co-simulated (about 2 CPU-minutes each); power alone keeps the transistor counter, over a k = 0 window from the operating point with reset released at once. XSPICE's cut of trtol to 1 is undone (``.options xtrtol=7``), so the co-simulated runs step as the other benches do. Frequency reads settle 1 us and size their run from the nominal curve; mismatch samples of the tempsweep run 0..100 C only (their row's range); the ripple bench steps 1 ns, not 0.5 ns, with 10 us clean runs.
+     - Whole-circuit runs at k = 2 with the counter co-simulated (about 2 CPU-minutes each); power alone keeps the transistor counter, over a k = 0 window from the operating point with reset released at once. XSPICE's cut of trtol to 1 is undone (``.options xtrtol=7``), so the co-simulated runs step as the other benches do. Frequency reads settle 0.5 us and size their run from the nominal curve; mismatch samples of the tempsweep run 0..100 C only (their row's range); the ripple bench steps 1 ns, not 0.5 ns, with 10 us clean runs.
      - CI's time; doc/cpu.md
      - 29.3 minutes of wall time on 8 cores (doc/cpu.md; 43.5 at 0fae550, whose ripple bench ran four runs at once at 0.5 ns and whose table counted only their wall time). The power run, 10.3 minutes alone, starts behind the rows ahead of it and ends the run. Met
    * - SR10

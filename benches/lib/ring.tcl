@@ -11,7 +11,7 @@ namespace eval ring {
     variable root   [file normalize [file join [file dirname [info script]] .. ..]]
     variable f_ref  1.0e6
     variable k_trim 8          ;# window of the trim readout: 2^8 reference cycles
-    variable settle 1.0e-6     ;# settle after the operating point, s (f within 0.01 % for 0.5 to 2.5 us)
+    variable settle 0.5e-6     ;# settle after the operating point, s (f within 0.01 % for 0.5 to 2.5 us at ss, -40 C)
     variable cycles 32         ;# ring cycles in a frequency reading
     variable nrun   0
     variable log    ""
@@ -78,15 +78,18 @@ proc ring::parse {out expect} {
     return $res
 }
 
-# Run decks, up to `jobs` at once (one thread each); returns their logs in order.
+# Run decks, up to `jobs` at once (one thread each); returns their logs in order. Runs beside the
+# first go at a lower priority, so that they take only cores that the other benches leave idle.
 proc ring::run_decks {decks {jobs 1}} {
     set logs {}
     for {set i 0} {$i < [llength $decks]} {incr i $jobs} {
         set pipes {}
+        set nice {}
         foreach deck [lrange $decks $i [expr {$i + $jobs - 1}]] {
             set out "[file rootname $deck].log"
             lappend logs $out
-            lappend pipes [list [open "|ngspice -b -o $out $deck 2>@1" r] $deck $out]
+            lappend pipes [list [open "|$nice ngspice -b -o $out $deck 2>@1" r] $deck $out]
+            set nice {nice -n 10}
         }
         foreach p $pipes {
             lassign $p fh deck out

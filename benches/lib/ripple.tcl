@@ -16,7 +16,7 @@ proc body {code ncyc fexp ripple flop tag} {
     # under ripple the operating point is taken at the trough (the pulse's first value), and the bias
     # chain takes ~3 us to recover (a window from 1 us read 0.8 % low at ss); a PWL that starts at the
     # mean and repeats steps to 0 V at one of its repeats in ngspice 45
-    set settle [expr {$ring::settle + ($ripple ? 3e-6 : 0.0)}]
+    set settle [expr {$ring::settle + ($ripple ? 3.5e-6 : 0.0)}]
     set td [expr {$settle * 1e6}]
     set tstop [expr {$settle + ($ncyc + 4) / $fexp}]
     set n2 [expr {2 * $ncyc + 1}]
