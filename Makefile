@@ -10,7 +10,7 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter cosim layout layout-png check-env main test curve oppoint crossings clean
+.PHONY: all counter cosim layout layout-png check-env main test curve oppoint crossings flow clean
 
 all: counter cosim layout
 
@@ -65,6 +65,10 @@ crossings: counter layout
 	  --samples 0 -j $$(nproc) --out build/crossings || rc=$$?
 	python3 tools/crossings_table.py build/crossings > doc/crossings.md
 	exit $$rc
+
+# the counter through the kit's stock OpenROAD flow to a routed block in build/flow (flow/run.sh)
+flow: check-env
+	bash flow/run.sh $$(nproc)
 
 clean:
 	rm -rf build
