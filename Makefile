@@ -10,7 +10,7 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter cosim layout layout-png plots check-env main test trimtests curve oppoint crossings lockrange clean
+.PHONY: all counter cosim layout layout-png plots check-env main test trimtests curve oppoint crossings lockrange flow clean
 
 all: counter cosim layout
 
@@ -79,6 +79,10 @@ lockrange: counter layout
 	LOCKRANGE_JOBS=$${LOCKRANGE_JOBS:-2} signoff sim $(CONFIG) lockrange --corner tt --samples 0 --out build/lockrange
 	python3 tools/lockrange_table.py build/lockrange/spec/lockrange/tt \
 	  "\`make lockrange\` (signoff sim, corner tt) at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" > doc/lockrange.md
+
+# the counter through the kit's stock OpenROAD flow to a routed block in build/flow (flow/run.sh)
+flow: check-env
+	bash flow/run.sh $$(nproc)
 
 clean:
 	rm -rf build
