@@ -90,3 +90,12 @@ main: counter cosim
 oppoint: counter
 	signoff sim $(CONFIG) oppoint --corner ss --at vdd=1.57 --samples 0 --schematic
 	python3 benches/oppoint_post.py build/signoff/hortherm.sim.oppoint/spec/oppoint > doc/oppoint_ss_1v57.txt
+
+# the counter's self-checking bench around the real-number model (tests/counter), and its reset test
+# on the RTL and on the gate netlist (tests/reset); signoff runs both as command benches
+.PHONY: counterbench resettest
+counterbench:
+	tests/counter/run.sh
+
+resettest: counter
+	tests/reset/run.sh

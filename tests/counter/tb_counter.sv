@@ -1,0 +1,254 @@
+// tb_counter: self-checking bench of ht_counter around the ring's real-number model.
+//
+// The count is held to the clk_ring rising edges that the bench itself counts in the window, the
+// 2^k reference cycles from the clk_ref edge after the one that takes start. Both window edges
+// reach the ring domain through the same two flops and the clock gate, so each end moves by the
+// same two ring edges and the count equals the bench's exactly; a ring edge in the same time step as
+// a window edge may fall either side of it (in silicon: the synchroniser's metastable case), which
+// allows one count for each window edge that has such a tie (tol below).
+// Prints "FAIL <check>: <values>" for each failed check, then "failures = N".
+`timescale 1ns / 1ps
+// the model's parameter file, as a macro: Icarus 13 overrides a string parameter from a literal only
+`ifndef HT_MODEL_PARAMS
+`define HT_MODEL_PARAMS "model/params_tt.txt"
+`endif
+module tb_counter;
+  localparam real T_REF     = 1000.0;  // clk_ref, 1 MHz
+  localparam real REF_PHASE = 0.137;   // off the ns grid, so that shared time steps stay rare
+  localparam int  KMAX      = 15;
+  localparam int  MIN_CHECKS = 2000;   // fewer means the bench skipped its cases
+
+  typedef enum {RUN, STOPPED, STOP_MID, BUSY_START, RESET_MID} kind_t;
+
+  // ---------------- stimulus and the model ----------------
+  logic       clk_ref = 1'b0, rst_n = 1'b0, start = 1'b0, stop = 1'b0;
+  logic [3:0] k = '0;
+  logic [6:0] code = 7'd64;
+  real        temp_c = 27.0, vdd = 1.8, f_hz;
+  logic       clk_model;
+
+  ht_ring_model #(.PARAMS(`HT_MODEL_PARAMS)) u_model (
+      .temp_c(temp_c), .vdd(vdd), .code(code), .stop(stop), .f_hz(f_hz), .clk_ring(clk_model));
+
+  // a crawling ring, from the bench: a square wave at f_crawl while crawl is high
+  logic crawl = 1'b0, clk_crawl = 1'b0;
+  real  f_crawl = 2.0e6;
+  always begin
+    if (!crawl) begin clk_crawl = 1'b0; wait (crawl); end
+    else begin #(0.5e9 / f_crawl); clk_crawl = crawl & ~clk_crawl; end
+  end
+  wire clk_ring = crawl ? clk_crawl : clk_model;
+
+  initial begin
+    #(REF_PHASE);
+    forever #(T_REF / 2) clk_ref = ~clk_ref;
+  end
+
+  // ---------------- the counter ----------------
+  logic [19:0] count;
+  logic        busy, done, fault;
+  ht_counter u_dut (
+      .clk_ref(clk_ref), .rst_n(rst_n), .start(start), .k(k), .clk_ring(clk_ring),
+      .count(count), .busy(busy), .done(done), .fault(fault));
+  int FLOOR_Q2;  // the counter's own floor
+  initial FLOOR_Q2 = u_dut.FLOOR_Q2;
+
+  // ---------------- checks ----------------
+  int    failures = 0, checks = 0;
+  string cond = "";
+  task automatic check(input bit ok, input string name, input string vals);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s: %s %s", name, cond, vals);
+    end
+  endtask
+
+  // the bench's own count of ring edges, and ties with the window's edges
+  longint  ring_edges = 0;
+  realtime t_last_ring = -1.0, t_open = -2.0, t_close = -2.0;
+  bit      tie_open, tie_close;
+  always @(posedge clk_ring) begin
+    ring_edges <= ring_edges + 1;  // read by the window marks in the same step before it moves
+    t_last_ring = $realtime;
+    if ($realtime == t_open)  tie_open = 1'b1;
+    if ($realtime == t_close) tie_close = 1'b1;
+  end
+
+  // count stable while done
+  always @(count)
+    if (done === 1'b1 && rst_n === 1'b1)
+      check(1'b0, "count_moved_while_done", $sformatf("count=%0d", count));
+
+  function automatic bit below_floor(input logic [19:0] c, input int kk);
+    below_floor = ((longint'(c) * 4) >> kk) < FLOOR_Q2;
+  endfunction
+
+  // one conversion of window 2^kk; what to expect follows kind
+  task automatic convert(input int kk, input kind_t kind);
+    longint n_open, n_close, n;
+    int     cyc, done_cyc, half, tol, limit;
+    logic [19:0] c;
+    half  = (1 << kk) / 2;
+    limit = (1 << kk) + 8;
+    @(negedge clk_ref);
+    k = kk[3:0];
+    start = 1'b1;
+    @(posedge clk_ref);  // start taken
+    @(negedge clk_ref);
+    start = 1'b0;
+    check(busy === 1'b1 && done === 1'b0 && fault === 1'b0, "start_flags",
+          $sformatf("k=%0d busy=%b done=%b fault=%b", kk, busy, done, fault));
+    @(posedge clk_ref);  // the window opens
+    n_open = ring_edges;
+    t_open = $realtime;
+    tie_open = (t_last_ring == $realtime);
+    cyc = 0;
+    done_cyc = -1;
+    while (done_cyc < 0 && cyc < limit + 4) begin
+      @(posedge clk_ref);
+      cyc++;
+      if (cyc == (1 << kk)) begin  // the window closes
+        n_close = ring_edges;
+        t_close = $realtime;
+        tie_close = (t_last_ring == $realtime);
+      end
+      @(negedge clk_ref);
+      start = (kind == BUSY_START) && (cyc == half || cyc == (1 << kk) + 1);
+      if (kind == STOP_MID && cyc == half) stop = 1'b1;
+      if (done === 1'b1) done_cyc = cyc;
+      else
+        check(busy === 1'b1 && done === 1'b0, "busy_until_done",
+              $sformatf("k=%0d cycle=%0d busy=%b done=%b", kk, cyc, busy, done));
+      if (kind == RESET_MID && cyc == half) begin
+        rst_n = 1'b0;
+        repeat (3) begin
+          @(negedge clk_ref);
+          check(count === '0 && busy === 1'b0 && done === 1'b0 && fault === 1'b0, "reset_values",
+                $sformatf("k=%0d count=%0d busy=%b done=%b fault=%b", kk, count, busy, done, fault));
+        end
+        rst_n = 1'b1;
+        repeat (4) begin
+          @(negedge clk_ref);
+          check(count === '0 && busy === 1'b0 && done === 1'b0 && fault === 1'b0, "after_reset",
+                $sformatf("k=%0d count=%0d busy=%b done=%b fault=%b", kk, count, busy, done, fault));
+        end
+        return;
+      end
+    end
+    start = 1'b0;
+    check(done_cyc > 0 && done_cyc <= limit, "done_in_time",
+          $sformatf("k=%0d done after %0d reference cycles (limit %0d)", kk, done_cyc, limit));
+    check(busy === 1'b0, "busy_with_done", $sformatf("k=%0d busy=%b", kk, busy));
+    c = count;
+    if (kind == STOPPED || kind == STOP_MID) begin
+      check(fault === 1'b1, "stopped_fault", $sformatf("k=%0d fault=%b count=%0d", kk, fault, c));
+    end else begin
+      n   = n_close - n_open;
+      tol = tie_open + tie_close;
+      check(!$isunknown(c) && (longint'(c) - n <= tol) && (n - longint'(c) <= tol), "count",
+            $sformatf("k=%0d count=%0d ring_edges=%0d tol=%0d f_hz=%0.0f", kk, c, n, tol, f_hz));
+      check(fault === below_floor(c, kk), "fault_floor",
+            $sformatf("k=%0d count=%0d fault=%b floor_q2=%0d", kk, c, fault, FLOOR_Q2));
+    end
+    // done holds, count stable, and a start while busy left nothing behind
+    repeat (3) begin
+      @(negedge clk_ref);
+      check(done === 1'b1 && busy === 1'b0 && count === c, "done_holds",
+            $sformatf("k=%0d done=%b busy=%b count=%0d was %0d", kk, done, busy, count, c));
+    end
+  endtask
+
+  task automatic settle_ref(input int n);
+    repeat (n) @(negedge clk_ref);
+  endtask
+
+  // ---------------- the cases ----------------
+  real temps[3] = '{-40.0, 27.0, 125.0};
+  int  codes[3] = '{0, 64, 127};
+  real vdds[2]  = '{1.62, 1.98};
+  initial begin
+    rst_n = 1'b0;
+    settle_ref(3);
+    rst_n = 1'b1;
+    settle_ref(3);
+    // k = 0..12 at every temperature, code and supply
+    foreach (temps[t])
+      foreach (codes[c])
+        foreach (vdds[v]) begin
+          temp_c = temps[t];
+          code   = codes[c][6:0];
+          vdd    = vdds[v];
+          cond   = $sformatf("temp=%0.0f code=%0d vdd=%0.2f", temp_c, code, vdd);
+          settle_ref(2);
+          for (int kk = 0; kk <= 12; kk++) convert(kk, RUN);
+        end
+    // k = 13..15 at one condition
+    temp_c = 27.0; code = 7'd64; vdd = 1.62;
+    cond = "temp=27 code=64 vdd=1.62";
+    for (int kk = 13; kk <= KMAX; kk++) convert(kk, RUN);
+    // start while busy: ignored
+    cond = "start_while_busy temp=27 code=64 vdd=1.62";
+    for (int kk = 2; kk <= 6; kk += 2) convert(kk, BUSY_START);
+    // reset in the middle of a window, then a right conversion
+    cond = "reset_mid temp=27 code=64 vdd=1.62";
+    for (int kk = 2; kk <= 6; kk += 2) begin
+      convert(kk, RESET_MID);
+      convert(kk, RUN);
+    end
+    // stopped ring: stopped before start, and stopped in the window; then running again
+    cond = "stopped temp=27 code=64 vdd=1.62";
+    stop = 1'b1;
+    settle_ref(2);
+    for (int kk = 0; kk <= 8; kk += 4) convert(kk, STOPPED);
+    stop = 1'b0;
+    settle_ref(2);
+    convert(3, RUN);
+    // stopped in the window: the ring domain keeps its window open until the ring runs again, so
+    // the ring restarts here under reset; +ring_restart restarts it while done is high instead
+    cond = "stop_mid temp=27 code=64 vdd=1.62";
+    for (int kk = 2; kk <= 6; kk += 2) begin
+      convert(kk, STOP_MID);
+      if (!$test$plusargs("ring_restart")) rst_n = 1'b0;
+      stop = 1'b0;
+      settle_ref(2);
+      rst_n = 1'b1;
+      settle_ref(2);
+      convert(kk, RUN);
+    end
+    // crawling ring: 2 MHz (fault), then either side of the floor at k = 7 and 10
+    crawl = 1'b1;
+    f_crawl = 2.0e6;
+    cond = "crawl f=2MHz";
+    for (int kk = 2; kk <= 8; kk += 3) begin
+      convert(kk, RUN);
+      check(fault === 1'b1, "crawl_fault", $sformatf("k=%0d fault=%b count=%0d", kk, fault, count));
+    end
+    for (int kk = 7; kk <= 10; kk += 3) begin
+      f_crawl = (FLOOR_Q2 - 0.4) * 0.25e6;
+      cond = $sformatf("below_floor f=%0.0f", f_crawl);
+      convert(kk, RUN);
+      check(fault === 1'b1, "floor_below", $sformatf("k=%0d fault=%b count=%0d", kk, fault, count));
+      f_crawl = (FLOOR_Q2 + 0.4) * 0.25e6;
+      cond = $sformatf("above_floor f=%0.0f", f_crawl);
+      convert(kk, RUN);
+      check(fault === 1'b0, "floor_above", $sformatf("k=%0d fault=%b count=%0d", kk, fault, count));
+    end
+    crawl = 1'b0;
+    cond = "";
+    if (checks < MIN_CHECKS) begin
+      failures++;
+      $display("FAIL too_few_checks: %0d checks ran (at least %0d)", checks, MIN_CHECKS);
+    end
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // bound on simulated time: every case above ends well inside it
+  initial begin
+    #400ms;
+    $display("FAIL timeout: the bench did not finish in 400 ms of simulated time");
+    $display("failures = %0d", failures + 1);
+    $fatal(1, "tb_counter: time-out");
+  end
+endmodule
