@@ -10,7 +10,7 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter cosim layout layout-png check-env main test curve oppoint crossings clean
+.PHONY: all counter cosim layout layout-png check-env main test curve oppoint crossings model-linearity clean
 
 all: counter cosim layout
 
@@ -65,6 +65,21 @@ crossings: counter layout
 	  --samples 0 -j $$(nproc) --out build/crossings || rc=$$?
 	python3 tools/crossings_table.py build/crossings > doc/crossings.md
 	exit $$rc
+
+# the model's f over codes 0..127 (outside CI): the model bench at tt, ss, ff (PARAMS kept in build/),
+# then the code sweep at each corner's PARAMS, into doc/model_linearity.md
+MODEL_CORNERS = tt ss ff
+model-linearity: check-env layout
+	for c in $(MODEL_CORNERS); do
+	  signoff sim $(CONFIG) model --corner $$c --samples 0 --out build/model_$$c
+	done
+	{ echo "# Model linearity over the trim code"
+	  echo
+	  echo "The real-number model's frequency at 27 C and each corner's supply over codes 0..127 (\`make model-linearity\`),"
+	  echo "from the PARAMS of a model bench run at each corner; $$(date -u +%F), commit $$(git rev-parse --short HEAD)."
+	  echo
+	  python3 model/linearity.py build $(MODEL_CORNERS); } > doc/model_linearity.md
+	cat doc/model_linearity.md
 
 clean:
 	rm -rf build
