@@ -77,7 +77,7 @@ module ht_ring_model #(parameter string PARAMS = "model/params_tt.txt") (
             line = "";
             n = $fgets(line, fd);
             if (n <= 0) continue;
-            if (line.len() == 0 || line[0] == "#" || line[0] == "\n" || line[0] == " ") continue;
+            if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
             name = '0;
             n = $sscanf(line, "%s = %f", name, v);
             if (n != 2) $fatal(1, "ht_ring_model: unparsed line in %s: %s", PARAMS, line);

@@ -10,7 +10,9 @@ module ht_ring_model_codes;
     real temp_c, vdd, f_hz;
     logic [6:0] code = '0;
     logic stop = 1'b0;
-    logic clk_ring;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic clk_ring;   // not read: the sweep reads f_hz
+    /* verilator lint_on UNUSEDSIGNAL */
 
     ht_ring_model #(.PARAMS(`HT_PARAMS)) dut (.temp_c(temp_c), .vdd(vdd), .code(code), .stop(stop),
         .f_hz(f_hz), .clk_ring(clk_ring));
