@@ -17,12 +17,16 @@ if {$sample} {
     for {set t -40} {$t <= 120} {incr t 10} { lappend temps $t }
     lappend temps 125
 }
+# every temperature at once, TEMPSWEEP_JOBS at a time (3; the runs beside the first at a lower
+# priority); the expected frequency is the nominal curve's, less 10 % (a 10 C error is about 3 %)
+set jobs 3
+if {[info exists ::env(TEMPSWEEP_JOBS)]} { set jobs $::env(TEMPSWEEP_JOBS) }
+set js {}
+foreach t $temps { lappend js [list $code $t $vdd [expr {0.9 * [ring::curve_f $curve $t]}]] }
 set e0100 0.0
 set eall 0.0
-foreach t $temps {
-    # expected frequency: the nominal curve's, less 10 % (a 10 C error is about 3 %)
-    set fexp [expr {0.9 * [ring::curve_f $curve $t]}]
-    set f [dict get [ring::freq $code $t $vdd $fexp] f]
+foreach t $temps d [ring::freqs $js $jobs] {
+    set f [dict get $d f]
     dict set fs $t $f
     set err [expr {[ring::reading $curve $f] - $t}]
     ring::say [format "T=%4d C: f=%.6g Hz, reading error %+.2f C" $t $f $err]

@@ -110,6 +110,9 @@ module ht_ring_model #(parameter string PARAMS = "model/params_tt.txt") (
             if (stop) begin
                 clk_ring = 1'b0;
                 wait (!stop);
+                /* verilator lint_off ZERODLY */
+                #0;   // f_hz follows stop in the same time step
+                /* verilator lint_on ZERODLY */
             end else if (!(f_hz > 0.0)) begin
                 $fatal(1, "ht_ring_model: frequency %g Hz at %g C, %g V, code %0d", f_hz, temp_c, vdd, code);
             end else begin

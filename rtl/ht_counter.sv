@@ -57,6 +57,7 @@ module ht_counter #(
   logic        seen_open;   // the ring domain answered the window's opening
   logic [1:0]  ack_sync;    // the ring domain's copy of the window, back in the reference domain
   logic        ack_ref;
+  logic        shut_ref;    // after a time-out, keeps the ring domain's gate shut until the next start
   logic [3:0]  k_q;
   logic        below_floor; // the count is below the -55 C count for this window
   logic        ring_win;    // the window in the ring domain (driven below)
@@ -74,6 +75,7 @@ module ht_counter #(
       win_ref   <= 1'b0;
       clr_ref   <= 1'b0;
       seen_open <= 1'b0;
+      shut_ref  <= 1'b0;
       k_q       <= '0;
       busy      <= 1'b0;
       done      <= 1'b0;
@@ -87,6 +89,7 @@ module ht_counter #(
             k_q       <= k;
             clr_ref   <= 1'b1;
             seen_open <= 1'b0;
+            shut_ref  <= 1'b0;
             busy      <= 1'b1;
             done      <= 1'b0;
             fault     <= 1'b0;
@@ -108,10 +111,11 @@ module ht_counter #(
         CLOSE: begin             // wait for the ring domain to see the close, at most 8 cycles
           nwait <= nwait + 4'd1;
           if (nwait[3]) begin
-            state <= IDLE;
-            busy  <= 1'b0;
-            done  <= 1'b1;
-            fault <= 1'b1;
+            state    <= IDLE;
+            busy     <= 1'b0;
+            done     <= 1'b1;
+            fault    <= 1'b1;
+            shut_ref <= 1'b1;   // a ring that starts again must not move the count
           end else if (seen_open && !ack_ref) begin
             state <= SETTLE;
           end
@@ -142,14 +146,17 @@ module ht_counter #(
     if (!grst_n) {ring_win, win_meta} <= 2'b00;
     else         {ring_win, win_meta} <= {win_meta, win_ref};
 
+  // The gate opens with the synchronised window; after a time-out the reference domain shuts it (the
+  // ring was still, so the asynchronous enable meets no edge).
   logic gclk;
-  ht_clkgate u_gate (.clk(clk_ring), .en(ring_win), .gclk(gclk));
+  ht_clkgate u_gate (.clk(clk_ring), .en(ring_win & ~shut_ref), .gclk(gclk));
 
   // Ripple counter: bit 0 toggles on the gated clock, bit i on the fall of bit i-1. Cleared
-  // asynchronously by reset or by clr_ref (a register output, held one reference cycle while the
-  // gate is closed).
+  // asynchronously by the ring domain's reset or by clr_ref (a register output, held one reference
+  // cycle while the gate is closed). The ring domain's reset holds the count at zero until clk_ring
+  // has run two edges, by when the gate's latch (which has no reset) has passed a closed enable.
   logic cnt_rst_n;
-  assign cnt_rst_n = rst_n & ~clr_ref;
+  assign cnt_rst_n = grst_n & ~clr_ref;
   genvar i;
   generate
     for (i = 0; i < W; i++) begin : g_bit

@@ -128,7 +128,8 @@ proc ring::freq_result {code temp vdd r} {
         vbp [dict get $r vbp] idd [dict get $r idd]]
 }
 
-# Several frequencies at once: jobs is a list of {code temp vdd fexp}; returns their dicts.
+# Several frequencies at once: jobs is a list of {code temp vdd fexp}; returns their dicts. A run
+# that ends before its last crossing runs again alone, as in ring::freq.
 proc ring::freqs {jobs njobs} {
     set decks {}
     foreach j $jobs {
@@ -137,8 +138,13 @@ proc ring::freqs {jobs njobs} {
     }
     set res {}
     foreach j $jobs out [run_decks $decks $njobs] {
-        lassign $j code temp vdd
-        lappend res [freq_result $code $temp $vdd [parse $out {fr vrep vswref vbp idd}]]
+        lassign $j code temp vdd fexp
+        if {[catch {parse $out {fr vrep vswref vbp idd}} r]} {
+            if {![regexp {measure +tb .*out of interval} $r]} { error $r }
+            lappend res [freq $code $temp $vdd [expr {$fexp / 2.0}]]
+        } else {
+            lappend res [freq_result $code $temp $vdd $r]
+        }
     }
     return $res
 }

@@ -2,7 +2,7 @@
 # counterbench: compiles and runs tests/counter/tb_counter.sv; prints its figure (failures = N).
 # Builds into $SIGNOFF_DIR (under signoff) or build/counterbench. The model and its parameters are
 # model/ht_ring_model.sv and model/params_tt.txt unless HT_MODEL / HT_MODEL_PARAMS name others;
-# COUNTERBENCH_ARGS passes plusargs to the bench (+ring_restart).
+# COUNTERBENCH_ARGS passes plusargs to the bench (+restart_under_reset).
 set -euo pipefail
 out=${SIGNOFF_DIR:-build/counterbench}
 model=${HT_MODEL:-model/ht_ring_model.sv}

@@ -204,12 +204,12 @@ module tb_counter;
     stop = 1'b0;
     settle_ref(2);
     convert(3, RUN);
-    // stopped in the window: the ring domain keeps its window open until the ring runs again, so
-    // the ring restarts here under reset; +ring_restart restarts it while done is high instead
+    // stopped in the window, then running again while done is high (the count must hold), then a
+    // right conversion; +restart_under_reset restarts the ring under reset instead
     cond = "stop_mid temp=27 code=64 vdd=1.62";
     for (int kk = 2; kk <= 6; kk += 2) begin
       convert(kk, STOP_MID);
-      if (!$test$plusargs("ring_restart")) rst_n = 1'b0;
+      if ($test$plusargs("restart_under_reset")) rst_n = 1'b0;
       stop = 1'b0;
       settle_ref(2);
       rst_n = 1'b1;
