@@ -7,8 +7,14 @@
 source [file join [file dirname [info script]] lib ring.tcl]
 set vdd [ring::env SIGNOFF_VDD]
 set curve [ring::curve]
-set r [ring::trim $vdd]
-set code [dict get $r code]
+# a part that the trim search rejects (its best code outside +-0.5 %, row 3's figure) is swept at that
+# best code; any other failure of the search fails the bench
+if {[catch {ring::trim $vdd} r]} {
+    if {![regexp {best code ([0-9]+) reads} $r -> code]} { error $r }
+    ring::say "trim search rejected the part: $r; swept at code $code"
+} else {
+    set code [dict get $r code]
+}
 set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
 set temps {}
 if {$sample} {

@@ -37,8 +37,8 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - The DAC could not reach the kit's corners; a pinned code was written silently.
      - high
      - Spread budget; B set from the measured spread; the trim fails a part whose best code misses ±0.5 %.
-     - trim bench: ``untrimmed_pct``, ``reach_lo_pct``, ``reach_hi_pct`` and ``code`` at every corner and mismatch sample, and at the crossings (doc/crossings.md); a pinned code stops the search with an error (trim/trim.tcl), and the bench prints that part's residual, which fails the row; the trim tests' pinned-code case is not built yet (``trim_tests`` in signoff/pending)
-     - untrimmed 99.96 / 86.36 / 122.0 % at tt / ss / ff, codes 64 / 105 / 23, DAC reach printed (``reach_lo_pct``, ``reach_hi_pct``); thirty mismatch samples all within 0.50 % (ss sample 6 at code 127, 0.496 %): ``trim_residual_mismatch`` met. Crossings: sf_rchi out of reach (SR3). The search stops on a pinned code with an error naming the readout
+     - trim bench: ``untrimmed_pct``, ``reach_lo_pct``, ``reach_hi_pct`` and ``code`` at every corner and mismatch sample, and at the crossings (doc/crossings.md); a pinned code stops the search with an error (trim/trim.tcl), and the bench prints that part's residual, which fails the row; the trim procedure's tests (tests/trim/trim.test, ``make trimtests``, run by ``make test``) feed trim/tester.tcl twelve known count sequences from tests/cases/trim: clean parts at both ends of the reach, the nearer neighbour, k = 10, garbled readouts (not an integer, out of range, falling), codes pinned at 0 and 127, a readout that errors, a window too short, a tester missing a procedure
+     - untrimmed 99.96 / 86.36 / 122.0 % at tt / ss / ff, codes 64 / 105 / 23, DAC reach printed (``reach_lo_pct``, ``reach_hi_pct``); thirty mismatch samples all within 0.50 % (ss sample 6 at code 127, 0.496 %): ``trim_residual_mismatch`` met. Crossings: sf_rchi out of reach (SR3). The trim tests: 12 of 12 pass; each failing part stops with a message naming its readout and nothing is burnt
    * - DR4
      - One C equivalent taken at the 27 C slope, not at the row's own temperature.
      - medium
@@ -49,13 +49,13 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - The ripple bench missed the injection-lock worst case near 5:1.
      - high
      - 40 us windows, interpolated edges, codes ±1 and ±2 and two phases, worst taken; lock-range make target.
-     - ripple bench: rippled windows of about 40 us after a 4 us settle, clean ones of 10 us with the ripple's edges at zero amplitude, frequency from interpolated crossings, the trimmed code and the two codes either side of each corner's nearest lock (SR11), at most 1 ns a step; per-case figures in its bench.log. The lock-range make target is not built yet (``lock_range`` in signoff/pending)
-     - 0.36 / 0.73 / 0.32 C at tt / ss / ff (worst codes 64 / 103 / 23, locks 5:1 / 6:1 / 4:1; every code near the lock shifts alike, so the shift is the bias chain's rectification, not a pull). Row 5 met; lock-range sweep not built
+     - ripple bench: rippled windows of about 40 us after a 4 us settle, clean ones of 10 us with the ripple's edges at zero amplitude, frequency from interpolated crossings, the trimmed code and the two codes either side of each corner's nearest lock (SR11), at most 1 ns a step; per-case figures in its bench.log; ``make lockrange`` (benches/lockrange.tcl, outside CI) runs five codes around each of 4:1, 5:1 and 6:1 at tt, 27 C, into doc/lockrange.md
+     - 0.36 / 0.73 / 0.32 C at tt / ss / ff (worst codes 64 / 103 / 23, locks 5:1 / 6:1 / 4:1; every code near the lock shifts alike, so the shift is the bias chain's rectification, not a pull). Row 5 met. ``make lockrange`` at 0d24e8e: shifts −0.07 to −0.13 % (0.23 to 0.40 C) over detunings of −0.55 to +1.46 %, smallest at 5:1 with 0.04 % detuning; no lock
    * - DR6
      - A stopped ring read as cold, or hung the readout.
      - high
      - Time-out at 2^k + 8 reference cycles and a count floor raise fault, read as hot.
-     - stopped bench (whole circuit, ht_core on transistors, the counter's gate netlist co-simulated, vbn held at ground): rows ``stopped_ring_fault`` and ``stopped_ring_done``; the counter bench and reset test are not built yet (``hortherm:spec:counter_bench``, ``reset_unknowns`` in signoff/pending)
+     - stopped bench (whole circuit, ht_core on transistors, the counter's gate netlist co-simulated, vbn held at ground): rows ``stopped_ring_fault`` and ``stopped_ring_done``; the counter bench (tests/counter, around the real-number model: a stopped ring before and inside the window, one that runs again while done is high, a crawling ring and rings either side of the floor) and the reset test (tests/reset, RTL and gate netlist), rows ``counter_bench`` and ``reset_unknowns``
      - fault and done high at 21.8 us with clk_ring still (clk_ring held at 5 uV). Met
    * - DR7
      - The counter's power was twice its share.
@@ -121,7 +121,7 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - Each part is trimmed onto the ripple's 5:1 lock; the NMOS gate cap to VSS couples each ripple edge into the timing nodes.
      - high
      - Node capacitance referred to VDD only: two PMOS in accumulation (gate on VDD, S/D/well on the output). The rest was not a pull: every code read the same drop, which ht_iref made by rectifying the ripple in its cascodes (its lead capacitor held the mirror's drain to VSS); the capacitor is now split between VSS and VDD. The ripple bench runs the codes either side of each corner's nearest lock, in parallel, at most 1 ns a step, its clean runs with the ripple's edges at zero amplitude and its rippled runs after a 4 us settle (doc/failures.md).
-     - row ``ripple_shift`` at tt, ss, ff with ``code_worst`` and ``ratio`` printed; the lock-range make target is not built (``lock_range`` in signoff/pending)
+     - row ``ripple_shift`` at tt, ss, ff with ``code_worst`` and ``ratio`` printed; ``make lockrange`` for the detuning around each lock (doc/lockrange.md)
      - 0.36 C at tt (code 64, 5:1, 0.12 %), 0.73 C at ss (code 103, 6:1, 0.22 %), 0.32 C at ff (code 23, 4:1, 0.09 %); 1.14 / 1.10 / 1.09 C at 0fae550, first cut 2.25 / 1.05 / 2.03 C (at the 5 ns step). Met
    * - SR6
      - The replica loop's gain at ff, 125 C is too low for row 4 (OTA gain about 18, follower 1/n).
@@ -168,7 +168,7 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
    * - SR13
      - The model's own row cannot catch a circuit fault: the model takes its parameters from the same faulted blocks.
      - medium
-     - Open: not mended yet; the model is not built yet (``ht_model``, ``fault_model_divider`` in signoff/pending).
-     - the divider fault caught by ``temp_error_0_100`` at tt (not built)
-     - Not built
+     - The circuit fault is caught by a row that reads against the committed nominal curve: ``[[fault]]`` tests/faults/model_iref_poly.patch (ht_iref's setting resistor on res_generic_po, Iref's slope 2953 → 2011 ppm/C) with ``fails = "spec:temp_error_0_100"``; its build regenerates nothing, so model/nominal_curve.csv stays the clean part's. The swing divider on another poly moved the error only about 4 C (the ratio follows the two resistors' difference; doc/failures.md).
+     - signoff's faults check in CI; by hand at tt: tempsweep on the faulted copy 12.18 C (clean 0.16 C), the model bench there 0.62 % (the model follows the fault)
+     - Caught (faults check, CI); ``model_error`` met at every corner (see the README)
 

@@ -29,7 +29,9 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 | ht_d2s | `cells/ht_d2s.spice` | differential-to-CMOS converter on stage 5 |
 | ht_counter | `rtl/ht_counter.sv` | window of 2^k clk_ref cycles, edges synchronised into the ring domain, ripple count behind a clock gate, time-out and count floor raise `fault` |
 | hortherm | `cells/hortherm.spice` | top wiring (`ht_core` is its analog part); included by the benches |
-| trim | `trim/trim.tcl` | production trim search: seven-bit SAR then the nearer neighbour, through a readout procedure |
+| trim | `trim/trim.tcl`, `trim/tester.tcl` | production trim search: seven-bit SAR then the nearer neighbour, through a readout procedure; its binding to the tester (the code burnt only on success) |
+| model | `model/ht_ring_model.sv` | real-number model of the ring: f = I_tail / (C·Vsw) against temperature, supply and code, driving clk_ring; parameters from the model bench (`model/params_*.txt`) |
+| flow | `flow/run.sh` | the counter through the kit's stock OpenROAD flow (sky130hd), routed, timed at the slow and fast corners with a 5 % derate |
 
 ## Results
 
@@ -99,14 +101,17 @@ Its run of 2026-12-23 at commit 3b193a0 (`make main`, extracted ring, other bloc
 64, count 1280 (10.000 MHz), reading 27.02 C at 27 C, in 9 minutes 59 seconds of wall time (8.7
 CPU-minutes, beside a CI run on the same 8 cores). At k = 7 one count is 0.078 % of the frequency, about 0.24 C at the curve's 0.322 %/C.
 
-Run the tests (builds the counter from source and draws ht_ring's layout, runs `signoff run` whole on
-each configuration in `signoff/` (`hortherm.toml`, every row of the specification; `ht_ring.toml`,
-the drawn ring's DRC, LVS, its own row and its layout fault), then prints `signoff/pending`):
+Run the tests (builds the counter from source and draws ht_ring's layout, runs the trim procedure's
+tests, then `signoff run` whole on each configuration in `signoff/` (`hortherm.toml`, every row of
+the specification, the model, the counter's bench, reset test and OpenROAD flow, and the faults;
+`ht_ring.toml`, the drawn ring's DRC, LVS, its own row and its layout fault), then prints
+`signoff/pending`):
 
     make test
 
-Both need PDK_ROOT (the folder that holds sky130A) and, on PATH, ngspice (with d_cosim and Icarus's
-ivlng), iverilog, yosys (with read_slang), magic, netgen, tclsh, python3 and `signoff`; the Makefile stops with a
+Both need PDK_ROOT (the folder that holds sky130A), FLOW_HOME (OpenROAD-flow-scripts' flow folder)
+and, on PATH, ngspice (with d_cosim and Icarus's ivlng), iverilog, yosys (with read_slang), magic,
+netgen, openroad, klayout, tclsh, python3 and `signoff`; the Makefile stops with a
 clear error when one is missing. `.ci/run` installs the Debian packages the scripts use and runs
 `make test`.
 
@@ -117,7 +122,13 @@ curve, typical corner, −55 to 140 C), `make oppoint` (operating point at ss, �
 `doc/oppoint_ss_1v57.txt`), `make layout` (ht_ring's GDS, `build/ht_ring.gds`, from
 `layout/ht_ring.tcl` in Magic), `make layout-png` (`doc/ht_ring_layout.png` from the GDS),
 `make crossings` (outside CI, about 10 minutes on 8 cores: the trim, tempsweep, supply and loop
-benches at the MOS corners against the passives' corners, into `doc/crossings.md`).
+benches at the MOS corners against the passives' corners, into `doc/crossings.md`), `make
+lockrange` (outside CI, about 60 CPU-minutes: the ripple shift against detuning around 4, 5 and 6
+times the ripple, into `doc/lockrange.md`), `make model-linearity` (outside CI: the model bench at
+tt, ss, ff, then the model's frequency over every code, into `doc/model_linearity.md`), `make
+trimtests`, `make counterbench`, `make resettest`, `make flow` (the counter through the kit's stock
+OpenROAD flow, `build/flow`), `make plots` (the datasheet's curves from a `make test` run's logs and
+`make lockrange`'s record; installs Debian's python3-matplotlib when it is missing).
 
 ## Sign-off
 
@@ -130,6 +141,8 @@ with its measured figure and its reason; that list also holds what is not built 
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet: pins, use, trim, operating conditions, electrical
+  characteristics with their sources and runs, curves.
 - `doc/design_review.rst`: the review table: each finding of the design review (DR1-DR10, the
   second review's two cases, SR1-SR13) with its failing case, fix, the test or run that shows it and
   its result.
@@ -138,3 +151,5 @@ with its measured figure and its reason; that list also holds what is not built 
 - `doc/crossings.md`: the crossings' figures (`make crossings`).
 - `doc/ht_ring_layout.png`: the drawn ring (`make layout-png`).
 - `doc/oppoint_ss_1v57.txt`: the operating-point printout (`make oppoint`).
+- `doc/lockrange.md`: the ripple shift against detuning (`make lockrange`).
+- `doc/model_linearity.md`: the model over every trim code (`make model-linearity`).

@@ -333,3 +333,61 @@ Runs in the reference's third run folder (block deck at ss, −40 C, 1.62 V, 1 u
   a16eff9: 29.3 minutes; the power run ended it (started at 14.7 minutes, slowed beside the ripple
   bench's runs).
 
+
+## The counter's flow (OpenROAD, sky130hd)
+- **Clock groups against the synchronisers' bounds**: `set_clock_groups -asynchronous` beside max
+  delays on the synchronisers left `win_ref -> win_meta` unconstrained in `report_checks`. Cause:
+  OpenSTA ranks a clock group like a false path, above a max delay. Fix: no clock group; each crossing
+  gets `set_max_delay -ignore_clock_latency` and `set_false_path -hold`.
+- **The ripple bits as generated clocks**: one divide-by-2 generated clock for each of the ripple
+  counter's 19 bits, for the report only, hung OpenROAD for over 10 minutes (killed). Fix: the bits
+  stay unclocked, their outputs bounded to the count port (pending `flow_ripple_bits`).
+- **Slow and fast Liberty**: SLOW/FAST_LIB_FILES under the flow's platform folder stopped synthesis
+  (the platform ships only the typical view). Fix: ss and ff from the kit's sky130_fd_sc_hd/lib.
+- **flow/run.sh quoting**: an apostrophe in a `"${VAR:?message}"` opened a quote and bash failed 34
+  lines later. Fix: no apostrophe in such messages.
+
+## The real-number model
+- **Icarus and string parameters**: Icarus 13 fails with "Unable to bind variable" when a module
+  passes its own string parameter down to a child's, and a `case` on a `string` gives VVP operand
+  width errors. Fix: the benches take the PARAMS path as a macro; the model compares parameter names
+  as packed ASCII vectors.
+- **The DAC's B does not fit the ring**: over codes 0..127 the ring spans 1.72:1 at tt against the
+  DAC current's 1.99:1 (B = 128); a power law through codes 0 and 127 missed code 64 by 0.88 %. Fix:
+  f linear in (b + code), b from the ring at codes 0 and 127 (176 / 194 / 163 at tt / ss / ff).
+- **A divider fault too weak to catch**: ht_iref's XRb on res_generic_po moved Vsw's coefficient
+  only from −247 to −425 ppm/C (about 4 C, under the 5 C limit): the divider's ratio follows only
+  the difference of the two resistors' coefficients. res_generic_nd's well diode made Vsw
+  non-monotonic above 100 C. Fix: the planted slip is the setting resistor XRs on res_generic_po
+  (l = 985, Iref at 27 C about the same): Iref's coefficient 2953 → 2011 ppm/C, tempsweep 12.18 C
+  at tt (0.16 C clean); the model bench on the faulted copy still reads 0.62 %.
+- **No 27 C row in the block sweep**: a −40..125 C sweep in 5 C steps has no 27 C point and the
+  bench stopped on it. Fix: sweep −43..127 C.
+- **The model woke at 0 Hz**: after `wait (!stop)` the ring loop could run before `f_hz` followed
+  stop, read 0 Hz and stop the simulation (found by the counter bench). Fix: one zero delay after
+  the wait.
+
+## The counter's bench and reset test
+- **Count moved while done after a stopped ring ran again**: the ring stopped inside a window, the
+  conversion timed out (done, fault), and when the ring ran again 2..3 more edges were counted
+  (13 failures). Cause: the ring domain's window closes only on ring edges. Fix: after a time-out
+  the reference domain shuts the gate (shut_ref) until the next start; the bench's restart case now
+  runs by default (0 failures).
+- **Unknown count after reset on the gate netlist**: with clk_ring high through reset, count was X
+  from release until the first conversion (80 bits), the RTL 0. Cause: the gate's latch has no reset
+  and stays unknown until clk_ring falls; the kit's flop model then clocks an X. Tried: ANDing the
+  gated clock with the ring domain's reset (unknowns 0, but the flow read −7.3 ns of clock-gating
+  hold on the AND), a reset on the latch (synthesis made it a latch and a NAND on the clock, the same
+  −7.4 ns). Fix: the count's asynchronous clear takes the ring domain's reset instead of rst_n, so
+  the count stays zero until clk_ring has run two edges and the latch has passed a closed enable
+  (unknowns 0, counter bench 0 failures, flow hold +0.151 ns).
+- **A string parameter from the bench**: Icarus 13 overrides a string parameter only from a literal.
+  Fix: the PARAMS path as a macro (-DHT_MODEL_PARAMS).
+
+## CI time with the model, the logic benches and the flow
+- Seen: at a16eff9 CI took 29.3 minutes with the power run ending it; the model bench (three corners),
+  the flow and the model fault (the tempsweep again at three corners, after the rows) were still to
+  come.
+- Fix: frequency reads settle 0.5 us (the same 0.01 % at ss, −40 C); the tempsweep runs its
+  temperatures three at a time and a bench's extra parallel runs go at a lower priority, so the
+  single runs beside them (the power run) keep their cores.
