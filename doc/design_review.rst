@@ -4,9 +4,9 @@ Review table
 The design review's findings (hortherm: design review of the architecture: DR1-DR10 on the plan, the
 second review's two cases, SR1-SR13 on the first cut), one row each: the failing case, its severity,
 the fix or the reason for none, the test or run that covers it, and its result. A result comes from
-the CI run of commit a16eff9 (``.ci/run``, that is ``make test``: ``signoff run`` on
-signoff/hortherm.toml and signoff/ht_ring.toml, on a clean clone with an empty HOME, 2026-12-24, 8
-cores, 29.3 minutes) unless it names another run; ht_ring is simulated from its drawn layout (extracted,
+the CI run of commit 74ca19e (``.ci/run``, that is ``make test``: the trim tests, then ``signoff
+run`` on signoff/hortherm.toml and signoff/ht_ring.toml, on a clean clone with an empty HOME,
+2026-12-24, 8 cores) unless it names another run; ht_ring is simulated from its drawn layout (extracted,
 capacitance only), the other blocks from their schematics. Block runs named in a row were made in
 the block's run folder outside the repository, and are summarised in doc/failures.md. Per-run figures
 of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
@@ -38,7 +38,7 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - high
      - Spread budget; B set from the measured spread; the trim fails a part whose best code misses ±0.5 %.
      - trim bench: ``untrimmed_pct``, ``reach_lo_pct``, ``reach_hi_pct`` and ``code`` at every corner and mismatch sample, and at the crossings (doc/crossings.md); a pinned code stops the search with an error (trim/trim.tcl), and the bench prints that part's residual, which fails the row; the trim procedure's tests (tests/trim/trim.test, ``make trimtests``, run by ``make test``) feed trim/tester.tcl twelve known count sequences from tests/cases/trim: clean parts at both ends of the reach, the nearer neighbour, k = 10, garbled readouts (not an integer, out of range, falling), codes pinned at 0 and 127, a readout that errors, a window too short, a tester missing a procedure
-     - untrimmed 99.96 / 86.36 / 122.0 % at tt / ss / ff, codes 64 / 105 / 23, DAC reach printed (``reach_lo_pct``, ``reach_hi_pct``); thirty mismatch samples all within 0.50 % (ss sample 6 at code 127, 0.496 %): ``trim_residual_mismatch`` met. Crossings: sf_rchi out of reach (SR3). The trim tests: 12 of 12 pass; each failing part stops with a message naming its readout and nothing is burnt
+     - untrimmed 99.96 / 86.36 / 122.0 % at tt / ss / ff, codes 64 / 105 / 23, DAC reach printed (``reach_lo_pct``, ``reach_hi_pct``); thirty mismatch samples all within 0.50 % (ss sample 6 at code 127, 0.491 %): ``trim_residual_mismatch`` met. Crossings: sf_rchi out of reach (SR3). The trim tests: 12 of 12 pass; each failing part stops with a message naming its readout and nothing is burnt
    * - DR4
      - One C equivalent taken at the 27 C slope, not at the row's own temperature.
      - medium
@@ -50,7 +50,7 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - high
      - 40 us windows, interpolated edges, codes ±1 and ±2 and two phases, worst taken; lock-range make target.
      - ripple bench: rippled windows of about 40 us after a 4 us settle, clean ones of 10 us with the ripple's edges at zero amplitude, frequency from interpolated crossings, the trimmed code and the two codes either side of each corner's nearest lock (SR11), at most 1 ns a step; per-case figures in its bench.log; ``make lockrange`` (benches/lockrange.tcl, outside CI) runs five codes around each of 4:1, 5:1 and 6:1 at tt, 27 C, into doc/lockrange.md
-     - 0.36 / 0.73 / 0.32 C at tt / ss / ff (worst codes 64 / 103 / 23, locks 5:1 / 6:1 / 4:1; every code near the lock shifts alike, so the shift is the bias chain's rectification, not a pull). Row 5 met. ``make lockrange`` at 0d24e8e: shifts −0.07 to −0.13 % (0.23 to 0.40 C) over detunings of −0.55 to +1.46 %, smallest at 5:1 with 0.04 % detuning; no lock
+     - 0.36 / 0.72 / 0.32 C at tt / ss / ff (worst codes 64 / 103 / 23, locks 5:1 / 6:1 / 4:1; every code near the lock shifts alike, so the shift is the bias chain's rectification, not a pull). Row 5 met. ``make lockrange`` at 0d24e8e: shifts −0.07 to −0.13 % (0.23 to 0.40 C) over detunings of −0.55 to +1.46 %, smallest at 5:1 with 0.04 % detuning; no lock
    * - DR6
      - A stopped ring read as cold, or hung the readout.
      - high
@@ -62,25 +62,25 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - medium
      - Ripple counter behind a clock gate, read after the window.
      - power bench: ``i_counter_ua`` (the counter's gate netlist on transistors, its own supply source, method = gear) beside ``p_active_uw``
-     - ``i_counter_ua`` 1.73 uA of ``p_active_uw`` 86.6 uW at tt over a k = 0 window (1.60 uA over k = 2 in the CI run of 0fae550): inside the 3 uA share. Met
+     - ``i_counter_ua`` 1.79 uA of ``p_active_uw`` 86.7 uW at tt over a k = 0 window (1.60 uA over k = 2 in the CI run of 0fae550): inside the 3 uA share. Met
    * - DR8
      - Counting k ≥ 8 windows on transistors would overrun CI.
      - medium
      - Frequency from edge times over 32 cycles; counting judged by the system row and the logic bench.
      - benches read the frequency from edge times over 32 cycles after a 0.5 us settle (0.5 to 2.5 us read within 0.01 % at ss, −40 C); the whole-circuit rows co-simulate the counter (SR9); doc/cpu.md gives each bench's budget and minutes
-     - CI took 29.3 minutes of wall time on 8 cores (doc/cpu.md). Met
+     - CI took 29.0 minutes of wall time on 8 cores (doc/cpu.md), the model, logic benches, flow and faults included. Met, with a minute to spare
    * - DR9
      - The slope and its spread rested on unchecked assumptions (bin-dependent mobility exponent, zero-TC swing PMOS).
      - medium
      - Setting NMOS and bin named in ht_iref; slope spread budgeted (±3 %).
      - tempsweep bench: ``slope_27_pct`` at every corner and mismatch sample; the setting NMOS and its bin are named in ht_iref's header (nfet_01v8 W=0.5 L=12, bin 41)
-     - ``slope_27_pct`` 0.321 / 0.292 / 0.341 %/C at tt / ss / ff (−9 % / +6 % of nominal against the budget's ±3 %); mismatch samples 0.305..0.374 %/C. Row 1 met at every corner; row 2 open at ss and ff
+     - ``slope_27_pct`` 0.322 / 0.293 / 0.341 %/C at tt / ss / ff (−9 % / +6 % of nominal against the budget's ±3 %); mismatch samples 0.306..0.372 %/C. Row 1 met at every corner; row 2 open at ss and ff
    * - DR10
      - Temperature error judged at the corners only, though the reference pair's offset enters the slope.
      - high
      - A locked row over ten fixed-seed mismatch samples at tt; setting pair sized for its offset.
      - row ``temp_error_0_100_mismatch``: tempsweep over ten fixed-seed samples at tt
-     - 0.81..10.50 C over the ten samples, four over 5 C, all inside the curve (first cut 23.9 C, five below it; 0.98..9.00 C at 0fae550, before the reference's lead capacitor split added an instance and moved every sample's draws): open
+     - 0.82..10.50 C over the ten samples, four over 5 C, all inside the curve (first cut 23.9 C, five below it; 0.98..9.00 C at 0fae550, before the reference's lead capacitor split added an instance and moved every sample's draws): open
    * - Case 1 (second review)
      - Ripple could add clk_ring edges that the ring's frequency does not show: the counter would count them while the ripple bench read the ring alone.
      - high
@@ -122,13 +122,13 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - high
      - Node capacitance referred to VDD only: two PMOS in accumulation (gate on VDD, S/D/well on the output). The rest was not a pull: every code read the same drop, which ht_iref made by rectifying the ripple in its cascodes (its lead capacitor held the mirror's drain to VSS); the capacitor is now split between VSS and VDD. The ripple bench runs the codes either side of each corner's nearest lock, in parallel, at most 1 ns a step, its clean runs with the ripple's edges at zero amplitude and its rippled runs after a 4 us settle (doc/failures.md).
      - row ``ripple_shift`` at tt, ss, ff with ``code_worst`` and ``ratio`` printed; ``make lockrange`` for the detuning around each lock (doc/lockrange.md)
-     - 0.36 C at tt (code 64, 5:1, 0.12 %), 0.73 C at ss (code 103, 6:1, 0.22 %), 0.32 C at ff (code 23, 4:1, 0.09 %); 1.14 / 1.10 / 1.09 C at 0fae550, first cut 2.25 / 1.05 / 2.03 C (at the 5 ns step). Met
+     - 0.36 C at tt (code 64, 5:1, 0.12 %), 0.72 C at ss (code 103, 6:1, 0.22 %), 0.32 C at ff (code 23, 4:1, 0.09 %); 1.14 / 1.10 / 1.09 C at 0fae550, first cut 2.25 / 1.05 / 2.03 C (at the 5 ns step). Met
    * - SR6
      - The replica loop's gain at ff, 125 C is too low for row 4 (OTA gain about 18, follower 1/n).
      - high
      - ht_rbamp: no follower; a second gain stage (lvt PMOS common source on VDD, NMOS sink) drives vbp directly (gain ≥ 4,370 at ff, 125 C, code 64). The rest of row 4 at ff was ht_iref's supply rejection at the hot corner (its cascodes left saturation): every device of ht_iref now saturated at ff, 125 C, 1.62 V.
      - a DC sweep of VDD on ht_rbamp with the replica at ff, 125 C, code 16 (the amplifier's run folder); row ``supply_sensitivity``
-     - Δ(vrep − vswref) over 1.62..1.98 V 1.0 → 0.25 mV; row 4: 1.32 / 1.73 / 2.19 C at tt / ss / ff (was 0.14 / 0.33 / 9.19; stretch 1 C not met). Met
+     - Δ(vrep − vswref) over 1.62..1.98 V 1.0 → 0.25 mV; row 4: 1.31 / 1.78 / 2.16 C at tt / ss / ff (was 0.14 / 0.33 / 9.19; stretch 1 C not met). Met
    * - SR7
      - Settling at ss is slew and start-up (Cc, Cd slewed by sub-uA currents after Iref's 3.8 us).
      - high
@@ -146,7 +146,7 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - high
      - Whole-circuit runs at k = 2 with the counter co-simulated (about 2 CPU-minutes each); power alone keeps the transistor counter, over a k = 0 window from the operating point with reset released at once. XSPICE's cut of trtol to 1 is undone (``.options xtrtol=7``), so the co-simulated runs step as the other benches do. Frequency reads settle 0.5 us and size their run from the nominal curve; mismatch samples of the tempsweep run 0..100 C only (their row's range); the ripple bench steps 1 ns, not 0.5 ns, with 10 us clean runs.
      - CI's time; doc/cpu.md
-     - 29.3 minutes of wall time on 8 cores (doc/cpu.md; 43.5 at 0fae550, whose ripple bench ran four runs at once at 0.5 ns and whose table counted only their wall time). The power run, 10.3 minutes alone, starts behind the rows ahead of it and ends the run. Met
+     - 29.0 minutes of wall time on 8 cores with the model, logic benches, flow and faults (doc/cpu.md; the rows 24.6, the faults 4.2); 29.3 at a16eff9 without them, 43.5 at 0fae550, whose ripple bench ran four runs at once at 0.5 ns and whose table counted only their wall time. The power run, 10.3 minutes alone, starts behind the rows ahead of it. Met
    * - SR10
      - The slope follows the NMOS-to-PMOS skew: sf errs −14.3 C at 100 C, fs +12.2 C.
      - high

@@ -64,4 +64,6 @@ for b in sorted(minutes, key=lambda x: -minutes[x]):
 total = sum(minutes.values())
 print(f"| all | {sum(runs.values())} | {sum(BUDGET[b] for b in minutes if b in BUDGET)} | {total:.1f} |")
 print()
-print(f"On 8 cores that is at least {total / 8:.0f} minutes of wall time, on 2 cores {total / 2:.0f}.")
+print("Where runs shared cores (a bench's own parallel runs at a lower priority, or more runs than")
+print("cores), these elapsed times overstate CPU time; the run's CPU time is at most its cores times its")
+print("wall time.")

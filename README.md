@@ -35,32 +35,42 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 
 ## Results
 
-Figures of `.ci/run` (`make test`: `signoff run signoff/hortherm.toml` and `signoff/ht_ring.toml`) on a
-clean clone of commit a16eff9 with an empty HOME, 2026-12-24, 8 cores (29.3 minutes of wall time). ht_ring is simulated from its
-drawn layout (extracted, capacitance only; rows 1, 2 and 5 read the extracted ring), the other
-blocks from their schematics. Unmet rows stand in `signoff/pending` with their reasons. Corners:
-tt 1.8 V 27 C; ss 1.62 V −40 C, res and cap high; ff 1.98 V 125 C, res and cap low.
+Figures of `.ci/run` (`make test`: the trim tests, then `signoff run signoff/hortherm.toml` and
+`signoff/ht_ring.toml`) on a clean clone of commit 74ca19e with an empty HOME, 2026-12-24, 8 cores,
+29.0 minutes of wall time (doc/cpu.md): hortherm SIGNOFF OPEN, ht_ring SIGNOFF PASS, every fault caught.
+Source: **extracted** is ht_ring from its drawn layout (capacitance only) with the other blocks'
+schematics, **schematic** every block's schematic, **model** the real-number model against the
+extracted ring, **logic** Icarus on the RTL and the gate netlist, **flow** the kit's OpenROAD flow.
+Unmet rows stand in `signoff/pending` with their reasons. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C,
+res and cap high; ff 1.98 V 125 C, res and cap low. The datasheet is `doc/datasheet.md`.
 
-| row (specification) | limit | tt | ss | ff | met |
-|---|---|---|---|---|---|
-| (1) temperature error 0..100 C after trim (extracted ring) | ±5 C | 0.16 | 2.79 | 2.58 | yes |
-| (1) the same, 10 mismatch samples at tt | ±5 C | 0.81..10.50 (4 over 5 C) | | | no |
-| (2) temperature error −40..125 C (extracted ring) | ±8 C | 0.16 | 9.69 | 8.92 | no (ss, ff) |
-| (3) trim residual | 0.5 % | 0.039 | 0.116 | 0.110 | yes |
-| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.28 | ≤ 0.50 (sample 6 at code 127) | ≤ 0.23 | yes |
-| (4) static supply 1.62..1.98 V | 3 C | 1.32 | 1.73 | 2.19 | yes |
-| (5) 100 mVpp 50 MHz ripple, worst of the trimmed code and the two codes either side of the corner's lock (extracted ring) | 1 C | 0.36 (code 64, 5:1) | 0.73 (code 103, 6:1) | 0.32 (code 23, 4:1) | yes |
-| clk_ring edges against ring cycles under ripple (second review, case 1) | 2 | 0 | 0 | 0 | yes |
-| (6) settling after a 1 us power-up ramp | 5 us | | 4.49 | | yes |
-| (7) active power over a k = 0 window, counter on transistors | 150 uW | 86.6 (counter 1.73 uA) | | | yes |
-| (a) stretch: error 0..100 C | ±3 C | 0.16 | 2.79 | 2.58 | yes |
-| (b) stretch: supply | 1 C | 1.32 | 1.73 | 2.19 | no |
-| whole circuit from power-up, counter's gate netlist co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (40) | 0 (30) | 0 (67) | yes |
-| replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 77.5 | 74.2 | 87.8 | yes |
-| reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | yes |
-| stopped ring: fault and done at the end (DR6), counter co-simulated | 1 | 1, 1 | | | yes |
-| ht_ring alone at its nominal bias, extracted (`signoff/ht_ring.toml`) | 8..12 MHz | 9.93 | 8.98 | 10.73 | yes |
-| real-number model, counter bench, reset test, flow | | not built | | | pending |
+| row (specification) | limit | tt | ss | ff | worst (where) | source | met |
+|---|---|---|---|---|---|---|---|
+| (1) temperature error 0..100 C after trim | ±5 C | 0.14 | 2.79 | 2.59 | 2.79 (ss) | extracted | yes |
+| (1) the same, 10 mismatch samples at tt | ±5 C | 0.82..10.50 (4 over 5 C) | | | 10.50 (tt sample 10) | extracted | no |
+| (2) temperature error −40..125 C after trim | ±8 C | 0.16 | 9.67 | 8.92 | 9.67 (ss) | extracted | no (ss, ff) |
+| (3) trim residual | 0.5 % | 0.038 | 0.112 | 0.108 | 0.112 (ss) | extracted | yes |
+| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.28 | ≤ 0.49 | ≤ 0.23 | 0.491 (ss sample 6, code 127) | extracted | yes |
+| (4) static supply 1.62..1.98 V | 3 C | 1.31 | 1.78 | 2.16 | 2.16 (ff) | extracted | yes |
+| (5) 100 mVpp 50 MHz ripple: the trimmed code and the codes either side of the corner's lock | 1 C | 0.36 (code 64, 5:1) | 0.72 (code 103, 6:1) | 0.32 (code 23, 4:1) | 0.72 (ss) | extracted | yes |
+| clk_ring edges against ring cycles under ripple (second review, case 1) | 2 | 0 | 0 | 0 | 0 | extracted | yes |
+| (6) settling after a 1 us power-up ramp | 5 us | | 4.49 | | 4.49 (ss) | extracted | yes |
+| (7) active power over a k = 0 conversion, counter on transistors | 150 uW | 86.7 (counter 1.79 uA) | | | 86.7 (tt) | extracted | yes |
+| (a) stretch: error 0..100 C | ±3 C | 0.14 | 2.79 | 2.59 | 2.79 (ss) | extracted | yes |
+| (b) stretch: supply | 1 C | 1.31 | 1.78 | 2.16 | 2.16 (ff) | extracted | no |
+| model frequency against the ring, worst of −40, 0, 27, 85, 125 C | 1 % | 0.61 | 0.77 | 0.49 | 0.77 (ss) | model | yes |
+| whole circuit from power-up, counter co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (40) | 0 (30) | 0 (67) | 0 | extracted | yes |
+| replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 77.5 | 74.2 | 87.8 | 74.2 (ss) | extracted | yes |
+| reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | 0 | extracted | yes |
+| stopped ring: fault and done at the end (DR6), counter co-simulated | 1 | 1, 1 | | | 1 (tt) | extracted | yes |
+| counter bench: counts and sequences against the model | 0 | 0 | | | 0 | logic | yes |
+| reset test: unknown outputs after reset, RTL and gate netlist | 0 | 0 | | | 0 | logic | yes |
+| routed counter: violations | 0 | 0 | | | 0 | flow | yes |
+| routed counter: worst setup / hold slack, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | ≥ 0 ns | 0.719 / 0.151 | | | 0.151 (hold) | flow | yes |
+| ht_ring alone at its nominal bias (`signoff/ht_ring.toml`) | 8..12 MHz | 9.93 | 8.98 | 10.73 | 8.98 (ss) | extracted | yes |
+
+The routed counter (`make flow`: sky130hd, clk_ref 1 MHz, clk_ring at 40 MHz) takes a die of
+6338 um² (about 80 x 80 um), 292 cells after synthesis (3010 um² of cells).
 
 The whole-circuit rows run ht_core on transistors with the counter's gate netlist co-simulated in
 Icarus (the kit's functional Verilog models, through ngspice's d_cosim; clk_ring loaded by the kit
@@ -76,8 +86,8 @@ same run; the crossings (the MOS corners against the passives' corners, sf and f
 | DAC reach, f at codes 0..127, % of 10 MHz | 73.3..126.0 | 64.7..107.1 | 87.5..155.8 | sf_rchi 59.4..95.2: out of reach | trim |
 | untrimmed, 10 mismatch samples | 93.2..104.4 | 80.1..89.8 | 114.4..127.5 | | trim |
 | trimmed code | 64 | 105 | 23 | 1 (fs_rclo) .. 127 (sf_rchi) | trim |
-| slope d ln f/dT at 27 C, %/C | 0.321 | 0.292 | 0.341 | 0.244 (sf_rclo) | tempsweep |
-| slope, 10 mismatch samples at tt, %/C | 0.305..0.374 | | | | tempsweep |
+| slope d ln f/dT at 27 C, %/C | 0.322 | 0.293 | 0.341 | 0.244 (sf_rclo) | tempsweep |
+| slope, 10 mismatch samples at tt, %/C | 0.306..0.372 | | | | tempsweep |
 
 The nominal curve (`model/nominal_curve.csv`, `make curve`, the extracted ring at tt) rises
 0.322 %/C at 27 C.

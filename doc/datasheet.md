@@ -9,7 +9,7 @@ Every figure below names its source: **schematic** (the analog blocks' SPICE net
 (ht_ring from its drawn layout, capacitance only, the other blocks schematic), **model** (the
 real-number model) or **flow** (the counter through the kit's OpenROAD flow), and the run that made
 it. Unless a figure says otherwise, the run is `.ci/run` (`make test`) on a clean clone of commit
-a16eff9, 2026-12-24 (rows of `signoff/hortherm.toml` read the extracted ring); its per-run logs are
+74ca19e, 2026-12-24 (rows of `signoff/hortherm.toml` read the extracted ring); its per-run logs are
 under `build/signoff/hortherm/spec/`. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, resistors and
 capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met stands in
 `signoff/pending` and in the last section here.
@@ -70,24 +70,31 @@ the code rises stops the search with a message naming that readout, and nothing 
 
 | parameter | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
-| temperature error 0..100 C after trim | 0.16 | 2.79 | 2.58 | ±5 C | extracted, CI |
-| the same, ten mismatch samples at tt | 0.81..10.50 C, four over 5 C | | | ±5 C | extracted, CI (not met) |
-| temperature error −40..125 C after trim | 0.16 | 9.69 | 8.92 | ±8 C | extracted, CI (not met at ss, ff) |
-| trim residual at 27 C | 0.039 | 0.116 | 0.110 | 0.5 % | extracted, CI |
-| the same, ten mismatch samples a corner | ≤ 0.28 | ≤ 0.50 | ≤ 0.23 | 0.5 % | extracted, CI |
+| temperature error 0..100 C after trim | 0.14 | 2.79 | 2.59 | ±5 C | extracted, CI |
+| the same, ten mismatch samples at tt | 0.82..10.50 C, four over 5 C | | | ±5 C | extracted, CI (not met) |
+| temperature error −40..125 C after trim | 0.16 | 9.67 | 8.92 | ±8 C | extracted, CI (not met at ss, ff) |
+| trim residual at 27 C | 0.038 | 0.112 | 0.108 | 0.5 % | extracted, CI |
+| the same, ten mismatch samples a corner | ≤ 0.28 | ≤ 0.49 | ≤ 0.23 | 0.5 % | extracted, CI |
 | trimmed code | 64 | 105 | 23 | | extracted, CI |
 | untrimmed f at code 64, % of 10 MHz | 99.96 | 86.36 | 122.0 | | extracted, CI |
 | DAC reach, f at codes 0 and 127, % of 10 MHz | 73.3, 126.0 | 64.7, 107.1 | 87.5, 155.8 | | extracted, CI |
-| slope d ln f/dT at 27 C | 0.321 | 0.292 | 0.341 | %/C | extracted, CI |
-| static supply 1.62..1.98 V, trimmed | 1.32 | 1.73 | 2.19 | 3 C | extracted, CI |
-| 100 mVpp 50 MHz ripple, worst code near the lock | 0.36 | 0.73 | 0.32 | 1 C | extracted, CI |
+| slope d ln f/dT at 27 C | 0.322 | 0.293 | 0.341 | %/C | extracted, CI |
+| static supply 1.62..1.98 V, trimmed | 1.31 | 1.78 | 2.16 | 3 C | extracted, CI |
+| 100 mVpp 50 MHz ripple, worst code near the lock | 0.36 | 0.72 | 0.32 | 1 C | extracted, CI |
 | settling after a 1 us ramp | | 4.49 | | 5 us | extracted, CI |
-| active power, k = 0 conversion, counter on transistors | 86.6 | | | 150 uW | extracted, CI |
-| of which the counter | 1.73 uA | | | 3 uA | extracted, CI |
-| replica loop phase margin, worst of codes 0, 64, 127 | 77.5 | 74.2 | 87.8 | ≥ 45 deg | schematic, CI |
+| active power, k = 0 conversion, counter on transistors | 86.7 | | | 150 uW | extracted, CI |
+| of which the counter | 1.79 uA | | | 3 uA | extracted, CI |
+| replica loop phase margin, worst of codes 0, 64, 127 | 77.5 | 74.2 | 87.8 | ≥ 45 deg | extracted, CI |
 | whole circuit, count against clk_ring's edges (k = 2) | 0 | 0 | 0 | 1 count | extracted, counter co-simulated, CI |
+| model against the ring, worst of −40, 0, 27, 85, 125 C | 0.61 | 0.77 | 0.49 | 1 % | model, CI |
+| model over the trim code, step per code at 27 C (straight in code by its equation; `make model-linearity`, doc/model_linearity.md) | 0.416 % | 0.388 % | 0.441 % | | model, 74ca19e |
+| model parameters: I's and Vsw's coefficients at 27 C | 0.336, −0.019 | 0.320, −0.033 | 0.360, +0.006 | %/C | model bench, CI |
 | ht_ring alone at 4 uA a stage, 0.40 V swing | 9.93 | 8.98 | 10.73 | 8..12 MHz | extracted, CI (`signoff/ht_ring.toml`) |
 | ht_ring area | 119.6 × 28.4 = 3395 um² | | | | layout, `make layout` |
+| counter, routed: violations; worst setup and hold slack (ss_100C_1v60, ff_n40C_1v95, 5 % derate) | 0; 0.719 ns, 0.151 ns | | | 0; ≥ 0 | flow, CI |
+| counter, routed: die area | 6338 um² (292 cells) | | | | flow, `make flow` |
+| counter bench (k = 0..15, −40/27/125 C, codes 0/64/127, 1.62/1.98 V, sequences, stopped and crawling rings) | 0 failures | | | 0 | logic, CI |
+| reset test, RTL and gate netlist | 0 unknown outputs | | | 0 | logic, CI |
 
 The ripple shift does not depend on the detuning from the nearest lock (next figure): at every ratio
 the shift stays within a few hundredths of a percent as the ring is tuned through n · f_ring = 50 MHz.
@@ -95,7 +102,7 @@ the shift stays within a few hundredths of a percent as the ring is tuned throug
 ## Curves
 
 Frequency and error against temperature, each corner trimmed at 27 C (tempsweep bench, extracted
-ring, CI run of a16eff9):
+ring, the CI run of 74ca19e):
 
 ![frequency against temperature](freq_temp.png)
 
@@ -106,7 +113,7 @@ Frequency against static supply at each corner's temperature (supply bench, the 
 ![supply](supply.png)
 
 Mean shift under 100 mVpp, 50 MHz ripple against the ring's detuning from 4, 5 and 6 times the
-ripple's period, tt, 27 C (`make lockrange`, doc/lockrange.md):
+ripple's period, tt, 27 C (`make lockrange` at 0d24e8e, doc/lockrange.md):
 
 ![ripple against detuning](ripple_detuning.png)
 
@@ -115,7 +122,7 @@ The drawn ring (`make layout`, `make layout-png`):
 ![ht_ring layout](ht_ring_layout.png)
 
 The curves are made by `make plots` (tools/plots.py) from a `make test` run's logs and
-`make lockrange`'s record.
+`make lockrange`'s record (here `make plots RUN=` the CI run's build/signoff/hortherm/spec).
 
 ## Not met
 
@@ -123,4 +130,6 @@ From `signoff/pending` (reasons and attempts there and in doc/failures.md): the 
 −40..125 C at ss and ff, where the slope leaves the typical curve's at the cold end; the 0..100 C
 error over mismatch (four of ten samples over 5 C); the DAC's reach and the slope at the skewed and
 passive crossings (doc/crossings.md); 37 to 42 mV of headroom against the 50 mV budget at ss, 1.57 V;
-the supply stretch row.
+the supply stretch row. Left out of a check: the flow's timing does not time the ripple counter's
+bits 1 to 19 (each clocked by the bit below); the count is read at least two reference cycles after
+the window closes.
