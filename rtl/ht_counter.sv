@@ -59,7 +59,7 @@ module ht_counter #(
   logic        ack_ref;
   logic        shut_ref;    // after a time-out, keeps the ring domain's gate shut until the next start
   logic [3:0]  k_q;
-  logic        below_floor; // the count is below the -55 C count for this window
+  logic        below_floor; // the count is below the floor for this window
   logic        ring_win;    // the window in the ring domain (driven below)
 
   always_ff @(posedge clk_ref or negedge rrst_n)

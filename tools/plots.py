@@ -33,64 +33,45 @@ def tempsweep(corner):
     return [(float(t), float(f), float(e)) for t, f, e in rows]
 
 
-def small(fig, name):
+def plot(name, title, xlabel, ylabel, lines, guides=()):
+    """One small figure: lines is a list of (label, xs, ys); guides are dashed horizontal limits."""
+    fig, ax = plt.subplots(figsize=(5.2, 3.4))
+    for label, xs, ys in lines:
+        ax.plot(xs, ys, marker=".", label=label)
+    for y in guides:
+        ax.axhline(y, color="grey", lw=0.8, ls="--")
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(os.path.join(out, name), dpi=90)
     plt.close(fig)
 
 
-fig, ax = plt.subplots(figsize=(5.2, 3.4))
-for c, label in CORNERS:
-    pts = tempsweep(c)
-    ax.plot([p[0] for p in pts], [p[1] / 1e6 for p in pts], marker=".", label=label)
-ax.set_xlabel("temperature, C")
-ax.set_ylabel("ring frequency, MHz")
-ax.set_title("Trimmed at 27 C (extracted ring)")
-ax.grid(True, alpha=0.3)
-ax.legend(fontsize=8)
-small(fig, "freq_temp.png")
+sweeps = [(label, tempsweep(c)) for c, label in CORNERS]
+plot("freq_temp.png", "Trimmed at 27 C (extracted ring)", "temperature, C", "ring frequency, MHz",
+     [(label, [p[0] for p in pts], [p[1] / 1e6 for p in pts]) for label, pts in sweeps])
+plot("error_temp.png", "Error against the nominal curve after trim", "temperature, C", "reading error, C",
+     [(label, [p[0] for p in pts], [p[2] for p in pts]) for label, pts in sweeps], (-5, 5))
 
-fig, ax = plt.subplots(figsize=(5.2, 3.4))
-for c, label in CORNERS:
-    pts = tempsweep(c)
-    ax.plot([p[0] for p in pts], [p[2] for p in pts], marker=".", label=label)
-for y in (-5, 5):
-    ax.axhline(y, color="grey", lw=0.8, ls="--")
-ax.set_xlabel("temperature, C")
-ax.set_ylabel("reading error, C")
-ax.set_title("Error against the nominal curve after trim")
-ax.grid(True, alpha=0.3)
-ax.legend(fontsize=8)
-small(fig, "error_temp.png")
-
-fig, ax = plt.subplots(figsize=(5.2, 3.4))
+lines = []
 for c, label in CORNERS:
     rows = re.findall(r"^VDD=([0-9.]+) V: f=(\S+) Hz", bench_log("supply", c), re.M)
     if len(rows) < 3:
         sys.exit(f"plots: supply at {c} has {len(rows)} points")
-    v = [float(a) for a, _ in rows]
     f = [float(b) for _, b in rows]
     mid = f[len(f) // 2]
-    ax.plot(v, [100.0 * (x / mid - 1.0) for x in f], marker=".", label=label)
-ax.set_xlabel("VDD, V")
-ax.set_ylabel("frequency change, %")
-ax.set_title("Static supply, trimmed, at each corner's temperature")
-ax.grid(True, alpha=0.3)
-ax.legend(fontsize=8)
-small(fig, "supply.png")
+    lines.append((label, [float(a) for a, _ in rows], [100.0 * (x / mid - 1.0) for x in f]))
+plot("supply.png", "Static supply, trimmed, at each corner's temperature", "VDD, V", "frequency change, %", lines)
 
 rows = list(csv.DictReader(open(lockcsv)))
 if not rows:
     sys.exit(f"plots: {lockcsv} has no rows")
-fig, ax = plt.subplots(figsize=(5.2, 3.4))
+lines = []
 for n in sorted({r["ratio"] for r in rows}):
     pts = sorted((float(r["detuning_pct"]), float(r["shift_c"])) for r in rows if r["ratio"] == n)
-    ax.plot([p[0] for p in pts], [p[1] for p in pts], marker="o", label=f"{n}:1")
-for y in (-1, 1):
-    ax.axhline(y, color="grey", lw=0.8, ls="--")
-ax.set_xlabel("detuning from n x f_ring = 50 MHz, %")
-ax.set_ylabel("mean shift under ripple, C")
-ax.set_title("100 mVpp, 50 MHz ripple (tt, 27 C)")
-ax.grid(True, alpha=0.3)
-ax.legend(fontsize=8)
-small(fig, "ripple_detuning.png")
+    lines.append((f"{n}:1", [p[0] for p in pts], [p[1] for p in pts]))
+plot("ripple_detuning.png", "100 mVpp, 50 MHz ripple (tt, 27 C)", "detuning from n x f_ring = 50 MHz, %",
+     "mean shift under ripple, C", lines, (-1, 1))

@@ -84,6 +84,15 @@ module tb_counter;
     below_floor = ((longint'(c) * 4) >> kk) < FLOOR_Q2;
   endfunction
 
+  // every output at its reset value for n reference cycles
+  task automatic expect_reset_values(input int kk, input int n, input string name);
+    repeat (n) begin
+      @(negedge clk_ref);
+      check(count === '0 && busy === 1'b0 && done === 1'b0 && fault === 1'b0, name,
+            $sformatf("k=%0d count=%0d busy=%b done=%b fault=%b", kk, count, busy, done, fault));
+    end
+  endtask
+
   // one conversion of window 2^kk; what to expect follows kind
   task automatic convert(input int kk, input kind_t kind);
     longint n_open, n_close, n;
@@ -122,17 +131,9 @@ module tb_counter;
               $sformatf("k=%0d cycle=%0d busy=%b done=%b", kk, cyc, busy, done));
       if (kind == RESET_MID && cyc == half) begin
         rst_n = 1'b0;
-        repeat (3) begin
-          @(negedge clk_ref);
-          check(count === '0 && busy === 1'b0 && done === 1'b0 && fault === 1'b0, "reset_values",
-                $sformatf("k=%0d count=%0d busy=%b done=%b fault=%b", kk, count, busy, done, fault));
-        end
+        expect_reset_values(kk, 3, "reset_values");
         rst_n = 1'b1;
-        repeat (4) begin
-          @(negedge clk_ref);
-          check(count === '0 && busy === 1'b0 && done === 1'b0 && fault === 1'b0, "after_reset",
-                $sformatf("k=%0d count=%0d busy=%b done=%b fault=%b", kk, count, busy, done, fault));
-        end
+        expect_reset_values(kk, 4, "after_reset");
         return;
       end
     end
