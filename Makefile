@@ -1,4 +1,4 @@
-# hortherm: build and run. `make` builds the counter's gate netlist; see README for the rest.
+# hortherm build and tests
 SHELL := bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -10,7 +10,7 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter cosim layout layout-png plots check-env main test trimtests curve oppoint crossings lockrange flow model-linearity counterbench resettest clean
+.PHONY: all counter cosim layout layout-png plots check-env main test trimtests curve oppoint crossings lockrange flow model-linearity counterbench resettest clean stages
 
 all: counter cosim layout
 
@@ -80,6 +80,16 @@ lockrange: counter layout
 	python3 tools/lockrange_table.py build/lockrange/spec/lockrange/tt \
 	  "\`make lockrange\` (signoff sim, corner tt) at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" > doc/lockrange.md
 
+# the per-stage record (outside CI, about 40 CPU-minutes): the stages bench on the tt part and the
+# CI's ten samples, then each device group's share of the slope's spread, into build/stages/record.md
+stages: counter layout
+	signoff sim $(CONFIG) stages --corner tt --samples 0 --out build/stages/tt
+	signoff sim $(CONFIG) stages --corner tt --samples 10 --seed 1 -j $$(nproc) --out build/stages/samples
+	python3 tools/stages_table.py build/stages/tt build/stages/samples \
+	  "\`make stages\` at commit $$(git rev-parse --short HEAD), $$(date -u +%F)" > build/stages/record.md
+	python3 tools/mismatch_groups.py build/stages/samples build/stages/groups $$(nproc) | tee -a build/stages/record.md
+	echo "stages: record in build/stages/record.md"
+
 # the counter through the kit's stock OpenROAD flow to a routed block in build/flow (flow/run.sh)
 flow: check-env
 	bash flow/run.sh $$(nproc)
@@ -119,11 +129,20 @@ test: counter cosim layout
 	cat signoff/pending
 	exit $$rc
 
-# the README's main job: the trim search at 27 C, then the whole circuit at tt for
-# one k = 7 conversion at the trimmed code (the counter co-simulated), printing the count and the
-# temperature it reads
-main: counter cosim
-	signoff sim $(CONFIG) main --corner tt --samples 0
+# the README's main job: the trim search at 27 C, then one k = 7 conversion at the trimmed code,
+# the counter co-simulated; the bench's log is shown as it grows
+MAIN_OUT = build/main
+main: counter cosim layout
+	rm -rf $(MAIN_OUT)
+	signoff sim $(CONFIG) main --corner tt --samples 0 --out $(MAIN_OUT) > build/main.signoff.log 2>&1 &
+	pid=$$!
+	log=$(MAIN_OUT)/spec/main/tt/command.log
+	echo "main: signoff sim running (pid $$pid); its log, $$log:"
+	while [ ! -f $$log ] && kill -0 $$pid 2>/dev/null; do sleep 1; done
+	if [ -f $$log ]; then tail --pid=$$pid -n +1 -f $$log; fi
+	rc=0; wait $$pid || rc=$$?
+	cat build/main.signoff.log
+	exit $$rc
 
 # operating point at ss, -40 C, 1.57 V (finding DR2), recorded in doc/oppoint_ss_1v57.txt
 oppoint: counter

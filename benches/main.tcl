@@ -1,17 +1,15 @@
-# main job (README, `make main`): the trim search at 27 C, then the whole circuit for one k = 7
-# conversion at the trimmed code, from its operating point, ht_core on transistors and ht_counter
-# co-simulated (its gate netlist on the kit's functional models in Icarus through d_cosim; design
-# review, SR9). Prints the trimmed code, the count, the frequency it stands for (count * f_ref / 2^k)
-# and the temperature read from it through the nominal curve. At k = 7 one count is 0.08 % of the
-# frequency, about 0.24 C at the nominal curve's slope.
+# Main job: trim, then one conversion
+
 source [file join [file dirname [info script]] lib ring.tcl]
 set k 7
 set vdd  [ring::env SIGNOFF_VDD]
 set temp [ring::env SIGNOFF_TEMP]
 set curve [ring::curve]
+puts stderr "main: trim search at 27 C, $vdd V"
 set code [dict get [ring::trim $vdd] code]
-# reset released at 1 us: the window runs from 4.5 us for 2^k reference cycles, done about four
-# reference cycles later (benches/lib/conversion.sp)
+
+# Reset at 1 us opens the window at 4.5 us for 2^k reference cycles; done follows about four
+# reference cycles later
 set t_end [expr {4.5 + (1 << $k) + 5.0}]
 set t_read [expr {$t_end - 0.2}]
 set outs {}
@@ -31,11 +29,17 @@ meas tran count find v(cnt) at=${t_read}u
 meas tran done_v find v(done) at=${t_read}u
 meas tran fault_v find v(fault) at=${t_read}u
 .endc"
+
+# Run the conversion, counter co-simulated
+puts stderr "main: code $code; conversion at k = $k from reset to ${t_end} us, ht_core on transistors"
 set r [ring::ngspice main $body {count done_v fault_v}]
 if {[dict get $r done_v] < $vdd / 2 || [dict get $r fault_v] > $vdd / 2} {
     error "main: the conversion did not end with done high and fault low"
 }
 set count [expr {round([dict get $r count])}]
+puts stderr "main: conversion done, count $count"
+
+# Read the temperature through the nominal curve
 set f [expr {$count * $ring::f_ref / double(1 << $k)}]
 ring::figure code $code
 ring::figure count $count

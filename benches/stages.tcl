@@ -132,12 +132,7 @@ if {[info exists ::env(STAGES_CODE)] && $::env(STAGES_CODE) ne ""} {
     }
 } else {
     puts stderr "stages: trim search at 27 C"
-    if {[catch {ring::trim $vdd} r]} {
-        if {![regexp {best code ([0-9]+) reads} $r -> code]} { error $r }
-        ring::say "trim search rejected the part: $r; recorded at code $code"
-    } else {
-        set code [dict get $r code]
-    }
+    set code [ring::trimmed_code $vdd]
 }
 
 # Record at three temperatures

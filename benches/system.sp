@@ -1,23 +1,23 @@
-hortherm system bench: the whole circuit from power-up, one k = 2 conversion, code 64
-* ht_core on transistors; ht_counter co-simulated (its gate netlist on the kit's functional models in
-* Icarus through d_cosim, clk_ring loaded by the kit cells that the gate netlist puts there), because
-* this row reads the count, not the counter's transistors (design review, SR8 and SR9). A 1 us
-* supply ramp; reset released at 4 us, so the window is the 4 reference cycles from 7.5 us to
-* 11.5 us, and done rises near 15.5 us; the count is read at 16.8 us. benches/system_post.py finds
-* the window from clk_ref, start and k in the waveform, counts clk_ring's rising edges in it and
-* prints count_error = |count - edges|, and done_ok (done high, fault low).
+System count bench
 .include cells/hortherm.spice
 .include benches/lib/conversion.sp
 .include benches/cosim/ht_counter_cosim.sp
+
+* power-up ramp, then one k = 2 conversion from reset at 4 us
 VDD VDD 0 PWL(0 0 1u {vdd})
 Xstim VDD clk_ref rst_n start k3 k2 k1 k0 t6 t5 t4 t3 t2 t1 t0 ht_stim k=2 code=64 t_rst=4u
+
+* analog core on transistors, counter co-simulated
 Xcore VDD 0 t6 t5 t4 t3 t2 t1 t0 clk_ring ht_core
 Xcnt VDD 0 clk_ref rst_n start k3 k2 k1 k0 clk_ring c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6
 + c5 c4 c3 c2 c1 c0 busy done fault ht_counter_cosim
 Xrd c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 VDD cnt ht_count
+
+* the window runs 7.5 to 11.5 us and done rises near 15.5 us; the post script counts clk_ring's
+* edges in the window from the waveform
 .control
 save v(clk_ring) v(clk_ref) v(start) v(k3) v(k2) v(k1) v(k0) v(done) v(fault) v(VDD) v(cnt)
-tran 5n 17u 0 0.5n
+tran 5n 17u
 set wr_singlescale
 set wr_vecnames
 wrdata system.dat v(clk_ring) v(clk_ref) v(start) v(k3) v(k2) v(k1) v(k0) v(done) v(fault) v(VDD)

@@ -23,7 +23,7 @@ TERMS = [
     ("ring_own", 1, "the ring's own coefficient, f * Vsw / I_tail"),
 ]
 QUANTITIES = {
-    "fr": "ring frequency",
+    "fr": "ring frequency, Hz",
     "sw_ring": "the ring's swing in oscillation, mean of ten outputs",
 }
 
@@ -120,6 +120,23 @@ def main(nominal_dir, samples_dir, what):
         e0, e100 = errors(cv, run)
         label = name if name == "tt" else label_of(name)
         print(f"| {label} | {code} | {run['fr'][0][27] / 1e6:.4f} | {run['fr'][1]:.4f} | {e0:+.2f} | {e100:+.2f} |")
+
+    print("\n### The tt part\n")
+    print("| quantity | 0 C | 27 C | 100 C | d ln/dT, %/C |")
+    print("|---|---|---|---|---|")
+    for name, _, about in TERMS + [(n, 1, a) for n, a in QUANTITIES.items()]:
+        values, slope = tt[name]
+        print(f"| {about} | " + " | ".join(f"{values[t]:.5g}" for t in (0, 27, 100)) + f" | {slope:+.4f} |")
+
+    print("\n### Swings\n")
+    print("The replica's static swing VDD − vrep and the ring's swing in oscillation (VDD less the mean of "
+          "its ten outputs' low levels), V.\n")
+    print("| part | replica 0 C | replica 27 C | replica 100 C | ring 0 C | ring 27 C | ring 100 C |")
+    print("|---|---|---|---|---|---|---|")
+    for name, run in [("tt", tt)] + list(samples.items()):
+        label = name if name == "tt" else label_of(name)
+        cells = [f"{run[q][0][t]:.4f}" for q in ("v_rep", "sw_ring") for t in (0, 27, 100)]
+        print(f"| {label} | " + " | ".join(cells) + " |")
 
     df = [run["fr"][1] - tt["fr"][1] for run in samples.values()]
     mean_f, sigma_f = stats(df)
