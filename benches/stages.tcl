@@ -24,7 +24,7 @@ proc tail_devices {netlist} {
     set fh [open $netlist]
     set text [read $fh]
     close $fh
-    if {![regexp {(?wi)^\.subckt\s+ht_ring\s.*?^\.ends} $text body]} {
+    if {![regexp {(?wi)^\.subckt\s+ht_ring\s+.*?^\.ends\s+ht_ring\M} $text body]} {
         error "stages: no ht_ring in $netlist"
     }
     set tails [dict create]
