@@ -64,5 +64,6 @@ if pms[2] < worst
   let worst = pms[2]
 end
 echo "phase_margin_deg = $&worst"
+rusage all
 .endc
 .end

@@ -31,5 +31,6 @@ meas tran vrep_avg avg v(vrep) from=1.5u
 let vsw = @vdd[dc] - vrep_avg
 echo "vsw = $&vsw"
 meas tran vbp avg v(vbp) from=1.5u
+rusage all
 .endc
 .end

@@ -25,5 +25,6 @@ set wr_vecnames
 wrdata settle.dat i(Vsi) v(VDD) v(xdut.vrep) v(xdut.vswref) v(xdut.ringp) v(xdut.ringn)
 let np = length(v(VDD))
 echo "settle_points = $&np"
+rusage all
 .endc
 .end

@@ -76,5 +76,6 @@ end
 echo "t_start_us = $&tmax"
 let ifin_ua = ifin * 1e6
 echo "iref_final_ua = $&ifin_ua"
+rusage all
 .endc
 .end

@@ -24,5 +24,6 @@ let fs = fault_v gt vh / 2
 let ds = done_v gt vh / 2
 echo "fault_stopped = $&fs"
 echo "done_stopped = $&ds"
+rusage all
 .endc
 .end

@@ -22,5 +22,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata system.dat v(clk_ring) v(clk_ref) v(start) v(k3) v(k2) v(k1) v(k0) v(done) v(fault) v(VDD)
 meas tran count find v(cnt) at=16.8u
+rusage all
 .endc
 .end
