@@ -26,7 +26,7 @@ set eall 0.0
 foreach t $temps d [ring::freqs $js $jobs] {
     set f [dict get $d f]
     dict set fs $t $f
-    set err [expr {[ring::reading $curve $f] - $t}]
+    set err [expr {[ring::reading_or_beyond $curve $f] - $t}]
     ring::say [format "T=%4d C: f=%.6g Hz, reading error %+.2f C" $t $f $err]
     if {$t >= 0 && $t <= 100} { set e0100 [expr {max($e0100, abs($err))}] }
     set eall [expr {max($eall, abs($err))}]

@@ -264,6 +264,20 @@ proc ring::reading {curve f} {
     lassign $curve ts fs
     return [interp $fs $ts $f "frequency (Hz)"]
 }
+
+# A bench's reading: beyond the curve's ends it is extrapolated in ln f from the end segment and
+# said in the log, so that a part far off reads as a large error, never as a crash or a clamp
+proc ring::reading_or_beyond {curve f} {
+    lassign $curve ts fs
+    if {$f >= [lindex $fs 0] && $f <= [lindex $fs end]} { return [reading $curve $f] }
+    set i [expr {$f < [lindex $fs 0] ? 0 : [llength $fs] - 2}]
+    lassign [lrange $ts $i [expr {$i + 1}]] t0 t1
+    lassign [lrange $fs $i [expr {$i + 1}]] f0 f1
+    set t [expr {$t0 + ($t1 - $t0) * log($f / $f0) / log($f1 / $f0)}]
+    say [format "reading beyond the nominal curve: f=%.6g Hz reads %.1f C by extrapolation" $f $t]
+    puts stderr [format "bench: %.4f MHz lies beyond the nominal curve, read as %.1f C" [expr {$f / 1e6}] $t]
+    return $t
+}
 proc ring::curve_f {curve t} {
     lassign $curve ts fs
     return [interp $ts $fs $t "temperature (C)"]
