@@ -4,16 +4,16 @@ source [file join [file dirname [info script]] lib ring.tcl]
 
 # Probes: device currents at the operating point, summed over each group's instances
 set probes {
-    i_core   {pfet_01v8_lvt {xiref.xmp1u0 xiref.xmp1u1 xiref.xmp1u2 xiref.xmp1u3 xiref.xmp1u4 xiref.xmp1u5}}
-    i_copy   {pfet_01v8_lvt {xiref.xmp3u0 xiref.xmp3u1 xiref.xmp3u2}}
-    i_dacin  {nfet_01v8 {xtdac.xn1a xtdac.xn1b xtdac.xn1c xtdac.xn1d}}
+    i_core   {pfet_01v8_lvt {xiref.xmp2u0 xiref.xmp2u1 xiref.xmp2u2 xiref.xmp2u3 xiref.xmp2u4 xiref.xmp2u5}}
+    i_copy   {nfet_01v8 {xiref.xmd00 xiref.xmd01 xiref.xmd02 xiref.xmd03 xiref.xmd04 xiref.xmd05 xiref.xmd06 xiref.xmd07 xiref.xmd08 xiref.xmd09 xiref.xmd10 xiref.xmd11 xiref.xmd12 xiref.xmd13 xiref.xmd14 xiref.xmd15}}
+    i_dacin  {pfet_01v8 {xtdac.xpr}}
     i_dacout {nfet_01v8 {xtdac.xmt1 xtdac.xmt2 xtdac.xmt3 xtdac.xmt4}}
 }
 
 # Ratios: name, numerator, denominator, nominal value (the DAC's at the part's code)
 set ratios {
-    copy_core     i_copy   i_core   0.5
-    dacin_copy    i_dacin  i_copy   4.0
+    copy_core     i_copy   i_core   1.0
+    dacin_copy    i_dacin  i_copy   1.0
     dacout_dacin  i_dacout i_dacin  1.0
     rep_dacout    i_tail_r i_dacout 1.0
     ring_rep      i_tail_s i_tail_r 1.0

@@ -17,8 +17,8 @@
 * vbn vbnc vbp vrep ringp ringn, and clk_ring.
 *
 .subckt ht_core VDD VSS trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk_ring
-Xiref VDD VSS nbias vswref ht_iref
-Xtdac VDD VSS nbias trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbn vbnc ht_tdac
+Xiref VDD VSS nbias vswref vpb ht_iref
+Xtdac VDD VSS nbias vpb trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbn vbnc ht_tdac
 Xamp  VDD VSS nbias vswref vrep vbp ht_rbamp
 Xring VDD VSS vbn vbnc vbp vrep ringp ringn ht_ring
 Xd2s  VDD VSS nbias ringp ringn clk_ring ht_d2s
