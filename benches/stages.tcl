@@ -12,7 +12,7 @@ set probes {
 
 # Ratios: name, numerator, denominator, nominal value (the DAC's at the part's code)
 set ratios {
-    copy_core     i_copy   i_core   1.0
+    copy_core     i_copy   i_core   0.983
     dacin_copy    i_dacin  i_copy   1.0
     dacout_dacin  i_dacout i_dacin  1.0
     rep_dacout    i_tail_r i_dacout 1.0

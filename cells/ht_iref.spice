@@ -60,7 +60,7 @@ XMD12 a3 ng rd VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 
 XMD13 a3 ng rd VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD14 a3 ng rd VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMD15 a3 ng rd VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRd rd VSS VSS sky130_fd_pr__res_high_po w=0.69 l=157.4
+XRd rd VSS VSS sky130_fd_pr__res_high_po w=0.69 l=161.4   ; 2.5 % over XRs: centres the untrimmed frequency at code 64 on 10 MHz
 XMDc vpb ng a3 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; as XM2c, so a3 sits at a2
 
 * nbias unit
