@@ -24,8 +24,8 @@ proc blk_body {code analysis data} {
     global vdd
     return "VDD VDD 0 $vdd
 [ring::trim_sources $code]
-Xiref VDD 0 nbias vswref ht_iref
-Xtdac VDD 0 nbias t0 t1 t2 t3 t4 t5 t6 vbn vbnc ht_tdac
+Xiref VDD 0 nbias vswref vpb ht_iref
+Xtdac VDD 0 nbias vpb t0 t1 t2 t3 t4 t5 t6 vbn vbnc ht_tdac
 * one tail unit stack of the ring's (Mc over Mt), its drain held near the ring's tail node
 XMc d vbnc s 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt s vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
