@@ -391,3 +391,30 @@ Runs in the reference's third run folder (block deck at ss, −40 C, 1.62 V, 1 u
 - Fix: frequency reads settle 0.5 us (the same 0.01 % at ss, −40 C); the tempsweep runs its
   temperatures three at a time and a bench's extra parallel runs go at a lower priority, so the
   single runs beside them (the power run) keep their cores.
+
+## Third round: the bias chain (ht_iref, ht_tdac)
+Runs in the bias chain's run folder (block decks over 30 seeds at code 64, and `signoff sim
+signoff/hortherm.toml stages|settle|supply|ripple|oppoint`, `signoff sim benches/crossings/crossings.toml
+tempsweep --corner ss_rclo|sf_rclo|tt_rclo|tt_rchi`).
+- **The swing diode fed from the trimmed tail current** (a copy of ht_tdac's output stacks, finding
+  SR16's suggestion): VDD − vswref's coefficient across the resistor corners moved from
+  +0.013 / −0.024 / −0.053 to −0.011 / −0.023 / −0.032 %/C (tt_rclo / tt / tt_rchi), but the coefficient
+  of the DAC's output over the swing spread 0.049 %/C instead of 0.004, and the DAC's reach shrank.
+  Cause: Iref's own coefficient falls as its current rises (0.328 / 0.288 / 0.258 %/C at tt_rclo / tt /
+  tt_rchi), and a swing fed from the same 1/R² current cancels it. Withdrawn: the diode stays on the
+  core's current.
+- **The divider eight times larger** (its 1/R share small): the swing coefficient's range over the
+  resistor corners stayed 0.067 %/C and its nominal moved to −0.074 %/C. Withdrawn.
+- **ss_rclo's 21.3 C** (finding SR16) was not the swing: at ss, 1.62 V and low sheet resistance the
+  core left saturation when hot (XM2c −0.115 V and XMP1c −0.110 V over Vdsat at 100 C). Fix: mirror
+  units W=4 L=16, cascodes W=72 L=3, Rn removed, NMOS cascodes W=20 L=1: saturated at 100 C at every
+  MOS corner with low sheet resistance; ss_rclo reads 6.9 C over 0..100 C (still short by 52 mV at
+  125 C on XMP1c).
+- **A plain copy of XM1 as the DAC's input** (eight units on ng, in place of XMP3 → XMnb → XN1): the
+  input's slope σ fell only from 0.0075 to 0.0069 %/C, because XM1's own threshold is counted twice.
+  Fix: a copy of the degenerated branch (XM2's sixteen units over XRd), which carries about two thirds
+  of the mirror's error that XM1's side does: 0.0038 %/C. It sinks 2 Iref straight from the DAC's
+  reference gate vpb, so four mirror steps are gone.
+- **Settling with the wider mirror**: with 1.5 pF leads the settle row read 5.41 us at ss; 2.25 pF
+  3.77 us; 3 pF rang (−21 % undershoot, 5.29 us). Kept 2.6 pF to each rail with the W=72 cascodes:
+  3.96 us.
