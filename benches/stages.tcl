@@ -19,7 +19,8 @@ set ratios {
     ring_rep      i_tail_s i_tail_r 1.0
 }
 
-# Find the ring's tail cascodes (gate vbnc) of each stage, schematic or extracted
+# Find the ring's tail devices of each stage: the units on vbn in the schematic, the cascodes (gate vbnc)
+# in the extracted ring
 proc tail_devices {netlist} {
     set fh [open $netlist]
     set text [read $fh]
@@ -30,7 +31,7 @@ proc tail_devices {netlist} {
     set tails [dict create]
     if {[regexp -nocase {\mht_ring_stage\M} $body]} {
         foreach stage {s1 s2 s3 s4 s5 r} {
-            foreach u {1 2 3 4} { dict lappend tails $stage "xring.x$stage.xmc$u" }
+            foreach u {1 2 3 4} { dict lappend tails $stage "xring.x$stage.xmt$u" }
         }
         return $tails
     }

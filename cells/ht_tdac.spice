@@ -91,14 +91,14 @@ XPC vpc vpc VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=4 ad=0.49 as=0.49 pd=3.94 p
 XPV vbnc vpc VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=4 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; copy of XPC feeding the vbnc diode
 XMB vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; vbnc ~ Vgs(Mc)+Vdsat(Mt)+margin, as the shared generator
 * --- output: one tail unit stack as a low-voltage cascode diode, vbn on top
-XMC1 vbn vbnc xo1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; = ring tail Mc
-XMT1 xo1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; = ring tail Mt; 4 stacks, separate draws, each sinks one I_unit
-XMC2 vbn vbnc xo2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2 xo2 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC3 vbn vbnc xo3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3 xo3 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC4 vbn vbnc xo4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT4 xo4 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1 vbn vbnc xo1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; = ring tail Mc
+XMT1 xo1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=16 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; = ring tail Mt; 4 stacks, separate draws, each sinks one I_unit
+XMC2 vbn vbnc xo2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT2 xo2 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMC3 vbn vbnc xo3 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT3 xo3 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMC4 vbn vbnc xo4 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT4 xo4 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * --- slew helper: at power-up vpb is coupled to VDD and the 1 uA input would slew ~20 pF;
 *     while the units are off, ks is low, kn high and XKD pulls vpb down; it turns off once
 *     16 units' current (~80 nA) exceeds the ~33 nA sink (vpb within ~50 mV of final).
