@@ -62,15 +62,15 @@ XPC vpc vpc VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=4 ad=0.49 as=0.49 pd=3.94 p
 XPV vbnc vpc VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=4 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMB vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* --- output: one tail unit stack as a low-voltage cascode diode, vbn on top
-XMC1 vbn vbnc xo1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; = ring tail Mc
-XMT1 xo1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; = ring tail Mt; 4 stacks, separate draws, each sinks one I_unit
-XMC2 vbn vbnc xo2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2 xo2 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC3 vbn vbnc xo3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT3 xo3 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC4 vbn vbnc xo4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT4 xo4 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output diode: four of the ring's tail units, vbn on top
+XMC1 vbn vbnc xo1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; = ring tail Mc
+XMT1 xo1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=16 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; = ring tail Mt; 4 stacks, separate draws, each sinks one I_unit
+XMC2 vbn vbnc xo2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT2 xo2 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMC3 vbn vbnc xo3 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT3 xo3 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMC4 vbn vbnc xo4 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT4 xo4 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * slew helper
 * XKD pulls vpb down at power-up, while the units are still off, and lets go once four units' sense
