@@ -77,7 +77,8 @@ def classify(lines):
         if name != "ht_ring":
             groups[number] = "bias"
         elif "pfet" in model and nodes[1] == "vbp":
-            groups[number] = "replica_loads" if {"vrep", "rhi"} & {nodes[0], nodes[2]} else "ring_loads"
+            replica = "vrep" in (nodes[0], nodes[2]) or any(n.startswith("xr_") for n in (nodes[0], nodes[2]))
+            groups[number] = "replica_loads" if replica else "ring_loads"
         elif "nfet" in model and nodes[1] in ("vbn", "vbnc"):
             groups[number] = "replica_tails" if replica_nets & {nodes[0], nodes[2]} else "ring_tails"
         else:
