@@ -12,16 +12,17 @@ set Wa 5.15;  set La 5.15    ;# node capacitor XA (pfet_01v8_lvt)
 set Wq 3.8;   set Lq 3.8     ;# node capacitor XQ (pfet_01v8)
 set Wl 1.84;  set Ll 4.03    ;# load unit (pfet_01v8_lvt)
 set Wd 1.0;   set Ld 0.5     ;# converter dummy
-set Lm 4.0                   ;# tail unit in the end columns
+set Lm 4.0                   ;# tail dummies in the end columns
 set CW 19.2                  ;# stage column pitch
 set DW 6.0                   ;# end column width
 
-# Generated device geometry, guard ring on and its metal1 on the rail side. nfet (botc 0): origin
-# 0.155 above the channel centre, gate pad W/2 + 0.275 above it, ring metal1 W/2 + 0.475 below, ring
-# W/2 + 0.56 below and W/2 + 0.87 above. pfet (topc 0): origin 0.18 below the channel centre, gate
-# pad W/2 + 0.32 below, ring metal1 W/2 + 0.475 above, ring W/2 + 0.92 below and W/2 + 0.56 above,
-# n-well W/2 + 1.1 below and W/2 + 0.74 above and hw + 0.265 to the sides. Ring tap hw + 0.085 to
-# the sides. Finger j of nf has its source/drain strip at (j - nf/2)(L + 0.29).
+# Geometry of the generated devices with a guard ring, its metal1 on the rail side. An nfet (botc 0)
+# has its origin 0.155 above the channel centre, its gate pad W/2 + 0.275 above, ring metal1
+# W/2 + 0.475 below, and its ring from W/2 + 0.56 below to W/2 + 0.87 above. A pfet (topc 0) has its
+# origin 0.18 below the channel centre, its gate pad W/2 + 0.32 below, ring metal1 W/2 + 0.475 above,
+# its ring from W/2 + 0.92 below to W/2 + 0.56 above, and its n-well from W/2 + 1.1 below to
+# W/2 + 0.74 above and hw + 0.265 to the sides. Ring taps reach hw + 0.085 to the sides, and finger j
+# of nf has its source or drain strip at (j - nf/2)(L + 0.29) from the centre.
 set sn -0.155
 set sp 0.18
 proc hw {L nf} { return [expr {($nf * $L + ($nf - 1) * 0.29) / 2.0 + 0.715}] }
