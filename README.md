@@ -93,8 +93,10 @@ The nominal curve (`model/nominal_curve.csv`, `make curve`, the extracted ring a
 0.322 %/C at 27 C.
 
 The drawn ring (`layout/ht_ring.tcl`, `make layout`; picture `doc/ht_ring_layout.png`) measures
-119.6 x 28.4 um, 3395 um² (signoff's `ht_ring.area_um2`): six stage columns S1 S2 S3 R S4 S5 with a
-dummy column at each end; DRC 0 (KLayout and Magic), LVS match.
+138.7 x 40.8 um, 5664 um² (signoff's `ht_ring.area_um2`). Six columns S1 S2 S3 R S4 S5 are placed
+with a dummy column at each end. The replica column R is wider than a stage column because its 3 x 3
+load array has a shorted dummy unit at each end of every row. DRC is 0 (KLayout and Magic) and LVS
+matches.
 
 ![ht_ring layout](doc/ht_ring_layout.png)
 

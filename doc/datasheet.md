@@ -90,7 +90,7 @@ the code rises stops the search with a message naming that readout, and nothing 
 | model over the trim code, step per code at 27 C (straight in code by its equation; `make model-linearity`, doc/model_linearity.md) | 0.416 % | 0.388 % | 0.441 % | | model, 74ca19e |
 | model parameters: I's and Vsw's coefficients at 27 C | 0.336, −0.019 | 0.320, −0.033 | 0.360, +0.006 | %/C | model bench, CI |
 | ht_ring alone at 4 uA a stage, 0.40 V swing | 9.93 | 8.98 | 10.73 | 8..12 MHz | extracted, CI (`signoff/ht_ring.toml`) |
-| ht_ring area | 119.6 × 28.4 = 3395 um² | | | | layout, `make layout` |
+| ht_ring area | 138.7 × 40.8 = 5664 um² | | | | layout, `make layout` |
 | counter, routed: violations; worst setup and hold slack (ss_100C_1v60, ff_n40C_1v95, 5 % derate) | 0; 0.719 ns, 0.151 ns | | | 0; ≥ 0 | flow, CI |
 | counter, routed: die area | 6338 um² (292 cells) | | | | flow, `make flow` |
 | counter bench (k = 0..15, −40/27/125 C, codes 0/64/127, 1.62/1.98 V, sequences, stopped and crawling rings) | 0 failures | | | 0 | logic, CI |
