@@ -44,9 +44,12 @@ proc tail_devices {netlist} {
             }
         }
     }
+    # the layout draws each cascode in fingers: every stage must hold the same number of them
+    set count [expr {[dict exists $tails s1] ? [llength [dict get $tails s1]] : 0}]
     foreach stage {s1 s2 s3 s4 s5 r} {
-        if {![dict exists $tails $stage] || [llength [dict get $tails $stage]] != 4} {
-            error "stages: stage $stage's four tail cascodes not found in $netlist"
+        if {$count == 0 || $count % 4 != 0 || ![dict exists $tails $stage]
+            || [llength [dict get $tails $stage]] != $count} {
+            error "stages: stage $stage's tail cascodes not found in $netlist, or not as many as stage s1's"
         }
     }
     return $tails
