@@ -19,8 +19,8 @@ set ratios {
     ring_rep      i_tail_s i_tail_r 1.0
 }
 
-# Find the ring's tail devices of each stage: the units on vbn in the schematic, the cascodes (gate vbnc)
-# in the extracted ring
+# Find the ring's tail devices of each stage and their model: the units on vbn in the schematic, the
+# cascodes (gate vbnc) in the extracted ring
 proc tail_devices {netlist} {
     set fh [open $netlist]
     set text [read $fh]
@@ -33,6 +33,7 @@ proc tail_devices {netlist} {
         foreach stage {s1 s2 s3 s4 s5 r} {
             foreach u {1 2 3 4} { dict lappend tails $stage "xring.x$stage.xmt$u" }
         }
+        dict set tails model nfet_01v8
         return $tails
     }
     foreach line [split $body \n] {
@@ -52,6 +53,7 @@ proc tail_devices {netlist} {
             error "stages: stage $stage's tail cascodes not found in $netlist, or not as many as stage s1's"
         }
     }
+    dict set tails model nfet_01v8_lvt
     return $tails
 }
 
@@ -73,7 +75,7 @@ proc stage_body {code temp vdd fexp probes tails} {
         lappend lines "let $name = [current_sum $model $paths]" "echo \"$name = \$&$name\""
     }
     foreach stage {s1 s2 s3 s4 s5 r} {
-        lappend lines "let i_tail_$stage = [current_sum nfet_01v8 [dict get $tails $stage]]" \
+        lappend lines "let i_tail_$stage = [current_sum [dict get $tails model] [dict get $tails $stage]]" \
             "echo \"i_tail_$stage = \$&i_tail_$stage\""
     }
     set nodes {xdut.xring.p1 xdut.xring.n1 xdut.xring.p2 xdut.xring.n2 xdut.xring.p3 xdut.xring.n3
