@@ -30,11 +30,12 @@ XMbp outp vbp VDD VDD ht_ring_load
 
 * node capacitors in accumulation, gate on VDD, the rail the swing is referred to
 * pfet_01v8 (its capacitance falls as it warms) against the flat pfet_01v8_lvt: the ratio sets the
-* ring's own coefficient near zero, the total sets f at tt, code 64
-XQn outn VDD outn outn sky130_fd_pr__pfet_01v8 W=3.8 L=3.8 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XQp outp VDD outp outp sky130_fd_pr__pfet_01v8 W=3.8 L=3.8 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XAn outn VDD outn outn sky130_fd_pr__pfet_01v8_lvt W=5.15 L=5.15 nf=1 ad=1.4935 as=1.4935 pd=10.88 ps=10.88
-XAp outp VDD outp outp sky130_fd_pr__pfet_01v8_lvt W=5.15 L=5.15 nf=1 ad=1.4935 as=1.4935 pd=10.88 ps=10.88
+* ring's own coefficient near zero, the total with the drawn ring's wiring (about 25 fF a node) sets
+* f at tt, code 64
+XQn outn VDD outn outn sky130_fd_pr__pfet_01v8 W=3.9 L=3.9 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XQp outp VDD outp outp sky130_fd_pr__pfet_01v8 W=3.9 L=3.9 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XAn outn VDD outn outn sky130_fd_pr__pfet_01v8_lvt W=3.5 L=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XAp outp VDD outp outp sky130_fd_pr__pfet_01v8_lvt W=3.5 L=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 .ends ht_ring_stage
 
 * one stage held fully switched; vrep is its low side
@@ -67,8 +68,8 @@ XMb32 c3b vbp c3a VDD ht_ring_load
 XMb33 vrep vbp c3b VDD ht_ring_load
 
 * a stage's node capacitors on vrep: part of the replica pole that ht_rbamp is compensated for
-XQn vrep VDD vrep vrep sky130_fd_pr__pfet_01v8 W=3.8 L=3.8 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18
-XAn vrep VDD vrep vrep sky130_fd_pr__pfet_01v8_lvt W=5.15 L=5.15 nf=1 ad=1.4935 as=1.4935 pd=10.88 ps=10.88
+XQn vrep VDD vrep vrep sky130_fd_pr__pfet_01v8 W=3.9 L=3.9 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38
+XAn vrep VDD vrep vrep sky130_fd_pr__pfet_01v8_lvt W=3.5 L=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 .ends ht_ring_replica
 
 .subckt ht_ring VDD VSS vbn vbnc vbp vrep outp outn

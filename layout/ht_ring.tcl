@@ -8,8 +8,8 @@ set Wt 1.2;   set Lt 16.0    ;# tail unit Mt
 set Wc 8.0;   set Lc 0.5     ;# tail cascode Mc (lvt), drawn as nc fingers
 set nc 4
 set Wp 2.0;   set Lp 0.5     ;# input pair
-set Wa 5.15;  set La 5.15    ;# node capacitor XA (pfet_01v8_lvt)
-set Wq 3.8;   set Lq 3.8     ;# node capacitor XQ (pfet_01v8)
+set Wa 3.5;  set La 3.5    ;# node capacitor XA (pfet_01v8_lvt)
+set Wq 3.9;   set Lq 3.9     ;# node capacitor XQ (pfet_01v8)
 set Wl 1.84;  set Ll 4.03    ;# load unit (pfet_01v8_lvt)
 set Wd 1.0;   set Ld 0.5     ;# converter dummy
 set Lm 4.0                   ;# tail dummies in the end columns
@@ -108,7 +108,7 @@ set cF [expr {$cG + $Wl / 2 + 0.74 + 0.5 + 0.56 + $Wd / 2}]
 # replica: XQ beside XA on the same gate bus, the load array above them
 set cQ [expr {$cD - ($Wa - $Wq) / 2}]
 set cU {}
-set y [expr {$cD + $Wa / 2 + 0.74 + 1.27 + 1.1 + $Wl / 2}]
+set y [expr {$cD - $Wa / 2 + max($Wa, $Wq) + 0.74 + 1.27 + 1.1 + $Wl / 2}]
 for {set r 0} {$r < 3} {incr r} {
     lappend cU $y
     set y [expr {$y + $Wl + 1.48 + 0.4}]

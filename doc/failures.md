@@ -418,3 +418,27 @@ tempsweep --corner ss_rclo|sf_rclo|tt_rclo|tt_rchi`).
 - **Settling with the wider mirror**: with 1.5 pF leads the settle row read 5.41 us at ss; 2.25 pF
   3.77 us; 3 pF rang (−21 % undershoot, 5.29 us). Kept 2.6 pF to each rail with the W=72 cascodes:
   3.96 us.
+
+## Third round: the ring, its replica and the amplifier
+Runs in the ring's run folder: the stages bench at code 64 on the tt part and the CI's ten samples
+(schematic blocks, the bias chain of before the round above), and device-group runs with one group's
+mismatch switched off at a time.
+- **The replica's own loads and tails carried the spread**: on the cells of the per-stage record the
+  replica stage's loads gave σ 0.0169 %/C and its tails 0.0093 of the slope's 0.0232
+  (doc/stages.md). Fix: the replica's load as 3 x 3 load units (three in series in each of three
+  columns, the W/L of one unit at nine times its area), the loads 7.4 um² (W=1.84, L=4.03), the
+  tail unit Mt at W=1.2, L=16 under a wide lvt cascode, and ht_tdac's output diode the same unit.
+- **The amplifier's offset took over**: with the replica mended, switching off ht_rbamp's mismatch
+  alone cut the slope's σ from 0.0094 to 0.0042 %/C (the other groups 0.0010..0.0038). Cause: the
+  lvt mirror of 8 um² a side sets most of the offset. Fix: 32 um² a side (W=2, L=16), the second
+  stage and Rz resized for the loop, and the vbp capacitor removed, because the nine replica loads
+  already hold vbp to VDD and more capacitance there rang the loop at ss. Slope σ at code 64: 0.0064.
+- **The mended ring ran 23 % fast**: with the new loads and tails, code 64 read 12.27 MHz at tt on
+  the schematic (trim code 15). Fix: node capacitors XQ 3.8 um and XA 5.15 um square (10.10 and
+  9.62 MHz with both scaled by 1.24 and 1.31 in area, the ring's own coefficient rising to +0.034 and
+  +0.039 %/C, so the XQ share was set again from a fit of 1/f and of the coefficient over seven
+  sizes).
+- **The drawn ring ran 16 % slow again**: the redrawn layout adds about 25 fF a node (about 10 fF
+  of it the node capacitors' own n-well), and the ring block bench read 7.52 MHz at ss (row
+  ``ring_freq`` at least 8). Fix: the node capacitors sized on the extracted ring (XA 3.33 and 3.0 um
+  read 10.50 and 10.89 MHz at code 64); see the ring's cell for the values kept.
