@@ -10,7 +10,7 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter cosim layout layout-png plots check-env main test trimtests curve oppoint crossings lockrange flow model-linearity counterbench resettest clean stages
+.PHONY: all counter cosim layout layout-png plots check-env main test trimtests curve oppoint crossings lockrange flow model-linearity counterbench resettest clean stages mismatch
 
 all: counter cosim layout
 
@@ -72,6 +72,15 @@ crossings: counter layout
 	signoff sim benches/crossings/crossings.toml trim tempsweep supply loop --corner $$(echo $(CROSSINGS) | tr ' ' ,) \
 	  --samples 0 -j $$(nproc) --out build/crossings || rc=$$?
 	python3 tools/crossings_table.py build/crossings > doc/crossings.md
+	exit $$rc
+
+# thirty mismatch parts of another draw than CI's (outside CI), read over 0..100 C, into doc/mismatch.md;
+# the table is written even when runs fail, and the target then fails with them
+mismatch: counter layout
+	rc=0
+	signoff sim $(CONFIG) tempsweep --corner tt --samples 30 --seed 2 -j $$(nproc) --out build/mismatch || rc=$$?
+	python3 tools/mismatch_table.py build/mismatch \
+	  "\`make mismatch\` (signoff sim, corner tt, 30 samples, seed 2) at commit $$(git rev-parse --short HEAD), $$(date -u +%F)" > doc/mismatch.md
 	exit $$rc
 
 # ripple shift against detuning around 4, 5 and 6 times the ripple (outside CI), into doc/lockrange.md

@@ -13,9 +13,11 @@ Ic VDD vbnc 0.5u
 XMb vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=12 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * replica loop: vbp = 0.7 V - 1000 x (VDD - vrep - 0.40 V), filtered and held between the rails
+* The filter's 200 us keeps the loop's crossover near 1 MHz, below vrep's own pole; at 1 us the
+* loop oscillated with the nine-unit replica and vbp averaged 0.35 V off its operating point.
 Bf f 0 V = 0.7 - 1000 * (v(VDD) - v(vrep) - 0.40)
 Rf f vbp0 1k
-Cf vbp0 0 1n
+Cf vbp0 0 200n
 Bbp vbp 0 V = max(0, min(v(VDD), v(vbp0)))
 .nodeset v(vbp0)=0.7 v(vbp)=0.7
 
