@@ -442,3 +442,24 @@ mismatch switched off at a time.
   of it the node capacitors' own n-well), and the ring block bench read 7.52 MHz at ss (row
   ``ring_freq`` at least 8). Fix: the node capacitors sized on the extracted ring (XA 3.33 and 3.0 um
   read 10.50 and 10.89 MHz at code 64); see the ring's cell for the values kept.
+
+## Row 2 at −40 C on the mended ring
+Runs in the ring's run folder on drawn copies: the stages bench at tt, ss and ff (codes 64, 103 and
+25) at −40, 0, 27, 100 and 125 C, each term's change from 27 C against the tt part's, divided by the
+tt curve's slope, so that the terms add up to the reading error.
+- **Seen**: ss reads +10.5 C and ff −9.7 C at −40 C (row ``temp_error_full``, limit 8). Iref gives
+  +3.9 / −5.4 C and the swing reference −3.2 / +5.3 C, which cancel, and the ring's own coefficient
+  (f · Vsw / I) gives +9.8 / −9.6 C. The ring alone on an ideal bias, at a fixed 4 uA and 0.40 V
+  (ring block bench over −40..125 C), rises 2.4 / 3.2 / 4.3 % from −40 to 27 C at ss / tt / ff, about
+  a third of it; the rest is the frequency's exponent in the tail current (about 0.58 / 0.67 / 0.76 at
+  ss / tt / ff, from the two runs' difference), which the current's 27 % rise over those 67 C brings in.
+- **A wider input pair** (W=4, so that the stage switches more fully when cold): the ring's own
+  coefficient from −40 to 0 C stayed at −0.156 %/C at ss and −0.061 at ff (−0.156 and −0.059
+  before). Withdrawn.
+- **Loads of half the area** (W=1.3, L=2.85, the same W/L): +9.8 / −8.8 C, the slope rising to
+  0.342 %/C. The load's channel charge is a small part of the exponent's spread. Withdrawn, because
+  the ring's and the replica's loads would lose the matching that row 1 over mismatch rests on.
+- **Less of the pfet_01v8 node capacitor** (XQ 3.3 um, XA 4.8 um): +9.7 / −9.6 C, with the slope down
+  to 0.257 %/C. The ring alone with nearly all of its node capacitance in XQ spreads 0.054 %/C from −40
+  to 0 C over the corners, with nearly all in XA 0.011 %/C, but XQ is what lifts the slope: the spread
+  and the slope fall together. Withdrawn. Row 2 stays pending (signoff/pending).
