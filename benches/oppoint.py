@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""oppoint bench (finding DR2): the operating point of ht_core at trim codes 64 and 127, at the
-corner and supply that signoff sets (the Makefile's `oppoint` target: ss, -40 C, 1.57 V, the
-1.62 V supply less the ripple trough). For every MOS of the leaf cells it lists Vds - Vdsat (for a
-PMOS |Vds| - |Vdsat|), flagging those under 50 mV; for the replica stage's loads (the ring's low
-level) Vsg - |Vt| - Vsw; and vbp against ht_rbamp's output range (its second stage's). The ring's own stages sit at their
-balanced operating point here, which is not the switched state that the replica holds.
-
-Run through `signoff sim ... oppoint --schematic` (device names are kept); writes oppoint.txt in
-the run's folder and prints only its figures."""
+"""Operating point bench"""
 import os
 import re
 import subprocess
@@ -55,7 +47,7 @@ if not devs:
 
 vdd = float(os.environ["SIGNOFF_VDD"])
 report = []
-for code in (64, 127):
+for code in (0, 64, 127):
     lines = [f"* oppoint at code {code}", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {os.path.join(root, 'cells', 'hortherm.spice')}",
@@ -69,6 +61,7 @@ for code in (64, 127):
     for n in ("vbp", "vrep", "vswref", "xamp.oa", "xamp.tail"):
         lines.append(f'echo "n_{n.replace(".", "_")} = $&v(xdut.{n})"')
     lines += [".endc", ".end"]
+    print(f"oppoint: code {code}, operating point of {len(devs)} devices", file=sys.stderr)
     deck = os.path.join(d, f"oppoint_{code}.sp")
     open(deck, "w").write("\n".join(lines) + "\n")
     log = os.path.join(d, f"oppoint_{code}.log")
@@ -99,12 +92,17 @@ for code in (64, 127):
         if not exempt:
             worst = min(worst, m)
     vsw = vdd - val["n_vrep"]
-    report.append(f"== replica stage's loads (ring's low level): Vsw = VDD - vrep = {vsw:.3f} V")
+    # replica's load units: three in series share the swing, so each is judged on its own Vds
+    report.append(f"== replica stage's load units (ring's low level): Vsw = VDD - vrep = {vsw:.3f} V")
+    load_worst = 1e9
     for i, (name, master, path) in enumerate(devs):
         p = ".".join(path)
         if p.startswith("xdut.xring.xr.xmb"):
-            vsg, vt = abs(val[f"d{i}_vgs"]), abs(val[f"d{i}_vth"])
-            report.append(f"{p:28s} Vsg - |Vt| - Vsw = {vsg - vt - vsw:+.3f} V (rule >= +0.050)")
+            vsg, vt, vds = abs(val[f"d{i}_vgs"]), abs(val[f"d{i}_vth"]), abs(val[f"d{i}_vds"])
+            load_worst = min(load_worst, vsg - vt - vds)
+            report.append(f"{p:28s} Vsg - |Vt| - |Vds| = {vsg - vt - vds:+.3f} V (rule >= +0.050)")
+    if load_worst > 1e8:
+        sys.exit("oppoint: no replica load units found under xdut.xring.xr")
     oa = val["n_xamp_oa"]
     vbp = val["n_vbp"]
     idx = {".".join(p): i for i, (_, _, p) in enumerate(devs)}
@@ -116,6 +114,7 @@ for code in (64, 127):
                   f"below the top (rule >= 0.050 each side); first stage's output {oa:.3f} V")
     report.append(f"== worst margin of the conducting devices the budget binds: {worst:+.3f} V")
     print(f"margin_mv_code{code} = {1e3 * worst:.4g}")
+    print(f"replica_load_mv_code{code} = {1e3 * load_worst:.4g}")
     print(f"vbp_floor_mv_code{code} = {1e3 * (vbp - lo):.4g}")
     print(f"vbp_top_mv_code{code} = {1e3 * (hi - vbp):.4g}")
 open(os.path.join(d, "oppoint.txt"), "w").write(

@@ -1,23 +1,5 @@
-# ripple bench (specification row 5)
-# The trim search at 27 C and the corner's supply, then the ring at the corner's temperature with a
-# 100 mVpp, 50 MHz square ripple with 1 ns edges on VDD for about 40 us, and clean for about 10 us;
-# the mean frequency comes from interpolated crossings over a fixed count of ring cycles (finding DR5:
-# near a lock the beat outlasts a 20 us window; the clean ring has no beat). Codes run: the trimmed
-# one, and the two codes on either side of the nearest integer ratio of 50 MHz at the corner's
-# temperature (findings SR5, SR11: 5:1 at tt, 6:1 at ss, 4:1 at ff), found from the trimmed code's
-# frequency there and the trim search's reads at 27 C. The shift of each code is
-# |f_ripple / f_clean - 1|; the worst is printed, turned into C with the nominal curve's slope at the
-# corner's temperature (DR4). Runs go RIPPLE_JOBS at once (5, every run). Every run steps at most 1 ns and the
-# clean supply is a pulse of zero amplitude with the ripple's edges: the time points then fall alike
-# in both runs (at a 5 ns step and a plain clean supply the step alone read ~0.6 %, doc/failures.md).
-#
-# In the trimmed code's two runs the counter's first flop (sky130_fd_sc_hd__dfrbp_1 as a toggle, as
-# ht_counter's bit 0) loads clk_ring, and clk_ring's rising crossings of VDD/2 (runt pulses included)
-# are counted over the window against the ring's cycles: a ripple edge that puts a second pulse on
-# clk_ring through the converter adds counts that the ring's frequency does not show. More than two
-# extra edges (the window's ends) count as a shift too.
-# Prints shift_c (C, worst code), shift_pct, code_worst, ratio (the lock's integer), slope_pct and
-# extra_edges (worst |edges - cycles|).
+# Ripple bench
+
 source [file join [file dirname [info script]] lib ring.tcl]
 set vdd  [ring::env SIGNOFF_VDD]
 set temp [ring::env SIGNOFF_TEMP]
@@ -26,8 +8,10 @@ set jobs 5
 if {[info exists ::env(RIPPLE_JOBS)]} { set jobs $::env(RIPPLE_JOBS) }
 set hd [file join [ring::env PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set f_rip 50.0e6
-set window 40e-6        ;# with ripple
-set window_clean 10e-6  ;# clean
+# Read the rippled ring over 40 us, since near a lock the beat outlasts a 20 us window. The clean
+# ring has no beat, so 3 us of it is enough.
+set window 40e-6
+set window_clean 3e-6
 
 source [file join [file dirname [info script]] lib ripple.tcl]
 
@@ -53,6 +37,8 @@ foreach c [dict keys $ring::freqs] {
 }
 set step [expr {([dict get $ring::freqs $near] - $f_trim) / ($near - $code)}]
 set c_lock [expr {$code + ($want - $f_trim) / $step}]
+# Run the trimmed code and the two codes either side of the nearest integer ratio of 50 MHz, where
+# the ripple can pull the ring.
 set cases [list $code]
 foreach c [list [expr {int(floor($c_lock))}] [expr {int(floor($c_lock)) + 1}]] {
     set c [expr {min(127, max(0, $c))}]

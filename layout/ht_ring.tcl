@@ -6,7 +6,7 @@ if {[info exists env(HT_RING_GDS)]} { set out $env(HT_RING_GDS) }
 # device sizes
 set Wt 1.2;   set Lt 16.0    ;# tail unit Mt
 set Wc 8.0;   set Lc 0.5     ;# tail cascode Mc (lvt), drawn as nc fingers
-set nc 4
+set nc 1                     ;# one finger: the extracted ring simulates a device for each finger
 set Wp 2.0;   set Lp 0.5     ;# input pair
 set Wa 3.5;  set La 3.5    ;# node capacitor XA (pfet_01v8_lvt)
 set Wq 3.9;   set Lq 3.9     ;# node capacitor XQ (pfet_01v8)
@@ -188,10 +188,11 @@ proc tails {S x0 width} {
         for {set j 0} {$j <= $nc} {incr j} {
             v1 [expr {$x + [strip $Lc $nc $j]}] [expr {$j % 2 ? $y_tail : $y_t}]
         }
-        m2 [expr {$x + [strip $Lc $nc 0]}] $y_t [expr {$x + [strip $Lc $nc $nc]}] $y_t
+        set last [expr {$nc % 2 ? $nc - 1 : $nc}]
+        m2 [expr {$x + [strip $Lc $nc 0]}] $y_t [expr {$x + max(0, [strip $Lc $nc $last])}] $y_t
     }
     m2 [expr {[lindex $x_c 0] + [strip $Lc $nc 1]}] $y_tail \
-        [expr {[lindex $x_c end] + [strip $Lc $nc [expr {$nc - 1}]]}] $y_tail
+        [expr {[lindex $x_c end] + [strip $Lc $nc [expr {$nc % 2 ? $nc : $nc - 1}]]}] $y_tail
 
     # tail units, one per row
     set st [sd $Lt]

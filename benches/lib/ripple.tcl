@@ -2,7 +2,9 @@
 # ripple and lockrange benches. The caller sets the globals vdd, temp and hd (the kit's standard-cell
 # SPICE) and sources benches/lib/ring.tcl first.
 
-# The supply: 100 mVpp square at 50 MHz with 1 ns edges, or the same edges at zero amplitude.
+# The supply: 100 mVpp square at 50 MHz with 1 ns edges, or the same edges at zero amplitude. The
+# clean run keeps the edges and the 1 ns step so that its time points fall as the rippled run's; at a
+# 5 ns step on a plain supply the step alone read about 0.6 %.
 proc supply {ripple} {
     global vdd
     set a [expr {$ripple ? 0.05 : 0.0}]
