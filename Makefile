@@ -153,10 +153,17 @@ main: counter cosim layout
 	cat build/main.signoff.log
 	exit $$rc
 
-# operating point at ss, -40 C, 1.57 V (finding DR2), recorded in doc/oppoint_ss_1v57.txt
+# operating points (finding DR2, SR15): ss and sf at -40 C, 1.57 V, and ss (passives high) and sf at
+# 125 C, 1.62 V, into doc/oppoint_*.txt
 oppoint: counter
-	signoff sim $(CONFIG) oppoint --corner ss --at vdd=1.57 --samples 0 --schematic
-	python3 benches/oppoint_post.py build/signoff/hortherm.sim.oppoint/spec/oppoint > doc/oppoint_ss_1v57.txt
+	signoff sim $(CONFIG) oppoint --corner ss --at vdd=1.57 --samples 0 --schematic --out build/oppoint/ss_cold
+	python3 benches/oppoint_post.py build/oppoint/ss_cold/spec/oppoint > doc/oppoint_ss_1v57.txt
+	signoff sim benches/crossings/crossings.toml oppoint --corner sf --at vdd=1.57 --at temp=-40 --samples 0 --schematic --out build/oppoint/sf_cold
+	python3 benches/oppoint_post.py build/oppoint/sf_cold/spec/oppoint > doc/oppoint_sf_1v57.txt
+	for c in ss_rchi sf; do
+	  signoff sim benches/crossings/crossings.toml oppoint --corner $$c --at vdd=1.62 --at temp=125 --samples 0 --schematic --out build/oppoint/$${c}_hot
+	  python3 benches/oppoint_post.py build/oppoint/$${c}_hot/spec/oppoint > doc/oppoint_$${c}_125c_1v62.txt
+	done
 
 # the counter's self-checking bench around the real-number model (tests/counter), and its reset test
 # on the RTL and on the gate netlist (tests/reset); signoff runs both as command benches

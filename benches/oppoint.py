@@ -92,15 +92,20 @@ for code in (0, 64, 127):
         if not exempt:
             worst = min(worst, m)
     vsw = vdd - val["n_vrep"]
-    # replica's load units: three in series share the swing, so each is judged on its own Vds
-    report.append(f"== replica stage's load units (ring's low level): Vsw = VDD - vrep = {vsw:.3f} V")
+    # replica's load: three units in series in each column act as one long load, so a column is
+    # judged as the ring's load, from its top unit (source on VDD) against the whole swing; each
+    # unit's own margin against its share of the swing is listed beside it
+    report.append(f"== replica stage's load (ring's low level): Vsw = VDD - vrep = {vsw:.3f} V")
     load_worst = 1e9
     for i, (name, master, path) in enumerate(devs):
         p = ".".join(path)
         if p.startswith("xdut.xring.xr.xmb"):
             vsg, vt, vds = abs(val[f"d{i}_vgs"]), abs(val[f"d{i}_vth"]), abs(val[f"d{i}_vds"])
-            load_worst = min(load_worst, vsg - vt - vds)
-            report.append(f"{p:28s} Vsg - |Vt| - |Vds| = {vsg - vt - vds:+.3f} V (rule >= +0.050)")
+            line = f"{p:28s} unit Vsg - |Vt| - |Vds| = {vsg - vt - vds:+.3f} V"
+            if re.search(r"\.xmb\d1\.", p + "."):
+                load_worst = min(load_worst, vsg - vt - vsw)
+                line += f"; column Vsg - |Vt| - Vsw = {vsg - vt - vsw:+.3f} V (rule >= +0.050)"
+            report.append(line)
     if load_worst > 1e8:
         sys.exit("oppoint: no replica load units found under xdut.xring.xr")
     oa = val["n_xamp_oa"]
