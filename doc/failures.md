@@ -463,3 +463,20 @@ tt curve's slope, so that the terms add up to the reading error.
   to 0.257 %/C. The ring alone with nearly all of its node capacitance in XQ spreads 0.054 %/C from −40
   to 0 C over the corners, with nearly all in XA 0.011 %/C, but XQ is what lifts the slope: the spread
   and the slope fall together. Withdrawn. Row 2 stays pending (signoff/pending).
+
+## The ring block bench, the model and CI's time after the ring was mended
+- **The ring block bench read 17.7 MHz at ff** (row ``ring_freq`` at most 12, in signoff/ht_ring.toml):
+  its ideal replica loop (gain 1000, filtered at 1 us) crossed over near 200 MHz, above vrep's own
+  pole with the nine-unit replica, so it oscillated and vbp averaged 1.08 V at tt against 0.72 V at
+  its operating point. Fix: the filter at 200 us (crossover near 1 MHz). The ring then reads
+  9.73..10.92 MHz over −40..125 C at tt, ss and ff at its nominal bias.
+- **The model missed row ``model_error`` at ss and ff** (1.14 and 1.04 %, limit 1): its C at 27 C
+  came from codes 0 and 127, and the frequency is not linear in the code, so the model read 0.2 to
+  0.3 % off at the trimmed code even at 27 C; C's quadratic through −20 and 105 C then missed 1 % at
+  125 C. Fix: C at the trimmed code from the trim's own read at 27 C, and ln C as a cubic in dT
+  through −30, 55 and 115 C (on the CI run's reads, a smooth curve through every point left the cubic
+  within 0.2 % at the compared points).
+- **CI took 38.0 minutes and 258 CPU-minutes** on a clean clone (limits 30 and 180): the redrawn ring
+  had 201 devices, 96 of them the tail cascodes' fingers, and the ripple bench's rippled runs grew
+  with it (about 14 minutes each beside the other benches). Fix: each cascode in one finger (129
+  devices), and the ripple bench's clean reads over 3 us instead of 10 (the clean ring has no beat).
