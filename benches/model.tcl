@@ -1,14 +1,5 @@
-# model bench (row model_error): the real-number model's parameters from block runs, then the model
-# (model/ht_ring_model.sv in Icarus) against ht_core on transistors at the trimmed code at five
-# temperatures, at the corner's process and supply. Prints freq_error_pct (worst |f_model/f_ring - 1|,
-# %) and the main parameters. Writes the PARAMS file params_<corner>.txt into SIGNOFF_DIR.
-#
-# Block runs (none of them at a compared point):
-#   ht_iref + ht_tdac operating point, one of the ring's tail unit stacks beside them: I_u and Vsw over
-#   -43..127 C (every 5 C, 27 C among them) and over VDD +-0.1 V at 27 C; the DAC's own B at codes 0 and 127
-#   ht_core (extracted ring) at 27 C, codes 0 and 127: b and c0
-#   ht_core at the trimmed code at -20 and 105 C: C's temperature terms
-# Compared: ht_core and the model at the trimmed code at -40, 0, 27, 85, 125 C.
+# Model bench
+
 source [file join [file dirname [info script]] lib ring.tcl]
 set vdd    [ring::env SIGNOFF_VDD]
 set corner [ring::env SIGNOFF_CORNER]
@@ -16,7 +7,7 @@ set dir    [ring::env SIGNOFF_DIR]
 set n_tail 4                      ;# tail unit stacks a stage (ht_ring)
 set t0     27.0
 set temps_cmp {-40 0 27 85 125}
-set temps_fit {-20 105}           ;# C's temperature terms, away from the compared points
+set temps_fit {-30 55 115}        ;# C's temperature terms, away from the compared points
 set dvdd   0.1                    ;# supply step of the block runs, V
 
 # ---- block runs: ht_iref + ht_tdac and one tail unit stack, as an operating point
@@ -80,6 +71,24 @@ proc fit2 {xs ys} {
     return [list [expr {($sy1 * $s4 - $sy2 * $s3) / $det}] [expr {($s2 * $sy2 - $s3 * $sy1) / $det}]]
 }
 
+# y = a1*x + a2*x^2 + a3*x^3 through three points; returns {a1 a2 a3}
+proc fit3 {xs ys} {
+    set m {}
+    foreach x $xs y $ys { lappend m [list $x [expr {$x**2}] [expr {$x**3}] $y] }
+    for {set k 0} {$k < 3} {incr k} {
+        set pivot [lindex $m $k $k]
+        if {$pivot == 0.0} { error "bench: singular fit" }
+        for {set r 0} {$r < 3} {incr r} {
+            if {$r == $k} continue
+            set factor [expr {[lindex $m $r $k] / $pivot}]
+            set row {}
+            foreach a [lindex $m $r] b [lindex $m $k] { lappend row [expr {$a - $factor * $b}] }
+            lset m $r $row
+        }
+    }
+    return [lmap k {0 1 2} {expr {[lindex $m $k 3] / [lindex $m $k $k]}}]
+}
+
 proc at27 {rows} {
     foreach r $rows { if {abs([lindex $r 0] - 27.0) < 1e-6} { return $r } }
     error "bench: no 27 C row"
@@ -129,23 +138,27 @@ foreach t $temps_cmp { dict set fcmp $t [dict get [lindex $res $i] f]; incr i }
 # ---- parameters from the block runs
 set b  [expr {127.0 * $f0 / ($f127 - $f0)}]
 set iu [expr {$i27 / ($b + 64.0)}]
-set c0 [expr {$n_tail * $iu * $b / ($f0 * $vsw0)}]
-# C(T)/c0 - 1 at the two temperatures of the ring's own, at the trimmed code
+
+# C at the trimmed code: its value from the trim at 27 C, since the frequency is not linear in the
+# code and codes 0 and 127 alone left the model 0.3 % off there
+set c0 [expr {$n_tail * $iu * ($b + $code) / ($ftrim * $vsw0)}]
+
+# ln C(T)/c0 at the three temperatures of the ring's own
 set xs {}; set ys {}
 foreach t $temps_fit {
     set dt [expr {$t - $t0}]
     set it [expr {$n_tail * $iu * exp($i_a1 * $dt + $i_a2 * $dt * $dt) * ($b + $code)}]
     set vt [expr {$vsw0 * (1.0 + $vsw_b1 * $dt + $vsw_b2 * $dt * $dt)}]
     lappend xs $dt
-    lappend ys [expr {$it / ([dict get $ffit $t] * $vt) / $c0 - 1.0}]
+    lappend ys [expr {log($it / ([dict get $ffit $t] * $vt) / $c0)}]
 }
-lassign [fit2 $xs $ys] c_c1 c_c2
+lassign [fit3 $xs $ys] c_c1 c_c2 c_c3
 
 set params [file join $dir "params_$corner.txt"]
 set fh [open $params w]
 puts $fh "# ht_ring_model parameters, corner $corner, written by benches/model.tcl"
 foreach {n v} [list vdd0 $vdd n_tail $n_tail iu $iu b $b i_a1 $i_a1 i_a2 $i_a2 i_kv $i_kv \
-                   vsw0 $vsw0 vsw_b1 $vsw_b1 vsw_b2 $vsw_b2 vsw_kv $vsw_kv c0 $c0 c_c1 $c_c1 c_c2 $c_c2] {
+                   vsw0 $vsw0 vsw_b1 $vsw_b1 vsw_b2 $vsw_b2 vsw_kv $vsw_kv c0 $c0 c_c1 $c_c1 c_c2 $c_c2 c_c3 $c_c3] {
     puts $fh [format "%s = %.9g" $n $v]
 }
 close $fh

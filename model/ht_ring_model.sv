@@ -1,29 +1,5 @@
-// ht_ring_model: real-number model of hortherm's ring, reference, DAC and converter
-// Ports: temp_c vdd code stop in; f_hz (the ring's frequency now) and clk_ring (converter output) out.
-//
-//   f      = I_tail / (C * Vsw)
-//   I_tail = n_tail * I_u(T, VDD) * (B + code)          tail current of one stage
-//   I_u    = iu * exp(i_a1*dT + i_a2*dT^2) * (1 + i_kv*dV)
-//   Vsw    = vsw0 * (1 + vsw_b1*dT + vsw_b2*dT^2) + vsw_kv*dV     VDD - vswref, held by replica bias
-//   C      = c0 * (1 + c_c1*dT + c_c2*dT^2)              ring node capacitance, per period
-//   dT = temp_c - 27, dV = vdd - vdd0
-//
-// Parameters (PARAMS file, "name = value" lines, '#' comments), each from a block run of the model
-// bench (benches/model.tcl):
-//   vdd0            V    the corner's supply, where the others are taken
-//   n_tail          -    tail unit stacks a stage (ht_ring)
-//   iu              A    one DAC unit at 27 C, vdd0: ht_iref + ht_tdac operating point, a tail unit
-//                        stack's current at code 64 over (B + 64)
-//   b               -    the DAC's always-on units as the ring's frequency reads them: ht_core at
-//                        codes 0 and 127, 27 C
-//   i_a1, i_a2      1/C, 1/C^2   d ln I_u / dT terms: ht_iref + ht_tdac over temperature
-//   i_kv            1/V  d ln I_u / dVDD: ht_iref + ht_tdac over supply, 27 C
-//   vsw0            V    VDD - vswref at 27 C, vdd0: ht_iref operating point
-//   vsw_b1, vsw_b2  1/C, 1/C^2   Vsw's relative temperature terms: ht_iref over temperature
-//   vsw_kv          V/V  dVsw / dVDD: ht_iref over supply, 27 C
-//   c0              F    the ring's C at 27 C: f of ht_core at codes 0 and 127 against I_tail / Vsw
-//   c_c1, c_c2      1/C, 1/C^2   C's own temperature terms: ht_core at the trimmed code at -20 and
-//                        105 C against I_tail / Vsw
+// Ring real-number model
+
 `timescale 1ns/1ps
 
 module ht_ring_model #(parameter string PARAMS = "model/params_tt.txt") (
@@ -34,10 +10,19 @@ module ht_ring_model #(parameter string PARAMS = "model/params_tt.txt") (
     output real        f_hz,     // the ring's frequency now
     output logic       clk_ring  // the converter's output: a square wave at f_hz
 );
-    localparam int NP = 15;
+    localparam int NP = 16;
     localparam real T0 = 27.0;   // the trim temperature, C
 
-    real vdd0, n_tail, iu, b, i_a1, i_a2, i_kv, vsw0, vsw_b1, vsw_b2, vsw_kv, c0, c_c1, c_c2;
+    // parameters, from the model bench (benches/model.tcl)
+    real vdd0;                // the corner's supply, V
+    real n_tail;              // tail unit stacks a stage
+    real iu, b;               // DAC unit at 27 C (A) and always-on units as the ring reads them
+    real i_a1, i_a2, i_kv;    // ln I_u against dT, dT^2 and dVDD
+    real vsw0;                // VDD - vswref at 27 C, V
+    real vsw_b1, vsw_b2;      // Vsw's relative terms in dT, dT^2
+    real vsw_kv;              // dVsw / dVDD
+    real c0;                  // ring capacitance at 27 C and the trimmed code, F
+    real c_c1, c_c2, c_c3;    // ln C against dT, dT^2, dT^3
     logic [NP-1:0] got;
     logic loaded = 1'b0;
 
@@ -59,6 +44,7 @@ module ht_ring_model #(parameter string PARAMS = "model/params_tt.txt") (
             "c0":     begin c0     = v; got[11] = 1'b1; end
             "c_c1":   begin c_c1   = v; got[12] = 1'b1; end
             "c_c2":   begin c_c2   = v; got[13] = 1'b1; end
+            "c_c3":   begin c_c3   = v; got[14] = 1'b1; end
             default:  set_param = 1'b0;
         endcase
     endfunction
@@ -96,7 +82,7 @@ module ht_ring_model #(parameter string PARAMS = "model/params_tt.txt") (
         i_u    = iu * $exp(i_a1 * dt + i_a2 * dt * dt) * (1.0 + i_kv * dv);
         i_tail = n_tail * i_u * (b + real'(code));
         vsw    = vsw0 * (1.0 + vsw_b1 * dt + vsw_b2 * dt * dt) + vsw_kv * dv;
-        c      = c0 * (1.0 + c_c1 * dt + c_c2 * dt * dt);
+        c      = c0 * $exp(c_c1 * dt + c_c2 * dt * dt + c_c3 * dt * dt * dt);
         f_hz   = (loaded && !stop) ? i_tail / (c * vsw) : 0.0;
     end
 
