@@ -130,12 +130,14 @@ clear error when one is missing. `.ci/run` installs the Debian packages the scri
 Other targets: `make counter` (the counter's gate netlist, `build/ht_counter.spice`, and the cells it
 hangs on clk_ring, `build/ht_counter_load.spice`), `make cosim` (the gate netlist on the kit's
 functional Verilog models for d_cosim, `build/ht_counter_cosim.vvp`), `make curve` (the nominal
-curve, typical corner, −55 to 140 C), `make oppoint` (operating point at ss, −40 C, 1.57 V, into
-`doc/oppoint_ss_1v57.txt`), `make layout` (ht_ring's GDS, `build/ht_ring.gds`, from
+curve, typical corner, −55 to 140 C), `make oppoint` (operating points at ss and sf, −40 C, 1.57 V,
+and at 125 C, 1.62 V, into `doc/oppoint_*.txt`), `make layout` (ht_ring's GDS, `build/ht_ring.gds`, from
 `layout/ht_ring.tcl` in Magic), `make layout-png` (`doc/ht_ring_layout.png` from the GDS),
 `make crossings` (outside CI, about 10 minutes on 8 cores: the trim, tempsweep, supply and loop
 benches at the MOS corners against the passives' corners, into `doc/crossings.md`), `make
-lockrange` (outside CI, about 60 CPU-minutes: the ripple shift against detuning around 4, 5 and 6
+mismatch` (outside CI: the tempsweep at tt over 30 mismatch samples of another draw than CI's, into
+`doc/mismatch.md`), `make stages` (outside CI: the per-stage record of the slope's spread, into
+`build/stages/record.md`, kept in `doc/stages.md`), `make lockrange` (outside CI, about 60 CPU-minutes: the ripple shift against detuning around 4, 5 and 6
 times the ripple, into `doc/lockrange.md`), `make model-linearity` (outside CI: the model bench at
 tt, ss, ff, then the model's frequency over every code, into `doc/model_linearity.md`), `make
 trimtests`, `make counterbench`, `make resettest`, `make flow` (the counter through the kit's stock
@@ -156,12 +158,15 @@ with its measured figure and its reason; that list also holds what is not built 
 - `doc/datasheet.md`: the datasheet: pins, use, trim, operating conditions, electrical
   characteristics with their sources and runs, curves.
 - `doc/design_review.rst`: the review table: each finding of the design review (DR1-DR10, the
-  second review's two cases, SR1-SR13) with its failing case, fix, the test or run that shows it and
+  second review's two cases, SR1-SR18) with its failing case, fix, the test or run that shows it and
   its result.
 - `doc/failures.md`: each design failure met on the way, with cause and fix.
 - `doc/cpu.md`: each bench's CPU minutes on this machine.
 - `doc/crossings.md`: the crossings' figures (`make crossings`).
 - `doc/ht_ring_layout.png`: the drawn ring (`make layout-png`).
-- `doc/oppoint_ss_1v57.txt`: the operating-point printout (`make oppoint`).
+- `doc/oppoint_*.txt`: the operating-point printouts (`make oppoint`).
+- `doc/stages.md`: the slope's spread over mismatch, stage by stage (`make stages`).
+- `doc/mismatch.md`: thirty mismatch parts of another draw (`make mismatch`).
+- `doc/trim_reach.md`: the DAC's reach against its largest step.
 - `doc/lockrange.md`: the ripple shift against detuning (`make lockrange`).
 - `doc/model_linearity.md`: the model over every trim code (`make model-linearity`).
