@@ -51,13 +51,15 @@ build/ht_ring.gds: layout/ht_ring.tcl
 layout-png: build/ht_ring.gds
 	$${PYTHON_EXE:-python3} tools/layout_png.py build/ht_ring.gds doc/ht_ring_layout.png
 
-# the datasheet's curves (doc/*.png) from a `make test` run's logs and `make lockrange`'s record;
+# the datasheet's curves (doc/*.png) from a `make test` run's logs and `make lockrange`'s record (LOCKRANGE=-
+# leaves that figure as it is);
 # installs Debian's matplotlib for the system Python when it is missing
 RUN ?= build/signoff/hortherm/spec
+LOCKRANGE ?= build/lockrange/spec/lockrange/tt/lockrange.csv
 plots:
 	/usr/bin/python3 -c 'import matplotlib' 2>/dev/null || \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends python3-matplotlib
-	/usr/bin/python3 tools/plots.py $(RUN) build/lockrange/spec/lockrange/tt/lockrange.csv doc
+	/usr/bin/python3 tools/plots.py $(RUN) $(LOCKRANGE) doc
 
 # the nominal curve (typical corner, -55..140 C), committed: model/nominal_curve.csv
 curve: counter

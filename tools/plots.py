@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves: small PNGs in doc/ from a sign-off run's bench logs and the lock-range record.
-
-Usage: tools/plots.py SPEC_DIR LOCKRANGE_CSV OUT_DIR
-SPEC_DIR is build/signoff/hortherm/spec of a `signoff run` (tempsweep and supply runs at tt, ss, ff);
-LOCKRANGE_CSV is the lockrange bench's lockrange.csv. Writes freq_temp.png, error_temp.png,
-supply.png and ripple_detuning.png. Needs matplotlib (`make plots` installs Debian's)."""
+"""Datasheet curves"""
 import csv
 import os
 import re
@@ -15,6 +10,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+# a sign-off run's spec folder, the lock-range record (or "-") and the output folder
+if len(sys.argv) != 4:
+    sys.exit("usage: plots.py SPEC_DIR LOCKRANGE_CSV|- OUT_DIR")
 spec, lockcsv, out = sys.argv[1:4]
 CORNERS = [("tt", "tt, 1.8 V"), ("ss", "ss, 1.62 V, R C high"), ("ff", "ff, 1.98 V, R C low")]
 
@@ -66,6 +64,10 @@ for c, label in CORNERS:
     lines.append((label, [float(a) for a, _ in rows], [100.0 * (x / mid - 1.0) for x in f]))
 plot("supply.png", "Static supply, trimmed, at each corner's temperature", "VDD, V", "frequency change, %", lines)
 
+# ripple against detuning, unless the lock-range record is left out ("-")
+if lockcsv == "-":
+    print("plots: no lock-range record given, ripple_detuning.png left as it is")
+    sys.exit(0)
 rows = list(csv.DictReader(open(lockcsv)))
 if not rows:
     sys.exit(f"plots: {lockcsv} has no rows")
