@@ -114,29 +114,125 @@ proc ring::freq_read {out} {
     return $r
 }
 
+# Key of a frequency read: a hash of its body and of every file that its deck includes, comments
+# left out, so that two benches of one run that read the same part at the same point share it.
+proc ring::read_key {body} {
+    variable root
+    variable files_hash
+    if {![info exists files_hash]} {
+        package require sha1
+        set text ""
+        foreach path [list [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST] \
+                          [file join $root cells hortherm.spice] [file join $root benches lib conversion.sp]] {
+            set fh [open $path]
+            foreach line [split [read $fh] \n] {
+                if {![string match {\**} $line]} { append text $line \n }
+            }
+            close $fh
+        }
+        set files_hash [sha1::sha1 -hex $text]
+    }
+    return [sha1::sha1 -hex "$files_hash\n$body"]
+}
+
+# The read cache: build/reads/KEY holds a read's figures; KEY.lock marks a read under way in another
+# bench, which this one then waits for instead of running it again.
+proc ring::cache_file {key} {
+    variable root
+    set dir [file join $root build reads]
+    file mkdir $dir
+    return [file join $dir $key]
+}
+
+proc ring::cache_get {key} {
+    set path [cache_file $key]
+    if {![file exists $path]} { return "" }
+    set fh [open $path]
+    set r [read $fh]
+    close $fh
+    return $r
+}
+
+proc ring::cache_claim {key} {
+    if {[catch {open "[cache_file $key].lock" {WRONLY CREAT EXCL}} fh]} { return 0 }
+    puts $fh [pid]
+    close $fh
+    return 1
+}
+
+proc ring::cache_put {key r} {
+    set path [cache_file $key]
+    set fh [open "$path.[pid]" w]
+    puts $fh $r
+    close $fh
+    file rename -force "$path.[pid]" $path
+    file delete "$path.lock"
+}
+
+# Wait for a read that another bench holds; gives up when its holder has ended without it
+proc ring::cache_wait {key} {
+    set lock "[cache_file $key].lock"
+    while {[set r [cache_get $key]] eq ""} {
+        if {[catch {open $lock} fh]} { return [cache_get $key] }
+        set holder [string trim [read $fh]]
+        close $fh
+        if {$holder eq "" || ![file exists /proc/$holder]} { return "" }
+        after 1000
+    }
+    return $r
+}
+
 # Several frequencies, njobs runs at once: jobs is a list of {code temp vdd fexp}. A ring slower than
-# its fexp ends the run before its last crossing, so it runs again, alone, twice as long.
+# its fexp ends the run before its last crossing, so it runs again, alone, twice as long. A read that
+# another bench of the same run has made, or is making, is taken from the read cache.
 proc ring::freqs {jobs njobs {extra ""}} {
+    set keys {}
+    set mine {}
     set decks {}
     foreach j $jobs {
         lassign $j code temp vdd fexp
-        lappend decks [deck ring [freq_body $code $temp $vdd $fexp $extra]]
-    }
-    set res {}
-    foreach j $jobs out [run_decks $decks $njobs] {
-        lassign $j code temp vdd fexp
-        set r [freq_read $out]
-        if {$r eq ""} {
-            say "freq code=$code temp=$temp vdd=$vdd: slower than [format %.3g $fexp] Hz, run again"
-            set out [lindex [run_decks [list [deck ring [freq_body $code $temp $vdd [expr {$fexp / 2.0}] $extra]]]] 0]
-            set r [freq_read $out]
-            if {$r eq ""} { error "bench: the ring at code $code, $temp C, $vdd V is below [format %.3g [expr {$fexp / 2.0}]] Hz (see $out)" }
+        set body [freq_body $code $temp $vdd $fexp $extra]
+        set key [read_key $body]
+        lappend keys $key
+        if {[cache_get $key] eq "" && [cache_claim $key]} {
+            lappend mine 1
+            lappend decks [deck ring $body]
+        } else {
+            lappend mine 0
         }
-        set f [dict get $r fr]
-        say [format "freq code=%d temp=%g vdd=%g: f=%.6g Hz vrep=%.4f vswref=%.4f vbp=%.4f idd=%.3g" \
-            $code $temp $vdd $f [dict get $r vrep] [dict get $r vswref] [dict get $r vbp] [dict get $r idd]]
-        lappend res [dict create f $f vrep [dict get $r vrep] vswref [dict get $r vswref] \
-            vbp [dict get $r vbp] idd [dict get $r idd]]
+    }
+    set outs [run_decks $decks $njobs]
+    set res {}
+    foreach j $jobs key $keys own $mine {
+        lassign $j code temp vdd fexp
+        set r ""
+        set from ""
+        if {!$own} {
+            set r [cache_wait $key]
+            set from " (shared read)"
+        }
+        if {$r eq ""} {
+            if {$own} {
+                set out [lindex $outs 0]
+                set outs [lrange $outs 1 end]
+            } else {
+                set out [lindex [run_decks [list [deck ring [freq_body $code $temp $vdd $fexp $extra]]]] 0]
+            }
+            set r [freq_read $out]
+            if {$r eq ""} {
+                say "freq code=$code temp=$temp vdd=$vdd: slower than [format %.3g $fexp] Hz, run again"
+                set out [lindex [run_decks [list [deck ring [freq_body $code $temp $vdd [expr {$fexp / 2.0}] $extra]]]] 0]
+                set r [freq_read $out]
+                if {$r eq ""} { error "bench: the ring at code $code, $temp C, $vdd V is below [format %.3g [expr {$fexp / 2.0}]] Hz (see $out)" }
+            }
+            set r [dict create f [dict get $r fr] vrep [dict get $r vrep] vswref [dict get $r vswref] \
+                vbp [dict get $r vbp] idd [dict get $r idd]]
+            if {$own} { cache_put $key $r }
+        }
+        say [format "freq code=%d temp=%g vdd=%g: f=%.6g Hz vrep=%.4f vswref=%.4f vbp=%.4f idd=%.3g%s" \
+            $code $temp $vdd [dict get $r f] [dict get $r vrep] [dict get $r vswref] [dict get $r vbp] \
+            [dict get $r idd] $from]
+        lappend res $r
     }
     return $res
 }
