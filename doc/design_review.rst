@@ -2,14 +2,16 @@ Review table
 ============
 
 The design review's findings (hortherm: design review of the architecture: DR1-DR10 on the plan, the
-second review's two cases, SR1-SR13 on the first cut), one row each: the failing case, its severity,
-the fix or the reason for none, the test or run that covers it, and its result. A result comes from
-the CI run of commit 74ca19e (``.ci/run``, that is ``make test``: the trim tests, then ``signoff
-run`` on signoff/hortherm.toml and signoff/ht_ring.toml, on a clean clone with an empty HOME,
-2026-12-24, 8 cores) unless it names another run; ht_ring is simulated from its drawn layout (extracted,
-capacitance only), the other blocks from their schematics. Block runs named in a row were made in
-the block's run folder outside the repository, and are summarised in doc/failures.md. Per-run figures
-of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
+second review's two cases, SR1-SR13 on the first cut, SR14-SR18 on the design as built), one row
+each: the failing case, its severity, the fix or the reason for none, the test or run that covers it,
+and its result. Rows DR1-SR13 give the results of the CI run of commit 74ca19e (``.ci/run``, that is
+``make test``: the trim tests, then ``signoff run`` on signoff/hortherm.toml and
+signoff/ht_ring.toml, on a clean clone with an empty HOME, 2026-12-24, 8 cores) unless they name
+another run; rows SR14-SR18 and DR2 give those of the same CI run on commit 1faf77c, after the third
+round of mending, and of the records they name. ht_ring is simulated from its drawn layout
+(extracted, capacitance only), the other blocks from their schematics. Block runs named in a row were
+made in the block's run folder outside the repository, and are summarised in doc/failures.md.
+Per-run figures of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +34,7 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - high
      - lvt loads, swing PMOS and mirrors; low-voltage cascode diode under the DAC; headroom budget at 1.57 V.
      - ``make oppoint``: every device's Vds − Vdsat, the replica load's Vsg − \|Vt\| − Vsw and vbp against ht_rbamp's output range (its second stage's, from XM7's to VDD less XM6's Vdsat) at ss, −40 C, 1.57 V, codes 64 and 127, in ``doc/oppoint_ss_1v57.txt``
-     - ``make oppoint`` at commit a9fc693 (2026-12-24, schematic blocks): replica loads +0.068 V over the rule's Vsw (rule +0.050); vbp 0.408 / 0.346 V above the second stage's floor and 0.94 / 1.00 V below its top (codes 64 / 127). Under the 50 mV budget: ht_iref's mirror units keep 37 mV at both codes, and the tail units Mt of the ring and the DAC 42 mV at code 127 (worst 37 mV; pending ``headroom_budget``). The DAC's power-up slew helper (two long devices in series) is exempt as a start-up device
+     - ``make oppoint`` at commit 1faf77c's cells (2026-12-24, schematic blocks), codes 0, 64 and 127: at ss, −40 C, 1.57 V every conducting device keeps at least 51.6 mV over Vdsat (was 37 mV at a9fc693); vbp stays 0.33 to 0.47 V above the second stage's floor. The replica's load keeps −58 / +16 / +75 mV against the 50 mV rule (pending ``headroom_budget``, finding SR15). The DAC's power-up slew helper (two long devices in series) is exempt as a start-up device
    * - DR3
      - The DAC could not reach the kit's corners; a pinned code was written silently.
      - high
@@ -171,4 +173,33 @@ of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
      - The circuit fault is caught by a row that reads against the committed nominal curve: ``[[fault]]`` tests/faults/model_iref_poly.patch (ht_iref's setting resistor on res_generic_po, Iref's slope 2953 → 2011 ppm/C) with ``fails = "spec:temp_error_0_100"``; its build regenerates nothing, so model/nominal_curve.csv stays the clean part's. The swing divider on another poly moved the error only about 4 C (the ratio follows the two resistors' difference; doc/failures.md).
      - signoff's faults check in CI; by hand at tt: tempsweep on the faulted copy 12.18 C (clean 0.16 C), the model bench there 0.62 % (the model follows the fault)
      - Caught (faults check, CI); ``model_error`` met at every corner (see the README)
-
+   * - SR14
+     - The slope follows the trim code and spreads σ 0.022 %/C over the CI's ten samples; four of them read more than 5 C off over 0 to 100 C.
+     - high
+     - The per-stage record (doc/stages.md, today's cells) named the replica stage, not the mirrors: its loads gave σ 0.0169 %/C and its tails 0.0093. The replica's load became 3 × 3 load units of 7.4 um² (W=1.84, L=4.03), the tail unit Mt W=1.2, L=16 under a wide lvt cascode, ht_rbamp's mirror 32 um² a side; the bias chain feeds the DAC from a copy of the core's degenerated branch (four mirror steps fewer). The frequency still goes as the tail current to about 0.7 (doc/trim_reach.md), not as a fixed power over the trim range.
+     - stages bench (``make stages``, doc/stages.md, both records); row ``temp_error_0_100_mismatch`` in CI; ``make mismatch`` (SR18)
+     - CI: the ten samples read 0.54 to 2.32 C over 0 to 100 C (was 0.82 to 10.50), the slope at 27 C 0.317 to 0.338 %/C (σ 0.0063, was 0.022). Met
+   * - SR15
+     - The replica's loads sit at the edge of saturation when cold (+6 mV against 50 mV at ss, −40 C, 1.57 V, code 64).
+     - high
+     - Loads of W/L 0.46 at 7.4 um², sized from the vbp window (sf, 125 C, code 127 just above ht_rbamp's floor); the replica's three-unit columns are judged as the ring's load. Not met at low codes: a wider window needs vbp's floor lower or a narrower trim range.
+     - ``make oppoint``: ss and sf at −40 C, 1.57 V, and ss (passives high) and sf at 125 C, 1.62 V, codes 0, 64, 127 (doc/oppoint_*.txt)
+     - margin −58 / +16 / +75 mV at ss and −84 / −9 / +52 mV at sf (codes 0 / 64 / 127; ss parts trim near code 98); vbp 76 mV over the floor at sf, 125 C, code 127. Open (``headroom_budget``). Row 2 still errs at −40 C: its per-stage split is in doc/failures.md (Row 2 at −40 C) and ``temp_error_full`` in signoff/pending
+   * - SR16
+     - The swing's coefficient follows the sheet resistance: ss_rclo errs 21.3 C over 0 to 100 C.
+     - high
+     - The cause at ss_rclo was the reference's core leaving saturation when hot, not the swing: the mirror units and cascodes resized (doc/failures.md, Third round: the bias chain). A swing diode fed from the trimmed current was tried and withdrawn (Iref's own coefficient falls with its current and a 1/R² swing cancelled it).
+     - ``make crossings`` (doc/crossings.md), slope and error with the passives high and low
+     - see doc/crossings.md (``make crossings`` at commit 1faf77c's cells) and the crossings rows in signoff/pending
+   * - SR17
+     - The DAC's centre is not the spread's: sf_rchi reads 78.0 % untrimmed and stays 4.8 % low at code 127; fs_rclo trims at code 1.
+     - medium
+     - B = 128 kept, code 64 set to read 10 MHz at tt on the drawn ring; the arithmetic of reach against the largest step is in doc/trim_reach.md. With the frequency going as the current to about 0.7, 7 bits cannot both reach the crossings' spread and keep the largest step under 0.9 %.
+     - trim bench in CI (reach at each corner, ten mismatch samples a corner); ``make crossings``
+     - CI: reach 76.3..125.2 / 69.5..108.8 / 88.5..151.8 % at tt / ss / ff, untrimmed 101.3 / 89.8 / 120.8 % (samples 87.1..122.9 %), trimmed codes 61 / 98 / 23, residual at most 0.198 % over every sample. Met at the configuration's corners; the crossings' reach stays open (``sr3_dac_reach``)
+   * - SR18
+     - Ten samples cannot bound the yield: one added instance moved the worst part from 9.00 to 10.50 C.
+     - medium
+     - ``make mismatch`` outside CI: the tempsweep at tt over 30 samples of seed 2 (doc/mismatch.md).
+     - ``make mismatch``
+     - see doc/mismatch.md: σ of the slope, the error's mean and spread at 0 and 100 C, the worst part, and where 3σ stands against ±5 C

@@ -36,67 +36,72 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 ## Results
 
 Figures of `.ci/run` (`make test`: the trim tests, then `signoff run signoff/hortherm.toml` and
-`signoff/ht_ring.toml`) on a clean clone of commit 74ca19e with an empty HOME, 2026-12-24, 8 cores,
-29.0 minutes of wall time (doc/cpu.md): hortherm SIGNOFF OPEN, ht_ring SIGNOFF PASS, every fault caught.
+`signoff/ht_ring.toml`) on a clean clone of commit 1faf77c with an empty HOME, 2026-12-24, 8 cores
+(time and CPU in doc/cpu.md): hortherm SIGNOFF OPEN, ht_ring SIGNOFF PASS, every fault caught.
 Source: **extracted** is ht_ring from its drawn layout (capacitance only) with the other blocks'
-schematics, **schematic** every block's schematic, **model** the real-number model against the
-extracted ring, **logic** Icarus on the RTL and the gate netlist, **flow** the kit's OpenROAD flow.
-Unmet rows stand in `signoff/pending` with their reasons. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C,
-res and cap high; ff 1.98 V 125 C, res and cap low. The datasheet is `doc/datasheet.md`.
+schematics, **model** the real-number model against the extracted ring, **logic** Icarus on the RTL
+and the gate netlist, **flow** the kit's OpenROAD flow. Unmet rows stand in `signoff/pending` with
+their reasons. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, res and cap high; ff 1.98 V 125 C, res and
+cap low. The datasheet is `doc/datasheet.md`.
 
 | row (specification) | limit | tt | ss | ff | worst (where) | source | met |
 |---|---|---|---|---|---|---|---|
-| (1) temperature error 0..100 C after trim | ±5 C | 0.14 | 2.79 | 2.59 | 2.79 (ss) | extracted | yes |
-| (1) the same, 10 mismatch samples at tt | ±5 C | 0.82..10.50 (4 over 5 C) | | | 10.50 (tt sample 10) | extracted | no |
-| (2) temperature error −40..125 C after trim | ±8 C | 0.16 | 9.67 | 8.92 | 9.67 (ss) | extracted | no (ss, ff) |
-| (3) trim residual | 0.5 % | 0.038 | 0.112 | 0.108 | 0.112 (ss) | extracted | yes |
-| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.28 | ≤ 0.49 | ≤ 0.23 | 0.491 (ss sample 6, code 127) | extracted | yes |
-| (4) static supply 1.62..1.98 V | 3 C | 1.31 | 1.78 | 2.16 | 2.16 (ff) | extracted | yes |
-| (5) 100 mVpp 50 MHz ripple: the trimmed code and the codes either side of the corner's lock | 1 C | 0.36 (code 64, 5:1) | 0.72 (code 103, 6:1) | 0.32 (code 23, 4:1) | 0.72 (ss) | extracted | yes |
+| (1) temperature error 0..100 C after trim | ±5 C | 0.54 | 3.70 | 3.33 | 3.70 (ss) | extracted | yes |
+| (1) the same, 10 mismatch samples at tt | ±5 C | 0.54..2.32 | | | 2.32 (tt sample 8) | extracted | yes |
+| (2) temperature error −40..125 C after trim | ±8 C | 0.61 | 11.57 | 10.45 | 11.57 (ss, −40 C) | extracted | no (ss, ff) |
+| (3) trim residual | 0.5 % | 0.145 | 0.135 | 0.165 | 0.165 (ff) | extracted | yes |
+| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.195 | ≤ 0.121 | ≤ 0.198 | 0.198 (ff sample 6) | extracted | yes |
+| (4) static supply 1.62..1.98 V | 3 C | 0.09 | 0.50 | 1.69 | 1.69 (ff) | extracted | yes |
+| (5) 100 mVpp 50 MHz ripple: the trimmed code and the codes either side of the corner's lock | 1 C | 0.39 (code 61, 5:1) | 0.39 (code 95, 6:1) | 0.60 (code 23, 4:1) | 0.60 (ff) | extracted | yes |
 | clk_ring edges against ring cycles under ripple (second review, case 1) | 2 | 0 | 0 | 0 | 0 | extracted | yes |
-| (6) settling after a 1 us power-up ramp | 5 us | | 4.49 | | 4.49 (ss) | extracted | yes |
-| (7) active power over a k = 0 conversion, counter on transistors | 150 uW | 86.7 (counter 1.79 uA) | | | 86.7 (tt) | extracted | yes |
-| (a) stretch: error 0..100 C | ±3 C | 0.14 | 2.79 | 2.59 | 2.79 (ss) | extracted | yes |
-| (b) stretch: supply | 1 C | 1.31 | 1.78 | 2.16 | 2.16 (ff) | extracted | no |
-| model frequency against the ring, worst of −40, 0, 27, 85, 125 C | 1 % | 0.61 | 0.77 | 0.49 | 0.77 (ss) | model | yes |
-| whole circuit from power-up, counter co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (40) | 0 (30) | 0 (67) | 0 | extracted | yes |
-| replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 77.5 | 74.2 | 87.8 | 74.2 (ss) | extracted | yes |
+| (6) settling after a 1 us power-up ramp | 5 us | | 4.78 | | 4.78 (ss) | extracted | yes |
+| (7) active power over a k = 0 conversion, counter on transistors | 150 uW | 83.5 | | | 83.5 (tt) | extracted | yes |
+| (a) stretch: error 0..100 C | ±3 C | 0.54 | 3.70 | 3.33 | 3.70 (ss) | extracted | no |
+| (b) stretch: supply | 1 C | 0.09 | 0.50 | 1.69 | 1.69 (ff) | extracted | no |
+| model frequency against the ring, worst of −40, 0, 27, 85, 125 C | 1 % | 0.13 | 0.19 | 0.15 | 0.19 (ss) | model | yes |
+| whole circuit from power-up, counter co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (40) | 0 (30) | 0 (66) | 0 | extracted | yes |
+| replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 62.7 | 60.3 | 77.6 | 60.3 (ss) | extracted | yes |
 | reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | 0 | extracted | yes |
 | stopped ring: fault and done at the end (DR6), counter co-simulated | 1 | 1, 1 | | | 1 (tt) | extracted | yes |
 | counter bench: counts and sequences against the model | 0 | 0 | | | 0 | logic | yes |
 | reset test: unknown outputs after reset, RTL and gate netlist | 0 | 0 | | | 0 | logic | yes |
 | routed counter: violations | 0 | 0 | | | 0 | flow | yes |
 | routed counter: worst setup / hold slack, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | ≥ 0 ns | 0.719 / 0.151 | | | 0.151 (hold) | flow | yes |
-| ht_ring alone at its nominal bias (`signoff/ht_ring.toml`) | 8..12 MHz | 9.93 | 8.98 | 10.73 | 8.98 (ss) | extracted | yes |
+| ht_ring alone at its nominal bias, each corner's temperature (`signoff/ht_ring.toml`) | 8..12 MHz | 10.31 | 9.88 | 11.05 | 9.88 (ss) | extracted | yes |
 
-The routed counter (`make flow`: sky130hd, clk_ref 1 MHz, clk_ring at 40 MHz) takes a die of
-6338 um² (about 80 x 80 um), 292 cells after synthesis (3010 um² of cells).
+Each block's current at tt (power bench, the same run) against the specification's split of its
+41 uA budget; the excess is a pending row of the project's own:
 
-The whole-circuit rows run ht_core on transistors with the counter's gate netlist co-simulated in
-Icarus (the kit's functional Verilog models, through ngspice's d_cosim; clk_ring loaded by the kit
-cells that the netlist puts on it); the power row runs the counter's gate netlist on transistors.
+| block | measured | split | met |
+|---|---|---|---|
+| ht_iref and ht_tdac (reference, DAC, swing divider) | 13.51 uA | 8 uA | no |
+| ht_ring and ht_rbamp (the ring's tails, the replica and its amplifier) | 26.58 uA | 25 uA | no |
+| ht_d2s, loaded by the counter's clock pins | 4.54 uA | 5 uA | yes |
+| ht_counter's gate netlist over a k = 0 window | 1.74 uA | 3 uA | yes |
 
-Design figures that the DAC's span and the slope rest on (findings DR3, DR9, SR3, SR10), from the
-same run; the crossings (the MOS corners against the passives' corners, sf and fs) are in
-`doc/crossings.md` (`make crossings`, schematic blocks and the extracted ring):
+Design figures that the DAC's span and the slope rest on (findings DR3, DR9, SR3, SR10, SR17), from
+the same run; the reach's arithmetic is in `doc/trim_reach.md`, the crossings (the MOS corners
+against the passives' corners, sf and fs) in `doc/crossings.md` (`make crossings`):
 
-| figure | tt | ss | ff | worst crossing | bench |
-|---|---|---|---|---|---|
-| untrimmed f at code 64, % of 10 MHz | 99.96 | 86.36 | 122.0 | 78.0 (sf_rchi) .. 141.1 (fs_rclo) | trim |
-| DAC reach, f at codes 0..127, % of 10 MHz | 73.3..126.0 | 64.7..107.1 | 87.5..155.8 | sf_rchi 59.4..95.2: out of reach | trim |
-| untrimmed, 10 mismatch samples | 93.2..104.4 | 80.1..89.8 | 114.4..127.5 | | trim |
-| trimmed code | 64 | 105 | 23 | 1 (fs_rclo) .. 127 (sf_rchi) | trim |
-| slope d ln f/dT at 27 C, %/C | 0.322 | 0.293 | 0.341 | 0.244 (sf_rclo) | tempsweep |
-| slope, 10 mismatch samples at tt, %/C | 0.306..0.372 | | | | tempsweep |
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| untrimmed f at code 64, % of 10 MHz | 101.3 | 89.8 | 120.8 | trim |
+| DAC reach, f at codes 0..127, % of 10 MHz | 76.3..125.2 | 69.5..108.8 | 88.5..151.8 | trim |
+| untrimmed, 10 mismatch samples | 98.3..102.9 | 87.1..91.2 | 117.5..122.9 | trim |
+| trimmed code | 61 | 98 | 23 | trim |
+| slope d ln f/dT at 27 C, %/C | 0.326 | 0.297 | 0.349 | tempsweep |
+| slope, 10 mismatch samples at tt, %/C | 0.317..0.338 (σ 0.0063) | | | tempsweep |
 
-The nominal curve (`model/nominal_curve.csv`, `make curve`, the extracted ring at tt) rises
-0.322 %/C at 27 C.
+The nominal curve (`model/nominal_curve.csv`, `make curve`, the extracted ring at tt, code 61) rises
+0.326 %/C at 27 C. Over mismatch, `make mismatch` reads thirty parts of another draw
+(`doc/mismatch.md`), and `make stages` splits the slope's spread stage by stage (`doc/stages.md`).
 
 The drawn ring (`layout/ht_ring.tcl`, `make layout`; picture `doc/ht_ring_layout.png`) measures
-138.7 x 40.8 um, 5664 um² (signoff's `ht_ring.area_um2`). Six columns S1 S2 S3 R S4 S5 are placed
-with a dummy column at each end. The replica column R is wider than a stage column because its 3 x 3
-load array has a shorted dummy unit at each end of every row. DRC is 0 (KLayout and Magic) and LVS
-matches.
+138.7 x 45.3 um, 6281 um² (signoff's `ht_ring.area_um2`). Six columns S1 S2 S3 R S4 S5 are placed
+with a dummy column at each end; in each, the four tail units Mt (L = 16) are stacked as rows under
+their cascodes. The replica column R sits among the stages and is wider than a stage column because
+its 3 x 3 load array has a shorted dummy unit at each end of every row. DRC is 0 (KLayout and Magic)
+and LVS matches.
 
 ![ht_ring layout](doc/ht_ring_layout.png)
 

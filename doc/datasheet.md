@@ -9,7 +9,7 @@ Every figure below names its source: **schematic** (the analog blocks' SPICE net
 (ht_ring from its drawn layout, capacitance only, the other blocks schematic), **model** (the
 real-number model) or **flow** (the counter through the kit's OpenROAD flow), and the run that made
 it. Unless a figure says otherwise, the run is `.ci/run` (`make test`) on a clean clone of commit
-74ca19e, 2026-12-24 (rows of `signoff/hortherm.toml` read the extracted ring); its per-run logs are
+1faf77c, 2026-12-24 (rows of `signoff/hortherm.toml` read the extracted ring); its per-run logs are
 under `build/signoff/hortherm/spec/`. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, resistors and
 capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met stands in
 `signoff/pending` and in the last section here.
@@ -33,7 +33,7 @@ capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met 
 ## Use
 
 **Power-up.** Apply VDD with rst_n low and trim[6:0] driven. The reference, the replica loop and the
-ring settle within 4.49 us of a 1 us supply ramp at ss (row 6); release rst_n after that.
+ring settle within 4.78 us of a 1 us supply ramp at ss (row 6); release rst_n after that.
 
 **Conversion.** Pulse start for one clk_ref cycle. The counter clears for one reference cycle, opens
 the window at the next clk_ref edge for 2^k cycles, closes it, waits for the ring domain to answer and
@@ -43,7 +43,7 @@ cycles: 134 us at k = 7.
 
 **Reading.** f = count · f_ref / 2^k; the temperature is the nominal curve read backwards,
 T = N⁻¹(f), linear between its points (every 5 C, −55 to 140 C). At k = 7 one count is 0.078 % of
-the frequency, about 0.24 C at the curve's 0.321 %/C at 27 C; k = 4 reads about 2 C a count. A
+the frequency, about 0.24 C at the curve's 0.326 %/C at 27 C; k = 4 reads about 2 C a count. A
 frequency outside the curve is not a temperature. With done, fault high means a stopped or crawling
 ring (the floor is 6.5 MHz, below the curve's 7.76 MHz at −55 C): treat it as hot.
 
@@ -70,27 +70,28 @@ the code rises stops the search with a message naming that readout, and nothing 
 
 | parameter | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
-| temperature error 0..100 C after trim | 0.14 | 2.79 | 2.59 | ±5 C | extracted, CI |
-| the same, ten mismatch samples at tt | 0.82..10.50 C, four over 5 C | | | ±5 C | extracted, CI (not met) |
-| temperature error −40..125 C after trim | 0.16 | 9.67 | 8.92 | ±8 C | extracted, CI (not met at ss, ff) |
-| trim residual at 27 C | 0.038 | 0.112 | 0.108 | 0.5 % | extracted, CI |
-| the same, ten mismatch samples a corner | ≤ 0.28 | ≤ 0.49 | ≤ 0.23 | 0.5 % | extracted, CI |
-| trimmed code | 64 | 105 | 23 | | extracted, CI |
-| untrimmed f at code 64, % of 10 MHz | 99.96 | 86.36 | 122.0 | | extracted, CI |
-| DAC reach, f at codes 0 and 127, % of 10 MHz | 73.3, 126.0 | 64.7, 107.1 | 87.5, 155.8 | | extracted, CI |
-| slope d ln f/dT at 27 C | 0.322 | 0.293 | 0.341 | %/C | extracted, CI |
-| static supply 1.62..1.98 V, trimmed | 1.31 | 1.78 | 2.16 | 3 C | extracted, CI |
-| 100 mVpp 50 MHz ripple, worst code near the lock | 0.36 | 0.72 | 0.32 | 1 C | extracted, CI |
-| settling after a 1 us ramp | | 4.49 | | 5 us | extracted, CI |
-| active power, k = 0 conversion, counter on transistors | 86.7 | | | 150 uW | extracted, CI |
-| of which the counter | 1.79 uA | | | 3 uA | extracted, CI |
-| replica loop phase margin, worst of codes 0, 64, 127 | 77.5 | 74.2 | 87.8 | ≥ 45 deg | extracted, CI |
+| temperature error 0..100 C after trim | 0.54 | 3.70 | 3.33 | ±5 C | extracted, CI |
+| the same, ten mismatch samples at tt | 0.54..2.32 C | | | ±5 C | extracted, CI |
+| the same, thirty parts of another draw at tt | see doc/mismatch.md | | | ±5 C | extracted, `make mismatch` |
+| temperature error −40..125 C after trim | 0.61 | 11.57 | 10.45 | ±8 C | extracted, CI (not met at ss, ff) |
+| trim residual at 27 C | 0.145 | 0.135 | 0.165 | 0.5 % | extracted, CI |
+| the same, ten mismatch samples a corner | ≤ 0.195 | ≤ 0.121 | ≤ 0.198 | 0.5 % | extracted, CI |
+| trimmed code | 61 | 98 | 23 | | extracted, CI |
+| untrimmed f at code 64, % of 10 MHz | 101.3 | 89.8 | 120.8 | | extracted, CI |
+| DAC reach, f at codes 0 and 127, % of 10 MHz | 76.3, 125.2 | 69.5, 108.8 | 88.5, 151.8 | | extracted, CI (doc/trim_reach.md) |
+| slope d ln f/dT at 27 C | 0.326 | 0.297 | 0.349 | %/C | extracted, CI |
+| static supply 1.62..1.98 V, trimmed | 0.09 | 0.50 | 1.69 | 3 C | extracted, CI |
+| 100 mVpp 50 MHz ripple, worst code near the lock | 0.39 | 0.39 | 0.60 | 1 C | extracted, CI |
+| settling after a 1 us ramp | | 4.78 | | 5 us | extracted, CI |
+| active power, k = 0 conversion, counter on transistors | 83.5 | | | 150 uW | extracted, CI |
+| supply current by block: ht_iref and ht_tdac; ht_ring and ht_rbamp; ht_d2s; counter | 13.51; 26.58; 4.54; 1.74 uA | | | 8; 25; 5; 3 uA | extracted, CI (the first two not met) |
+| replica loop phase margin, worst of codes 0, 64, 127 | 62.7 | 60.3 | 77.6 | ≥ 45 deg | extracted, CI |
 | whole circuit, count against clk_ring's edges (k = 2) | 0 | 0 | 0 | 1 count | extracted, counter co-simulated, CI |
-| model against the ring, worst of −40, 0, 27, 85, 125 C | 0.61 | 0.77 | 0.49 | 1 % | model, CI |
-| model over the trim code, step per code at 27 C (straight in code by its equation; `make model-linearity`, doc/model_linearity.md) | 0.416 % | 0.388 % | 0.441 % | | model, 74ca19e |
-| model parameters: I's and Vsw's coefficients at 27 C | 0.336, −0.019 | 0.320, −0.033 | 0.360, +0.006 | %/C | model bench, CI |
-| ht_ring alone at 4 uA a stage, 0.40 V swing | 9.93 | 8.98 | 10.73 | 8..12 MHz | extracted, CI (`signoff/ht_ring.toml`) |
-| ht_ring area | 138.7 × 40.8 = 5664 um² | | | | layout, `make layout` |
+| model against the ring, worst of −40, 0, 27, 85, 125 C | 0.13 | 0.19 | 0.15 | 1 % | model, CI |
+| model over the trim code, step per code at 27 C (straight in code by its equation; `make model-linearity`, doc/model_linearity.md) | 0.416 % | 0.388 % | 0.441 % | | model, 74ca19e (before the ring was mended) |
+| model parameters: I's and Vsw's coefficients at 27 C | 0.325, −0.021 | 0.308, −0.036 | 0.349, +0.004 | %/C | model bench, CI |
+| ht_ring alone at 4 uA a stage, 0.40 V swing, at the corner's temperature | 10.31 | 9.88 | 11.05 | 8..12 MHz | extracted, CI (`signoff/ht_ring.toml`) |
+| ht_ring area | 138.7 × 45.3 = 6281 um² | | | | layout, `make layout` |
 | counter, routed: violations; worst setup and hold slack (ss_100C_1v60, ff_n40C_1v95, 5 % derate) | 0; 0.719 ns, 0.151 ns | | | 0; ≥ 0 | flow, CI |
 | counter, routed: die area | 6338 um² (292 cells) | | | | flow, `make flow` |
 | counter bench (k = 0..15, −40/27/125 C, codes 0/64/127, 1.62/1.98 V, sequences, stopped and crawling rings) | 0 failures | | | 0 | logic, CI |
@@ -102,7 +103,7 @@ the shift stays within a few hundredths of a percent as the ring is tuned throug
 ## Curves
 
 Frequency and error against temperature, each corner trimmed at 27 C (tempsweep bench, extracted
-ring, the CI run of 74ca19e):
+ring, the CI run of 1faf77c):
 
 ![frequency against temperature](freq_temp.png)
 
@@ -113,7 +114,8 @@ Frequency against static supply at each corner's temperature (supply bench, the 
 ![supply](supply.png)
 
 Mean shift under 100 mVpp, 50 MHz ripple against the ring's detuning from 4, 5 and 6 times the
-ripple's period, tt, 27 C (`make lockrange` at 0d24e8e, doc/lockrange.md):
+ripple's period, tt, 27 C (`make lockrange` at 0d24e8e, doc/lockrange.md; a record of the ring
+before its third round, not run again since):
 
 ![ripple against detuning](ripple_detuning.png)
 
@@ -127,9 +129,9 @@ The curves are made by `make plots` (tools/plots.py) from a `make test` run's lo
 ## Not met
 
 From `signoff/pending` (reasons and attempts there and in doc/failures.md): the error over
-−40..125 C at ss and ff, where the slope leaves the typical curve's at the cold end; the 0..100 C
-error over mismatch (four of ten samples over 5 C); the DAC's reach and the slope at the skewed and
-passive crossings (doc/crossings.md); 37 to 42 mV of headroom against the 50 mV budget at ss, 1.57 V;
-the supply stretch row. Left out of a check: the flow's timing does not time the ripple counter's
-bits 1 to 19 (each clocked by the bit below); the count is read at least two reference cycles after
-the window closes.
+−40..125 C at ss and ff, where the ring's own coefficient leaves the typical corner's at the cold end;
+the current of the bias blocks and of the ring against the specification's split; the DAC's reach and
+the slope at the skewed and passive crossings (doc/crossings.md, doc/trim_reach.md); the replica
+load's margin at low codes when cold (doc/oppoint_*.txt); both stretch rows. Left out of a check: the
+flow's timing does not time the ripple counter's bits 1 to 19 (each clocked by the bit below); the
+count is read at least two reference cycles after the window closes.

@@ -480,3 +480,7 @@ tt curve's slope, so that the terms add up to the reading error.
   had 201 devices, 96 of them the tail cascodes' fingers, and the ripple bench's rippled runs grew
   with it (about 14 minutes each beside the other benches). Fix: each cascode in one finger (129
   devices), and the ripple bench's clean reads over 3 us instead of 10 (the clean ring has no beat).
+  The next clean run still took 31.3 minutes and 192.8 CPU-minutes, with runs of the records
+  beside it for most of it. Fix: a read cache shared by the benches of one run (build/reads), since
+  the trim, tempsweep, supply, ripple and model benches each trimmed the same parts again at 27 C;
+  a bench waits for a read that another is making.
