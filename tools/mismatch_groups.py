@@ -1,9 +1,4 @@
-"""Mismatch by device group
-
-Reruns a stages run's decks at 0 and 100 C with one device group's mismatch set to zero, every
-other draw kept, and prints each group's share of the slope over the samples.
-Usage: python3 tools/mismatch_groups.py SAMPLES_DIR OUT_DIR [JOBS]
-"""
+"""Mismatch by device group"""
 import concurrent.futures
 import math
 import os

@@ -1,10 +1,4 @@
-"""Bias chain record
-
-Reads the stages bench's runs (DIR/spec/stages/<corner or sample>/stages.csv) and prints the
-per-stage record as markdown: each part's slope and reading error, then each stage's ratio error
-at 27 C and slope over the samples, with its share of the slope's variance.
-Usage: python3 tools/stages_table.py NOMINAL_DIR SAMPLES_DIR "run description"
-"""
+"""Bias chain record"""
 import csv
 import math
 import os
