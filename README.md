@@ -110,13 +110,15 @@ and LVS matches.
 Set up and run the main job: the trim search at 27 C, then the whole circuit at the typical corner for
 one k = 7 conversion at the trimmed code (ht_core on transistors, ht_counter's gate netlist
 co-simulated in Icarus through ngspice's d_cosim); it prints the trimmed code, the count and the
-temperature the count reads through the nominal curve (about 9 minutes on one core):
+temperature the count reads through the nominal curve (about 17 minutes on one core; the log shows
+each trim read and the conversion's start and end as they come):
 
     make main
 
-Its run of 2026-12-23 at commit 3b193a0 (`make main`, extracted ring, other blocks schematics): code
-64, count 1280 (10.000 MHz), reading 27.02 C at 27 C, in 9 minutes 59 seconds of wall time (8.7
-CPU-minutes, beside a CI run on the same 8 cores). At k = 7 one count is 0.078 % of the frequency, about 0.24 C at the curve's 0.322 %/C.
+Its run on a fresh clone of commit 1faf77c with an empty HOME (2026-12-24, `git clone`, then `make
+main`, extracted ring, other blocks schematics): code 61, count 1283 (10.023 MHz), reading 27.72 C at
+27 C, in 17 minutes 38 seconds of wall time (16.3 CPU-minutes, beside a CI run on the same 8 cores).
+At k = 7 one count is 0.078 % of the frequency, about 0.24 C at the curve's 0.326 %/C.
 
 Run the tests (builds the counter from source and draws ht_ring's layout, runs the trim procedure's
 tests, then `signoff run` whole on each configuration in `signoff/` (`hortherm.toml`, every row of
