@@ -24,6 +24,16 @@ def cpu_seconds(text):
     return sum(float(value) for _, value in found)
 
 
+# a run that took every read from another bench's runs (the read cache) and ran none itself
+def all_shared(run):
+    path = os.path.join(run, "bench.log")
+    if not os.path.exists(path):
+        return False
+    with open(path, errors="replace") as fh:
+        reads = [line for line in fh if line.startswith("freq ")]
+    return bool(reads) and all("(shared read)" in line for line in reads)
+
+
 def main(run_dir, label, ci_log=None):
     spec = os.path.join(run_dir, "spec")
     if not os.path.isdir(spec):
@@ -46,7 +56,7 @@ def main(run_dir, label, ci_log=None):
                         value = cpu_seconds(fh.read())
                     if value is not None:
                         seconds.append(value)
-            if seconds:
+            if seconds or all_shared(run):
                 minutes[bench] += sum(seconds) / 60.0
                 runs[bench] += 1
             elif bench not in ("counterbench", "resettest", "flow"):
