@@ -151,3 +151,108 @@ Each term's slope less the tt part's, %/C, signed as it enters d ln f/dT.
 | sample 8 | -0.0060 | +0.0024 | +0.0005 | +0.0014 | -0.0013 | +0.0011 | +0.0014 | +0.0012 | -0.0085 | -0.0077 |
 | sample 9 | -0.0021 | +0.0014 | +0.0038 | -0.0007 | +0.0044 | +0.0021 | +0.0004 | -0.0007 | -0.0185 | -0.0099 |
 | sample 10 | +0.0008 | +0.0000 | +0.0056 | -0.0005 | +0.0137 | -0.0065 | -0.0002 | -0.0010 | -0.0127 | -0.0007 |
+
+
+## Mended cells (commit 1faf77c)
+
+The second record is `make stages` on the cells after the third round (the replica's load of 3 x 3
+units, the long tail units, ht_rbamp's larger mirror, the bias chain's new DAC input, the redrawn
+ring), on the CI's ten samples of this netlist, which are not the ten parts of the first record.
+The tables below are `tools/stages_table.py`'s output of that run (2026-12-24). The device-group
+runs of `tools/mismatch_groups.py` were not repeated on these cells.
+
+The slope over 0..100 C now spreads σ 0.0046 %/C over the ten samples, against 0.0232 on today's
+cells. Iref's own slope (σ 0.0049 %/C) carries 65 % of the variance and the ring's own term
+(σ 0.0040) 35 %; every mirror between them is at 0.0014 or less, and the replica's swing at 0.0006.
+The largest part error over 0 and 100 C is 2.76 C (sample 10, whose ring term is 0.0086 %/C below the
+tt part's). The reference's own spread is now the first term to mend, and its slope is what the
+specification's technique rests on.
+
+#### Parts
+
+| part | code | f at 27 C, MHz | d ln f/dT over 0..100 C, %/C | error at 0 C, C | error at 100 C, C |
+|---|---|---|---|---|---|
+| tt | 61 | 10.0145 | 0.3090 | +0.45 | +0.54 |
+| sample 1 | 58 | 9.9946 | 0.3018 | +0.77 | -1.76 |
+| sample 2 | 65 | 10.0137 | 0.3131 | +0.04 | +1.54 |
+| sample 3 | 60 | 9.9936 | 0.3082 | -0.01 | -0.33 |
+| sample 4 | 64 | 9.9950 | 0.3107 | -0.27 | +0.30 |
+| sample 5 | 59 | 10.0019 | 0.3099 | +0.10 | +0.44 |
+| sample 6 | 57 | 10.0123 | 0.3054 | +0.83 | -0.34 |
+| sample 7 | 64 | 9.9887 | 0.3121 | -0.77 | +0.25 |
+| sample 8 | 56 | 10.0105 | 0.3051 | +0.81 | -0.50 |
+| sample 9 | 56 | 9.9918 | 0.3049 | +0.16 | -1.32 |
+| sample 10 | 57 | 9.9913 | 0.2990 | +0.81 | -2.76 |
+
+#### The tt part
+
+| quantity | 0 C | 27 C | 100 C | d ln/dT, %/C |
+|---|---|---|---|---|
+| Iref, the core's branch current (ht_iref) | 1.8088e-06 | 1.982e-06 | 2.4136e-06 | +0.2885 |
+| the core's copy against the core | 1.0006 | 1.0005 | 1.0004 | -0.0002 |
+| the DAC's input against the copy | 0.9999 | 0.9999 | 0.99973 | -0.0002 |
+| the DAC, output against input (at the part's code) | 2.0002 | 2.0002 | 2.0006 | +0.0002 |
+| the replica's tail against the DAC's output diode | 1.0001 | 1.0001 | 1 | -0.0000 |
+| the ring's tails (mean of five) against the replica's | 0.99993 | 0.99992 | 0.99989 | -0.0000 |
+| the swing reference VDD - vswref (ht_iref) | 0.40175 | 0.39959 | 0.39194 | -0.0247 |
+| the replica's swing against the reference (ht_rbamp's offset) | 0.99943 | 0.99928 | 0.99861 | -0.0008 |
+| the ring's own coefficient, f * Vsw / I_tail | 1.0511e+12 | 1.042e+12 | 1.0461e+12 | -0.0048 |
+| ring frequency, Hz | 9.1688e+06 | 1.0014e+07 | 1.2489e+07 | +0.3090 |
+| the ring's swing in oscillation, mean of ten outputs | 0.28251 | 0.295 | 0.31424 | +0.1064 |
+
+#### Swings
+
+The replica's static swing VDD − vrep and the ring's swing in oscillation (VDD less the mean of its ten outputs' low levels), V.
+
+| part | replica 0 C | replica 27 C | replica 100 C | ring 0 C | ring 27 C | ring 100 C |
+|---|---|---|---|---|---|---|
+| tt | 0.4015 | 0.3993 | 0.3914 | 0.2825 | 0.2950 | 0.3142 |
+| sample 1 | 0.4078 | 0.4057 | 0.3980 | 0.2836 | 0.2968 | 0.3174 |
+| sample 2 | 0.3953 | 0.3932 | 0.3852 | 0.2775 | 0.2901 | 0.3091 |
+| sample 3 | 0.4042 | 0.4020 | 0.3943 | 0.2860 | 0.2984 | 0.3173 |
+| sample 4 | 0.4001 | 0.3979 | 0.3899 | 0.2799 | 0.2929 | 0.3125 |
+| sample 5 | 0.4031 | 0.4008 | 0.3926 | 0.2854 | 0.2977 | 0.3163 |
+| sample 6 | 0.4043 | 0.4019 | 0.3938 | 0.2827 | 0.2953 | 0.3149 |
+| sample 7 | 0.3976 | 0.3956 | 0.3880 | 0.2787 | 0.2913 | 0.3107 |
+| sample 8 | 0.4094 | 0.4071 | 0.3991 | 0.2886 | 0.3010 | 0.3200 |
+| sample 9 | 0.4027 | 0.4005 | 0.3926 | 0.2807 | 0.2935 | 0.3132 |
+| sample 10 | 0.4035 | 0.4013 | 0.3934 | 0.2778 | 0.2912 | 0.3122 |
+
+Over the 10 samples the slope spreads σ 0.0046 %/C (mean -0.0020 against the tt part's 0.3090).
+
+#### Stages
+
+Each term's slope is d ln/dT over 0..100 C; the slope of f is their signed sum. The error at 27 C is each part's ratio against the tt part's. The share is the term's covariance with the slope of f over the slope's variance: the shares add up to one, and a term that pushes the slope with the others has a share above its σ² / σ_f².
+
+| stage | sign | tt slope, %/C | σ error at 27 C, % | σ slope, %/C | correlation with f's slope | share of σ_f² |
+|---|---|---|---|---|---|---|
+| Iref, the core's branch current (ht_iref) | + | +0.2885 | 2.78 | 0.0049 | +0.61 | +0.65 |
+| the core's copy against the core | + | -0.0002 | 0.27 | 0.0008 | -0.03 | -0.01 |
+| the DAC's input against the copy | + | -0.0002 | 0.00 | 0.0000 | -0.59 | -0.00 |
+| the DAC, output against input (at the part's code) | + | +0.0002 | 0.49 | 0.0011 | +0.19 | +0.05 |
+| the replica's tail against the DAC's output diode | + | -0.0000 | 0.40 | 0.0014 | +0.12 | +0.04 |
+| the ring's tails (mean of five) against the replica's | + | -0.0000 | 0.33 | 0.0012 | -0.48 | -0.12 |
+| the swing reference VDD - vswref (ht_iref) | − | +0.0247 | 1.22 | 0.0005 | +0.28 | +0.03 |
+| the replica's swing against the reference (ht_rbamp's offset) | − | +0.0008 | 0.68 | 0.0006 | +0.08 | +0.01 |
+| the ring's own coefficient, f * Vsw / I_tail | + | -0.0048 | 0.70 | 0.0040 | +0.41 | +0.35 |
+| ring frequency, Hz | | +0.3090 | 0.09 | 0.0046 | +1.00 | |
+| the ring's swing in oscillation, mean of ten outputs | | +0.1064 | 1.22 | 0.0044 | -0.54 | |
+
+The terms' σ² add to σ 0.0067 %/C as independent terms, against the 0.0046 measured.
+
+#### Each part's terms
+
+Each term's slope less the tt part's, %/C, signed as it enters d ln f/dT.
+
+| part | i_core | copy_core | dacin_copy | dacout_dacin | rep_dacout | ring_rep | v_swref | rep_swref | ring_own | f |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sample 1 | -0.0014 | -0.0003 | +0.0000 | -0.0019 | +0.0001 | +0.0005 | -0.0005 | -0.0007 | -0.0030 | -0.0072 |
+| sample 2 | +0.0073 | -0.0003 | -0.0000 | -0.0008 | -0.0007 | +0.0001 | +0.0004 | +0.0001 | -0.0021 | +0.0041 |
+| sample 3 | -0.0008 | -0.0006 | +0.0000 | -0.0003 | -0.0009 | -0.0013 | -0.0001 | -0.0007 | +0.0038 | -0.0008 |
+| sample 4 | +0.0028 | +0.0016 | +0.0000 | +0.0001 | +0.0003 | -0.0001 | +0.0003 | -0.0001 | -0.0033 | +0.0017 |
+| sample 5 | -0.0044 | +0.0007 | +0.0000 | -0.0001 | +0.0016 | -0.0010 | +0.0004 | +0.0004 | +0.0034 | +0.0009 |
+| sample 6 | -0.0054 | +0.0003 | +0.0000 | +0.0016 | -0.0001 | +0.0007 | -0.0001 | +0.0010 | -0.0015 | -0.0036 |
+| sample 7 | +0.0058 | -0.0010 | -0.0000 | +0.0017 | -0.0020 | +0.0008 | -0.0006 | -0.0005 | -0.0011 | +0.0031 |
+| sample 8 | -0.0080 | +0.0014 | +0.0000 | -0.0012 | -0.0008 | +0.0002 | +0.0001 | -0.0001 | +0.0044 | -0.0040 |
+| sample 9 | -0.0012 | -0.0000 | +0.0000 | +0.0002 | -0.0037 | +0.0026 | -0.0009 | +0.0007 | -0.0018 | -0.0041 |
+| sample 10 | -0.0022 | -0.0001 | +0.0000 | +0.0005 | -0.0010 | +0.0016 | +0.0001 | -0.0003 | -0.0086 | -0.0101 |
