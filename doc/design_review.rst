@@ -190,16 +190,16 @@ Per-run figures of the CI run are in build/signoff/hortherm/spec/<bench>/<corner
      - high
      - The cause at ss_rclo was the reference's core leaving saturation when hot, not the swing: the mirror units and cascodes resized (doc/failures.md, Third round: the bias chain). A swing diode fed from the trimmed current was tried and withdrawn (Iref's own coefficient falls with its current and a 1/R² swing cancelled it).
      - ``make crossings`` (doc/crossings.md), slope and error with the passives high and low
-     - see doc/crossings.md (``make crossings`` at commit 1faf77c's cells) and the crossings rows in signoff/pending
+     - ``make crossings`` at e130f3f (1faf77c's cells): slope at 27 C 0.315 / 0.335 %/C at tt_rclo / tt_rchi (was 0.308 / 0.331), errors 1.15 / 0.83 C over 0 to 100 C; ss_rclo now trims at code 1 and errs 23.4 C, where the replica's load leaves triode when cold (SR15). Open (``crossings_slope``)
    * - SR17
      - The DAC's centre is not the spread's: sf_rchi reads 78.0 % untrimmed and stays 4.8 % low at code 127; fs_rclo trims at code 1.
      - medium
      - B = 128 kept, code 64 set to read 10 MHz at tt on the drawn ring; the arithmetic of reach against the largest step is in doc/trim_reach.md. With the frequency going as the current to about 0.7, 7 bits cannot both reach the crossings' spread and keep the largest step under 0.9 %.
      - trim bench in CI (reach at each corner, ten mismatch samples a corner); ``make crossings``
-     - CI: reach 76.3..125.2 / 69.5..108.8 / 88.5..151.8 % at tt / ss / ff, untrimmed 101.3 / 89.8 / 120.8 % (samples 87.1..122.9 %), trimmed codes 61 / 98 / 23, residual at most 0.198 % over every sample. Met at the configuration's corners; the crossings' reach stays open (``sr3_dac_reach``)
+     - CI: reach 76.3..125.2 / 69.5..108.8 / 88.5..151.8 % at tt / ss / ff, untrimmed 101.3 / 89.8 / 120.8 % (samples 87.1..122.9 %), trimmed codes 61 / 98 / 23, residual at most 0.198 % over every sample. ``make crossings``: 79.2 % (sf_rchi) to 141.0 % (fs_rclo) untrimmed, both out of reach (5.15 % and 1.75 % left). Met at the configuration's corners; the crossings' reach stays open (``sr3_dac_reach``)
    * - SR18
      - Ten samples cannot bound the yield: one added instance moved the worst part from 9.00 to 10.50 C.
      - medium
      - ``make mismatch`` outside CI: the tempsweep at tt over 30 samples of seed 2 (doc/mismatch.md).
      - ``make mismatch``
-     - see doc/mismatch.md: σ of the slope, the error's mean and spread at 0 and 100 C, the worst part, and where 3σ stands against ±5 C
+     - ``make mismatch`` at e130f3f (1faf77c's cells), 30 parts: slope 0.3279 %/C, σ 0.0067; error at 0 C −0.01 ± 0.81 C, at 100 C +0.75 ± 1.34 C (mean and σ); mean ± 3σ within ±4.77 C, worst part 3.35 C, none beyond ±5 C. Met in this draw

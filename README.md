@@ -94,7 +94,8 @@ against the passives' corners, sf and fs) in `doc/crossings.md` (`make crossings
 
 The nominal curve (`model/nominal_curve.csv`, `make curve`, the extracted ring at tt, code 61) rises
 0.326 %/C at 27 C. Over mismatch, `make mismatch` reads thirty parts of another draw
-(`doc/mismatch.md`), and `make stages` splits the slope's spread stage by stage (`doc/stages.md`).
+(`doc/mismatch.md`, at e130f3f: worst 3.35 C over 0..100 C, mean ± 3σ within ±4.77 C, slope σ
+0.0067 %/C), and `make stages` splits the slope's spread stage by stage (`doc/stages.md`).
 
 The drawn ring (`layout/ht_ring.tcl`, `make layout`; picture `doc/ht_ring_layout.png`) measures
 138.7 x 45.3 um, 6281 um² (signoff's `ht_ring.area_um2`). Six columns S1 S2 S3 R S4 S5 are placed
@@ -140,7 +141,7 @@ functional Verilog models for d_cosim, `build/ht_counter_cosim.vvp`), `make curv
 curve, typical corner, −55 to 140 C), `make oppoint` (operating points at ss and sf, −40 C, 1.57 V,
 and at 125 C, 1.62 V, into `doc/oppoint_*.txt`), `make layout` (ht_ring's GDS, `build/ht_ring.gds`, from
 `layout/ht_ring.tcl` in Magic), `make layout-png` (`doc/ht_ring_layout.png` from the GDS),
-`make crossings` (outside CI, about 10 minutes on 8 cores: the trim, tempsweep, supply and loop
+`make crossings` (outside CI, about 30 minutes on 8 cores: the trim, tempsweep, supply and loop
 benches at the MOS corners against the passives' corners, into `doc/crossings.md`), `make
 mismatch` (outside CI: the tempsweep at tt over 30 mismatch samples of another draw than CI's, into
 `doc/mismatch.md`), `make stages` (outside CI: the per-stage record of the slope's spread, into

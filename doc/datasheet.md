@@ -72,7 +72,7 @@ the code rises stops the search with a message naming that readout, and nothing 
 |---|---|---|---|---|---|
 | temperature error 0..100 C after trim | 0.54 | 3.70 | 3.33 | ±5 C | extracted, CI |
 | the same, ten mismatch samples at tt | 0.54..2.32 C | | | ±5 C | extracted, CI |
-| the same, thirty parts of another draw at tt | see doc/mismatch.md | | | ±5 C | extracted, `make mismatch` |
+| the same, thirty parts of another draw at tt | worst 3.35 C; mean ± 3σ within ±4.77 C | | | ±5 C | extracted, `make mismatch` at e130f3f |
 | temperature error −40..125 C after trim | 0.61 | 11.57 | 10.45 | ±8 C | extracted, CI (not met at ss, ff) |
 | trim residual at 27 C | 0.145 | 0.135 | 0.165 | 0.5 % | extracted, CI |
 | the same, ten mismatch samples a corner | ≤ 0.195 | ≤ 0.121 | ≤ 0.198 | 0.5 % | extracted, CI |

@@ -50,6 +50,7 @@ A smaller B widens the reach and coarsens the step. With γ ≈ 0.72, the freque
 ((B + 127) / B)^0.72 and the largest step 0.72 / B. Keeping the residual under 0.5 % with the 0.04 %
 readout needs a step of at most 0.92 %, so B ≥ 78, where the span is 2.0 : 1 and a part at code 0
 could be left at the limit. B = 128 keeps a 0.55 % step and spans 1.64 : 1, which covers the
-configuration's corners and their mismatch with margin but not the whole span of the crossings
-(doc/crossings.md). Both cannot hold with 7 bits; a wider range needs an eighth bit or a ring whose
+configuration's corners and their mismatch with margin but not the whole span of the crossings:
+`make crossings` (commit e130f3f, doc/crossings.md) reads 79.2 % (sf_rchi) to 141.0 % (fs_rclo)
+untrimmed, 1.78 : 1, and leaves sf_rchi 5.15 % low at code 127 and fs_rclo 1.75 % high at code 0. Both cannot hold with 7 bits; a wider range needs an eighth bit or a ring whose
 frequency follows its current more closely.
