@@ -7,7 +7,7 @@ each: the failing case, its severity, the fix or the reason for none, the test o
 and its result. Rows DR1-SR13 give the results of the CI run of commit 74ca19e (``.ci/run``, that is
 ``make test``: the trim tests, then ``signoff run`` on signoff/hortherm.toml and
 signoff/ht_ring.toml, on a clean clone with an empty HOME, 2026-12-24, 8 cores) unless they name
-another run; rows SR14-SR18 and DR2 give those of the same CI run on commit 1faf77c, after the third
+another run; rows SR14-SR18 and DR2 give those of the same CI run on commit e130f3f, after the third
 round of mending, and of the records they name. ht_ring is simulated from its drawn layout
 (extracted, capacitance only), the other blocks from their schematics. Block runs named in a row were
 made in the block's run folder outside the repository, and are summarised in doc/failures.md.

@@ -71,7 +71,7 @@ def main(run_dir, label, ci_log=None):
           "with it. The logic benches and the flow run no ngspice and are not listed here; they are "
           "inside CI's total below. A read that a bench takes from another bench's run (the read "
           "cache, build/reads) is counted once, in the bench that ran it.\n")
-    print("ngspice's timing grows when more runs than cores share the machine: in CI a clean ripple "
+    print("ngspice's timing grows when more runs than cores share the machine: in the CI run of 0504c57 a clean ripple "
           "run of 3 us took 33 s alone and about 240 s beside the other benches' runs. So the table "
           "adds up to more than CI's own count of CPU time below, which is the figure that the "
           "180 CPU-minute budget is held to.\n")

@@ -36,7 +36,7 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 ## Results
 
 Figures of `.ci/run` (`make test`: the trim tests, then `signoff run signoff/hortherm.toml` and
-`signoff/ht_ring.toml`) on a clean clone of commit 1faf77c with an empty HOME, 2026-12-24, 8 cores
+`signoff/ht_ring.toml`) on a clean clone of commit e130f3f with an empty HOME, 2026-12-24, 8 cores
 (time and CPU in doc/cpu.md): hortherm SIGNOFF OPEN, ht_ring SIGNOFF PASS, every fault caught.
 Source: **extracted** is ht_ring from its drawn layout (capacitance only) with the other blocks'
 schematics, **model** the real-number model against the extracted ring, **logic** Icarus on the RTL
@@ -52,7 +52,7 @@ cap low. The datasheet is `doc/datasheet.md`.
 | (3) trim residual | 0.5 % | 0.145 | 0.135 | 0.165 | 0.165 (ff) | extracted | yes |
 | (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.195 | ≤ 0.121 | ≤ 0.198 | 0.198 (ff sample 6) | extracted | yes |
 | (4) static supply 1.62..1.98 V | 3 C | 0.09 | 0.50 | 1.69 | 1.69 (ff) | extracted | yes |
-| (5) 100 mVpp 50 MHz ripple: the trimmed code and the codes either side of the corner's lock | 1 C | 0.39 (code 61, 5:1) | 0.39 (code 95, 6:1) | 0.60 (code 23, 4:1) | 0.60 (ff) | extracted | yes |
+| (5) 100 mVpp 50 MHz ripple: the trimmed code and the codes either side of the corner's lock | 1 C | 0.39 (code 61, 5:1) | 0.38 (code 95, 6:1) | 0.61 (code 23, 4:1) | 0.61 (ff) | extracted | yes |
 | clk_ring edges against ring cycles under ripple (second review, case 1) | 2 | 0 | 0 | 0 | 0 | extracted | yes |
 | (6) settling after a 1 us power-up ramp | 5 us | | 4.78 | | 4.78 (ss) | extracted | yes |
 | (7) active power over a k = 0 conversion, counter on transistors | 150 uW | 83.5 | | | 83.5 (tt) | extracted | yes |

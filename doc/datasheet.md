@@ -9,7 +9,7 @@ Every figure below names its source: **schematic** (the analog blocks' SPICE net
 (ht_ring from its drawn layout, capacitance only, the other blocks schematic), **model** (the
 real-number model) or **flow** (the counter through the kit's OpenROAD flow), and the run that made
 it. Unless a figure says otherwise, the run is `.ci/run` (`make test`) on a clean clone of commit
-1faf77c, 2026-12-24 (rows of `signoff/hortherm.toml` read the extracted ring); its per-run logs are
+e130f3f, 2026-12-24 (rows of `signoff/hortherm.toml` read the extracted ring); its per-run logs are
 under `build/signoff/hortherm/spec/`. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, resistors and
 capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met stands in
 `signoff/pending` and in the last section here.
@@ -81,7 +81,7 @@ the code rises stops the search with a message naming that readout, and nothing 
 | DAC reach, f at codes 0 and 127, % of 10 MHz | 76.3, 125.2 | 69.5, 108.8 | 88.5, 151.8 | | extracted, CI (doc/trim_reach.md) |
 | slope d ln f/dT at 27 C | 0.326 | 0.297 | 0.349 | %/C | extracted, CI |
 | static supply 1.62..1.98 V, trimmed | 0.09 | 0.50 | 1.69 | 3 C | extracted, CI |
-| 100 mVpp 50 MHz ripple, worst code near the lock | 0.39 | 0.39 | 0.60 | 1 C | extracted, CI |
+| 100 mVpp 50 MHz ripple, worst code near the lock | 0.39 | 0.38 | 0.61 | 1 C | extracted, CI |
 | settling after a 1 us ramp | | 4.78 | | 5 us | extracted, CI |
 | active power, k = 0 conversion, counter on transistors | 83.5 | | | 150 uW | extracted, CI |
 | supply current by block: ht_iref and ht_tdac; ht_ring and ht_rbamp; ht_d2s; counter | 13.51; 26.58; 4.54; 1.74 uA | | | 8; 25; 5; 3 uA | extracted, CI (the first two not met) |
@@ -103,7 +103,7 @@ the shift stays within a few hundredths of a percent as the ring is tuned throug
 ## Curves
 
 Frequency and error against temperature, each corner trimmed at 27 C (tempsweep bench, extracted
-ring, the CI run of 1faf77c):
+ring, the CI run of e130f3f):
 
 ![frequency against temperature](freq_temp.png)
 

@@ -484,3 +484,7 @@ tt curve's slope, so that the terms add up to the reading error.
   beside it for most of it. Fix: a read cache shared by the benches of one run (build/reads), since
   the trim, tempsweep, supply, ripple and model benches each trimmed the same parts again at 27 C;
   a bench waits for a read that another is making.
+- **Still over at 1faf77c**: 30.2 minutes and 184.1 CPU-minutes, the ripple bench the largest part
+  (its nine rippled runs of 40 us). Fix: each code's rippled window spans four periods of its beat
+  with the ripple, between 16 and 40 us, so only codes near the lock keep 40 us (row 5 moved by at
+  most 0.02 C). CI at e130f3f: 24.7 minutes and 149.6 CPU-minutes (doc/cpu.md).

@@ -10,7 +10,7 @@ frequency change of one code at code 0, of which the search can leave half.
 
 The ring's frequency does not go as its tail current. Over the trim range it goes as I^γ with γ near
 0.7, because the load's channel charge, part of the node capacitance, grows with the current. From
-the trim bench's reads at codes 0, 64 and 127 (CI run of commit 1faf77c, extracted ring):
+the trim bench's reads at codes 0, 64 and 127 (CI run of commit e130f3f, extracted ring):
 
 | corner | f(0) / f(64) | f(127) / f(64) | γ, codes 0 to 64 | γ, codes 64 to 127 |
 |---|---|---|---|---|
