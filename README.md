@@ -58,7 +58,7 @@ cap low. The datasheet is `doc/datasheet.md`.
 | (7) active power over a k = 0 conversion, counter on transistors | 150 uW | 83.5 | | | 83.5 (tt) | extracted | yes |
 | (a) stretch: error 0..100 C | ±3 C | 0.54 | 3.70 | 3.33 | 3.70 (ss) | extracted | no |
 | (b) stretch: supply | 1 C | 0.09 | 0.50 | 1.69 | 1.69 (ff) | extracted | no |
-| model frequency against the ring, worst of −40, 0, 27, 85, 125 C | 1 % | 0.13 | 0.19 | 0.15 | 0.19 (ss) | model | yes |
+| model frequency against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor) | 1 % | 0.13 | 0.19 | 0.15 | 0.19 (ss) | model | yes |
 | whole circuit from power-up, counter co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (40) | 0 (30) | 0 (66) | 0 | extracted | yes |
 | replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 62.7 | 60.3 | 77.6 | 60.3 (ss) | extracted | yes |
 | reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | 0 | extracted | yes |

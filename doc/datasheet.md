@@ -87,7 +87,7 @@ the code rises stops the search with a message naming that readout, and nothing 
 | supply current by block: ht_iref and ht_tdac; ht_ring and ht_rbamp; ht_d2s; counter | 13.51; 26.58; 4.54; 1.74 uA | | | 8; 25; 5; 3 uA | extracted, CI (the first two not met) |
 | replica loop phase margin, worst of codes 0, 64, 127 | 62.7 | 60.3 | 77.6 | ≥ 45 deg | extracted, CI |
 | whole circuit, count against clk_ring's edges (k = 2) | 0 | 0 | 0 | 1 count | extracted, counter co-simulated, CI |
-| model against the ring, worst of −40, 0, 27, 85, 125 C | 0.13 | 0.19 | 0.15 | 1 % | model, CI |
+| model against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor) | 0.13 | 0.19 | 0.15 | 1 % | model, CI |
 | model over the trim code, step per code at 27 C (straight in code by its equation; `make model-linearity`, doc/model_linearity.md) | 0.416 % | 0.388 % | 0.441 % | | model, 74ca19e (before the ring was mended) |
 | model parameters: I's and Vsw's coefficients at 27 C | 0.325, −0.021 | 0.308, −0.036 | 0.349, +0.004 | %/C | model bench, CI |
 | ht_ring alone at 4 uA a stage, 0.40 V swing, at the corner's temperature | 10.31 | 9.88 | 11.05 | 8..12 MHz | extracted, CI (`signoff/ht_ring.toml`) |
