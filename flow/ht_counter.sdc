@@ -31,8 +31,9 @@ set_false_path -hold -from [get_ports rst_n]
 
 # ports: the microcontroller's registers on clk_ref, a fifth of the period either way; the count is
 # read once done is high, two reference cycles after the gate closed: bounded at one ring period
-set ht_in  [get_ports {start k[*]}]
-set ht_out [get_ports {busy done fault}]
+set ht_in  [get_ports {start auto_pd k[*]}]
+# en, the analog core's enable, is timed like busy
+set ht_out [get_ports {busy done fault en}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 set_input_delay  -clock clk_ref -max 200 $ht_in

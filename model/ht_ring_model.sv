@@ -6,6 +6,7 @@ module ht_ring_model #(parameter string PARAMS = "model/params_tt.txt") (
     input  real        temp_c,   // die temperature, C
     input  real        vdd,      // supply, V
     input  logic [6:0] code,     // trim code
+    input  logic       en,       // 1 powers the ring; 0 holds it stopped, as stop does
     input  logic       stop,     // 1 holds the ring stopped
     output real        f_hz,     // the ring's frequency now
     output logic       clk_ring  // the converter's output: a square wave at f_hz
@@ -83,21 +84,21 @@ module ht_ring_model #(parameter string PARAMS = "model/params_tt.txt") (
         i_tail = n_tail * i_u * (b + real'(code));
         vsw    = vsw0 * (1.0 + vsw_b1 * dt + vsw_b2 * dt * dt) + vsw_kv * dv;
         c      = c0 * $exp(c_c1 * dt + c_c2 * dt * dt + c_c3 * dt * dt * dt);
-        f_hz   = (loaded && !stop) ? i_tail / (c * vsw) : 0.0;
+        f_hz   = (loaded && en && !stop) ? i_tail / (c * vsw) : 0.0;
     end
 
     // the converter: toggles every half period of the frequency taken at the half period's start;
-    // stop holds it low
+    // stop, or en low, holds it low
     initial begin : ring
         clk_ring = 1'b0;
         wait (loaded);
         #0.001;   // one step: the inputs are driven at time 0
         forever begin
-            if (stop) begin
+            if (stop || !en) begin
                 clk_ring = 1'b0;
-                wait (!stop);
+                wait (!stop && en);
                 /* verilator lint_off ZERODLY */
-                #0;   // f_hz follows stop in the same time step
+                #0;   // f_hz follows stop and en in the same time step
                 /* verilator lint_on ZERODLY */
             end else if (!(f_hz > 0.0)) begin
                 $fatal(1, "ht_ring_model: frequency %g Hz at %g C, %g V, code %0d", f_hz, temp_c, vdd, code);
@@ -105,7 +106,7 @@ module ht_ring_model #(parameter string PARAMS = "model/params_tt.txt") (
                 /* verilator lint_off ZERODLY */
                 #(0.5e9 / f_hz);
                 /* verilator lint_on ZERODLY */
-                clk_ring = stop ? 1'b0 : ~clk_ring;
+                clk_ring = (stop || !en) ? 1'b0 : ~clk_ring;
             end
         end
     end

@@ -9,13 +9,13 @@
 module ht_ring_model_codes;
     real temp_c, vdd, f_hz;
     logic [6:0] code = '0;
-    logic stop = 1'b0;
+    logic stop = 1'b0, en = 1'b1;
     /* verilator lint_off UNUSEDSIGNAL */
     logic clk_ring;   // not read: the sweep reads f_hz
     /* verilator lint_on UNUSEDSIGNAL */
 
-    ht_ring_model #(.PARAMS(`HT_PARAMS)) dut (.temp_c(temp_c), .vdd(vdd), .code(code), .stop(stop),
-        .f_hz(f_hz), .clk_ring(clk_ring));
+    ht_ring_model #(.PARAMS(`HT_PARAMS)) dut (.temp_c(temp_c), .vdd(vdd), .code(code), .en(en),
+        .stop(stop), .f_hz(f_hz), .clk_ring(clk_ring));
 
     initial begin
         if (!$value$plusargs("temp=%f", temp_c)) $fatal(1, "codes: no +temp");

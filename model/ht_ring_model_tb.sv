@@ -12,13 +12,13 @@
 module ht_ring_model_tb;
     real temp_c, vdd, t_first, t_last;
     logic [6:0] code;
-    logic stop = 1'b0;
+    logic stop = 1'b0, en = 1'b1;
     real f_hz;
     logic clk_ring;
     int icode, n_stop;
 
-    ht_ring_model #(.PARAMS(`HT_PARAMS)) dut (.temp_c(temp_c), .vdd(vdd), .code(code), .stop(stop), .f_hz(f_hz),
-        .clk_ring(clk_ring));
+    ht_ring_model #(.PARAMS(`HT_PARAMS)) dut (.temp_c(temp_c), .vdd(vdd), .code(code), .en(en), .stop(stop),
+        .f_hz(f_hz), .clk_ring(clk_ring));
 
     initial begin
         if (!$value$plusargs("temp=%f", temp_c)) $fatal(1, "tb: no +temp");

@@ -1,45 +1,26 @@
-// ht_counter: hortherm's conversion logic.
-//
-// Counts ring-oscillator cycles (clk_ring, from ht_d2s) over a window of 2^k cycles of the 1 MHz
-// reference clock clk_ref. The window is opened and closed in the reference domain, and both of its
-// edges are synchronised into the ring domain, where a ripple counter runs behind a clock gate: a
-// synchronous 20-bit counter at 10 MHz would draw about twice the counter's 3 uA share (the design
-// review, finding DR7). The count is read only after the ring domain has answered the window's close
-// and the ripple has settled (two more reference cycles).
-//
-// Ports (reference domain unless said):
-//   clk_ref   1 MHz reference clock
-//   rst_n     asynchronous reset, active low; released synchronously in each domain
-//   start     one-cycle pulse: opens a conversion (ignored while busy)
-//   k[3:0]    window length 2^k reference cycles, held during the conversion
-//   clk_ring  ring clock (its own domain)
-//   count     ring cycles counted in the window; stable while done is high
-//   busy      high from start until done
-//   done      high once the count is valid, until the next start
-//   fault     with done: the ring domain did not answer within 2^k + 8 reference cycles, or the
-//             count is below the floor (FLOOR_Q2); the firmware reads it as hot.
-//
-// FLOOR_Q2 is the floor in units of f_ref/4: the count is below it when count * 4 / 2^k < FLOOR_Q2.
-// It sits under the slowest working ring (the nominal curve reads 7.76 MHz at -55 C, an untrimmed
-// part at ss, -40 C about 7.3 MHz), so it catches a stopped or crawling ring; a quarter of f_ref
-// is resolution enough for that, and keeps the comparison to a shift of the count's top bits.
-//
-// Gate count matters beyond area: the whole circuit, counter included, is simulated at transistor
-// level in ngspice, so the window is timed by bit k of a cycle counter rather than by a comparator.
+// ht_counter: hortherm's conversion logic
 
 module ht_counter #(
     parameter int W = 20,
-    parameter int FLOOR_Q2 = 26  // 6.5 MHz
+    // The floor is in units of f_ref/4 and sits under the slowest working ring (7.76 MHz at -55 C on
+    // the nominal curve, about 7.3 MHz untrimmed at ss, -40 C), so it needs only the count's top bits.
+    parameter int FLOOR_Q2 = 26,  // 6.5 MHz
+    // Reference cycles of wake when a start finds the analog core down (auto_pd high), 0 to 65535.
+    // Besides the core's start-up it must cover the two clk_ring edges that release the ring
+    // domain's reset after rst_n, because the ring is still until the first conversion.
+    parameter int WAKE = 16
 ) (
     input  logic         clk_ref,
     input  logic         rst_n,
     input  logic         start,
+    input  logic         auto_pd,
     input  logic [3:0]   k,
     input  logic         clk_ring,
     output logic [W-1:0] count,
     output logic         busy,
     output logic         done,
-    output logic         fault
+    output logic         fault,
+    output logic         en
 );
 
   // ---------------- reference domain ----------------
@@ -48,9 +29,9 @@ module ht_counter #(
     if (!rst_n) {rrst_n, rrst_meta} <= 2'b00;
     else        {rrst_n, rrst_meta} <= {rrst_meta, 1'b1};
 
-  typedef enum logic [2:0] {IDLE, CLEAR, OPEN, CLOSE, SETTLE} state_t;
+  typedef enum logic [2:0] {IDLE, WAKING, CLEAR, OPEN, CLOSE, SETTLE} state_t;
   state_t      state;
-  logic [15:0] ncyc;        // reference cycles since the window opened; bit k rises at 2^k
+  logic [15:0] ncyc;        // reference cycles of the wake, then of the window (bit k rises at 2^k)
   logic [3:0]  nwait;       // reference cycles since the window closed (time-out at 8)
   logic        win_ref;     // the window, in the reference domain
   logic        clr_ref;     // clears the ripple counter before the window opens
@@ -82,10 +63,16 @@ module ht_counter #(
       fault     <= 1'b0;
     end else begin
       if (ack_ref) seen_open <= 1'b1;
+      // Count reference cycles while busy; the wake and the window each load ncyc with 1 first.
+      // One shared incrementer is cheaper than one in each state.
+      if (busy) ncyc <= ncyc + 16'd1;
       case (state)
         IDLE:
           if (start) begin
-            state     <= CLEAR;
+            // In IDLE busy is low, so auto_pd alone says the core is down and must wake first.
+            if (auto_pd && WAKE > 0) state <= WAKING;
+            else                     state <= CLEAR;
+            ncyc      <= 16'd1;
             k_q       <= k;
             clr_ref   <= 1'b1;
             seen_open <= 1'b0;
@@ -94,14 +81,18 @@ module ht_counter #(
             done      <= 1'b0;
             fault     <= 1'b0;
           end
+        WAKING: begin            // core powering up, count held clear
+          if ((ncyc & 16'(WAKE)) == 16'(WAKE)) state <= CLEAR;
+        end
         CLEAR: begin             // one reference cycle of asynchronous clear, gate closed
           state   <= OPEN;
           clr_ref <= 1'b0;
           win_ref <= 1'b1;
           ncyc    <= 16'd1;
         end
+        // Time the window by bit k of ncyc, not by a comparator, because every gate is simulated
+        // at transistor level in the analog benches.
         OPEN: begin              // window open for 2^k reference cycles
-          ncyc <= ncyc + 16'd1;
           if (ncyc[k_q]) begin
             win_ref <= 1'b0;
             nwait   <= 4'd1;
@@ -130,6 +121,9 @@ module ht_counter #(
       endcase
     end
 
+  // Power the analog core down between conversions when auto_pd is high.
+  assign en = ~auto_pd | busy;
+
   // Count floor: count * 4 / 2^k < FLOOR_Q2.
   logic [W+1:0] scaled;
   assign scaled      = {count, 2'b00} >> k_q;
@@ -151,10 +145,12 @@ module ht_counter #(
   logic gclk;
   ht_clkgate u_gate (.clk(clk_ring), .en(ring_win & ~shut_ref), .gclk(gclk));
 
-  // Ripple counter: bit 0 toggles on the gated clock, bit i on the fall of bit i-1. Cleared
-  // asynchronously by the ring domain's reset or by clr_ref (a register output, held one reference
-  // cycle while the gate is closed). The ring domain's reset holds the count at zero until clk_ring
-  // has run two edges, by when the gate's latch (which has no reset) has passed a closed enable.
+  // Ripple counter: bit 0 toggles on the gated clock, bit i on the fall of bit i-1. A synchronous
+  // counter at 10 MHz would draw about twice the counter's 3 uA share (the design review, finding
+  // DR7). Cleared asynchronously by the ring domain's reset or by clr_ref (a register output, held
+  // from the start through the wake and the clear cycle while the gate is closed). The ring
+  // domain's reset holds the count at zero until clk_ring has run two edges, by when the gate's
+  // latch (which has no reset) has passed a closed enable.
   logic cnt_rst_n;
   assign cnt_rst_n = grst_n & ~clr_ref;
   genvar i;
