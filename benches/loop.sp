@@ -14,11 +14,11 @@ Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 0
 Vt6 t6 0 {vdd}
-Xiref VDD 0 nbias vswref vpb ht_iref
-Xtdac VDD 0 nbias vpb t0 t1 t2 t3 t4 t5 t6 vbn vbnc ht_tdac
-Xamp  VDD 0 nbias vswref vrep vbp_a ht_rbamp
+Xiref VDD 0 nbias vswref vpb VDD ht_iref
+Xtdac VDD 0 nbias vpb t0 t1 t2 t3 t4 t5 t6 vbn vbnc VDD ht_tdac
+Xamp  VDD 0 nbias vswref vrep vbp_a VDD ht_rbamp
 Xring VDD 0 vbn vbnc vbp_r vrep ringp ringn ht_ring
-Xd2s  VDD 0 nbias ringp ringn clk ht_d2s
+Xd2s  VDD 0 nbias ringp ringn clk VDD ht_d2s
 Lbrk vbp_a vbp_r 1e9
 Cinj inj vbp_r 1
 Vinj inj 0 dc 0 ac 1

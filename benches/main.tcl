@@ -18,8 +18,9 @@ set body "[ring::cosim_includes]
 .temp $temp
 VDD VDD 0 $vdd
 Xstim VDD clk_ref rst_n start k3 k2 k1 k0 t6 t5 t4 t3 t2 t1 t0 ht_stim k=$k code=$code t_rst=1u
-Xcore VDD 0 t6 t5 t4 t3 t2 t1 t0 clk_ring ht_core
-Xcnt VDD 0 clk_ref rst_n start k3 k2 k1 k0 clk_ring $outs busy done fault ht_counter_cosim
+Xcore VDD 0 t6 t5 t4 t3 t2 t1 t0 clk_ring en ht_core
+Vauto auto_pd 0 0
+Xcnt VDD 0 clk_ref rst_n start auto_pd k3 k2 k1 k0 clk_ring $outs busy done fault en ht_counter_cosim
 Xrd $outs VDD cnt ht_count
 Ikick 0 xcore.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control

@@ -15,8 +15,8 @@ proc blk_body {code analysis data} {
     global vdd
     return "VDD VDD 0 $vdd
 [ring::trim_sources $code]
-Xiref VDD 0 nbias vswref vpb ht_iref
-Xtdac VDD 0 nbias vpb t0 t1 t2 t3 t4 t5 t6 vbn vbnc ht_tdac
+Xiref VDD 0 nbias vswref vpb VDD ht_iref
+Xtdac VDD 0 nbias vpb t0 t1 t2 t3 t4 t5 t6 vbn vbnc VDD ht_tdac
 * one tail unit stack of the ring's (Mc over Mt), its drain held near the ring's tail node
 XMc d vbnc s 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMt s vbn 0 0 sky130_fd_pr__nfet_01v8 W=1.2 L=16 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98

@@ -53,7 +53,7 @@ for code in (0, 64, 127):
              f".include {os.path.join(root, 'cells', 'hortherm.spice')}",
              f".include {os.path.join(root, 'benches', 'lib', 'conversion.sp')}",
              f"VDD VDD 0 {vdd}", f"Xcode VDD t6 t5 t4 t3 t2 t1 t0 ht_code code={code}"]
-    lines += ["Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core", ".control", "op"]
+    lines += ["Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk VDD ht_core", ".control", "op"]
     for i, (name, _, _) in enumerate(devs):
         for p in ("vds", "vdsat", "vgs", "vth"):
             lines.append(f"let d{i}_{p} = @{name}[{p}]")

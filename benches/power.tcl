@@ -12,34 +12,8 @@ set budgets {
     converter {xd2s}
 }
 
-# Split ht_core's supply: each block's VDD pin on a port of its own
-proc split_core {} {
-    set fh [open [file join $ring::root cells hortherm.spice]]
-    set text [read $fh]
-    close $fh
-    if {![regexp {(?wi)^\.subckt\s+ht_core\s+(.*?)\n(.*?)^\.ends\s+ht_core} $text -> ports body]} {
-        error "power: no ht_core in cells/hortherm.spice"
-    }
-    set ports [regsub -all {\s+} [string trim $ports] " "]
-    if {[lindex $ports 0] ne "VDD"} { error "power: ht_core's first port is not VDD" }
-    set blocks {}
-    set lines {}
-    foreach line [split $body \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] > 2 && [string match -nocase x* [lindex $words 0]] && [lindex $words 1] eq "VDD"} {
-            set name [string tolower [lindex $words 0]]
-            lappend blocks $name
-            set line [join [lreplace $words 1 1 "VDD_$name"]]
-        }
-        lappend lines $line
-    }
-    set supplies {}
-    foreach b $blocks { lappend supplies "VDD_$b" }
-    return [list $blocks ".subckt ht_core_split $supplies [lrange $ports 1 end]\n[join $lines \n]\n.ends ht_core_split"]
-}
-
 # Analog core: each block on its own supply, the converter loaded by the counter's clock pins
-lassign [split_core] blocks subckt
+lassign [ring::split_core] blocks subckt
 foreach {group members} $budgets {
     foreach m $members {
         if {[lsearch $blocks $m] < 0} { error "power: ht_core has no block $m (blocks: $blocks)" }
@@ -59,7 +33,7 @@ VDD VDD 0 $vdd
 [join $sources \n]
 VLOAD VLOAD 0 $vdd
 [ring::trim_sources $code]
-Xdut $supplies 0 t6 t5 t4 t3 t2 t1 t0 clk_ring ht_core_split
+Xdut $supplies 0 t6 t5 t4 t3 t2 t1 t0 clk_ring VDD ht_core_split
 Xload VLOAD 0 clk_ring ht_counter_load
 Ikick 0 xdut.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control
@@ -88,8 +62,9 @@ set body "
 VDDD VDDD 0 $vdd
 Xstim VDDD clk_ref rst_n start k3 k2 k1 k0 t6 t5 t4 t3 t2 t1 t0 ht_stim k=0 code=$code t_rst=1n
 Vring clk_ring 0 PULSE(0 $vdd 3.02u 0.3n 0.3n [format %.4gn [expr {$half * 1e9 - 0.3}]] [format %.5gn [expr {2e9 * $half}]])
-Xcnt VDDD 0 clk_ref rst_n start k3 k2 k1 k0 clk_ring c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8
-+ c7 c6 c5 c4 c3 c2 c1 c0 busy done fault ht_counter
+Vauto auto_pd 0 0
+Xcnt VDDD 0 clk_ref rst_n start auto_pd k3 k2 k1 k0 clk_ring c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8
++ c7 c6 c5 c4 c3 c2 c1 c0 busy done fault en ht_counter
 .control
 save i(VDDD) v(busy)
 tran 5n 4.6u

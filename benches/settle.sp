@@ -13,7 +13,7 @@ Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 0
 Vt6 t6 VDD 0
-Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core
+Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk VDD ht_core
 Cclk clk 0 15f
 Vsi si 0 0.6
 XMsi si xdut.nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

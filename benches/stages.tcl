@@ -91,7 +91,7 @@ proc stage_body {code temp vdd fexp probes tails} {
     return ".temp $temp
 VDD VDD 0 $vdd
 [ring::trim_sources $code]
-Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core
+Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk VDD ht_core
 Cclk clk 0 15f
 Ikick 0 xdut.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control

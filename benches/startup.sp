@@ -14,8 +14,8 @@ Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 0
 Vt6 t6 VDD 0
-Xiref VDD 0 nbias vswref vpb ht_iref
-Xtdac VDD 0 nbias vpb t0 t1 t2 t3 t4 t5 t6 vbn vbnc ht_tdac
+Xiref VDD 0 nbias vswref vpb VDD ht_iref
+Xtdac VDD 0 nbias vpb t0 t1 t2 t3 t4 t5 t6 vbn vbnc VDD ht_tdac
 Vsi si 0 0.6
 XMsi si nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vsd sd 0 0.6

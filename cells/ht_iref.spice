@@ -1,5 +1,5 @@
 * Current and swing reference
-.subckt ht_iref VDD VSS nbias vswref vpb
+.subckt ht_iref VDD VSS nbias vswref vpb en
 
 * mirror, separate unit draws
 XMP1u0 x1 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; lvt for the stack at 1.57 V; L=16 for matching; W=4 for the room at 1.62 V, hot, low sheet resistance
@@ -82,9 +82,20 @@ XMs1 vg ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 
 XMs2 vg ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * start-up: s is high only while ng is low; XMSi then pulls the mirror gates to VSS
-XMSp  s ng VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; weak pull-up, lvt so that it still lifts s at ss -40 C low VDD
+XMSp  s ng se VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; weak pull-up, lvt so that it still lifts s at ss -40 C low VDD
+XMSe  se enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; cuts the pull-up while powered down, when ng is held low
 XMSd  s ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; copy of XM1, holds s at ~0 V once the core runs
 XMSi  pg s VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; injector, past the ng diode's slow start near Vt
+
+* power-down
+* With en low the mirror gates go to VDD and the NMOS gates to VSS; s is held low, so the start-up
+* branch starts the core again when en rises, whatever state the power-down left.
+XEp enb en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEn enb en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOp pg en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; L=0.5 for low leakage into pg when on
+XOg ng enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOb nbias enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOs s enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * lead on the left mirror's drain
 * Split between the rails: under supply ripple the cascodes' rectification then cancels.

@@ -1,6 +1,6 @@
 * Replica-bias amplifier
 
-.subckt ht_rbamp VDD VSS nbias vswref vrep vbp
+.subckt ht_rbamp VDD VSS nbias vswref vrep vbp en
 * input pair, + vrep (oa side), - vswref: W/L 1/32 at 0.5 Iref a side, moderate inversion; a low gm/I
 * lets a whole nbias unit of tail current slew Cc at the loop's bandwidth; 8 um2, sigma(Vt) 1.2 mV
 XM1 d1 vswref tail VSS sky130_fd_pr__nfet_01v8 W=0.5 L=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -32,4 +32,7 @@ XCc cz oa sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * ~50x over corners and codes); Cs ~0.65 pF puts that corner below the crossover
 XRs vrep sn VSS sky130_fd_pr__res_high_po w=0.35 l=323
 XCs sn VDD sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+
+* power-down: vbp to VDD, so the ring's loads are off
+XOp vbp en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ht_rbamp

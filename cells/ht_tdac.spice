@@ -1,5 +1,5 @@
 * Trim current DAC
-.subckt ht_tdac VDD VSS nbias vpb trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbn vbnc params: B=128
+.subckt ht_tdac VDD VSS nbias vpb trim0 trim1 trim2 trim3 trim4 trim5 trim6 vbn vbnc en params: B=128
 
 * reference diode
 * ht_iref sinks 2 Iref from vpb, so the reference holds (B+64)/2 units and B must be even.
@@ -84,4 +84,13 @@ XKN2 kx nbias VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=15 ad=0.15 as=0.15 pd=1.58
 XKIP kn ks VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKIN kn ks VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XKD vpb kn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down
+* With en low vpb goes to VDD and vbn to VSS, so every unit and the ring's tails carry nothing; ks is
+* held high so that the slew helper stays off, and on power-up it pulls vpb down as from a supply ramp.
+XEp enb en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEn enb en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOp vpb en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOk ks en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XOn vbn enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; L=1: its leakage adds to the tails' current when hot
 .ends ht_tdac

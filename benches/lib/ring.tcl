@@ -246,7 +246,7 @@ proc ring::freq_body {code temp vdd fexp extra} {
     set body ".temp $temp
 VDD VDD 0 $vdd
 [trim_sources $code]
-Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core
+Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk VDD ht_core
 * the counter's clock pins: a few flops and the clock gate
 Cclk clk 0 15f
 * a 20 ns push on one side starts the ring from its balanced operating point
@@ -407,6 +407,33 @@ proc ring::cosim_includes {} {
     puts -nonewline $fh $text
     close $fh
     return ".include $copy"
+}
+
+# Split ht_core's supply: each block's VDD pin on a port of its own
+proc ring::split_core {} {
+    variable root
+    set fh [open [file join $root cells hortherm.spice]]
+    set text [read $fh]
+    close $fh
+    if {![regexp {(?wi)^\.subckt\s+ht_core\s+(.*?)\n(.*?)^\.ends\s+ht_core} $text -> ports body]} {
+        error "bench: no ht_core in cells/hortherm.spice"
+    }
+    set ports [regsub -all {\s+} [string trim $ports] " "]
+    if {[lindex $ports 0] ne "VDD"} { error "bench: ht_core's first port is not VDD" }
+    set blocks {}
+    set lines {}
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] > 2 && [string match -nocase x* [lindex $words 0]] && [lindex $words 1] eq "VDD"} {
+            set name [string tolower [lindex $words 0]]
+            lappend blocks $name
+            set line [join [lreplace $words 1 1 "VDD_$name"]]
+        }
+        lappend lines $line
+    }
+    set supplies {}
+    foreach b $blocks { lappend supplies "VDD_$b" }
+    return [list $blocks ".subckt ht_core_split $supplies [lrange $ports 1 end]\n[join $lines \n]\n.ends ht_core_split"]
 }
 
 # Print a figure for the sign-off command.

@@ -35,7 +35,7 @@ Cclk clk 0 10f"
 .temp $temp
 [supply $ripple]
 [ring::trim_sources $code]
-Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk ht_core
+Xdut VDD 0 t6 t5 t4 t3 t2 t1 t0 clk VDD ht_core
 $load
 Ikick 0 xdut.ringp PULSE(0 2u 0 1n 1n 20n 1)
 .control

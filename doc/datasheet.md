@@ -23,11 +23,12 @@ capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met 
 | clk_ref | in | | 1 MHz reference clock |
 | rst_n | in | async | reset, active low; released synchronously in each clock domain |
 | start | in | clk_ref | one-cycle pulse that opens a conversion; ignored while busy |
+| auto_pd | in | clk_ref | high: the analog core is powered down while idle and woken by each start; low: always on. Change it only while busy is low |
 | k[3:0] | in | clk_ref | window of 2^k reference cycles, 0 to 15; held during a conversion |
 | trim[6:0] | in | static | trim code from the fuses (0 to 127) |
-| count[19:0] | out | clk_ref | ring cycles in the window; stable while done is high |
-| busy | out | clk_ref | high from start until done |
-| done | out | clk_ref | high once count is valid, until the next start |
+| count[19:0] | out | clk_ref | ring cycles in the window; stable while done is high, and held while the core is powered down |
+| busy | out | clk_ref | high from start until done, the wake included |
+| done | out | clk_ref | high once count is valid, until the next start; stays high through power-down |
 | fault | out | clk_ref | with done: the ring did not answer within 2^k + 8 reference cycles, or the count is below the floor; read it as hot |
 
 ## Use
@@ -40,6 +41,15 @@ the window at the next clk_ref edge for 2^k cycles, closes it, waits for the rin
 for the ripple count to settle, then raises done about four reference cycles after the window (busy
 falls at the same edge). Read count while done is high. A conversion takes 2^k + about 6 reference
 cycles: 134 us at k = 7.
+
+**Power-down.** With auto_pd high the analog core draws only leakage while the counter is idle.
+A start then powers it up, the counter waits WAKE = 8 reference cycles, and the conversion runs as
+above, so it takes 2^k + 13 reference cycles from the edge that takes start (141 us at k = 7). The core is powered down again
+at the clk_ref edge that raises done. count, done and fault keep their values until the next start,
+and clk_ring is held low while the core is down. A start is taken whenever busy is low, including the
+cycle right after done, and the core is then down for at least one reference cycle. With auto_pd low
+the core stays on and back-to-back conversions take no wake. After you lower auto_pd, wait the wake
+time (8 us) before the next start. The Power-down section below gives the figures.
 
 **Reading.** f = count · f_ref / 2^k; the temperature is the nominal curve read backwards,
 T = N⁻¹(f), linear between its points (every 5 C, −55 to 140 C). At k = 7 one count is 0.078 % of
