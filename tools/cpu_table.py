@@ -8,7 +8,7 @@ from collections import defaultdict
 # Budget of each bench, CPU-minutes (CI under 180 in all, faults, DRC, LVS and extraction included)
 BUDGET = {"tempsweep": 35, "trim": 35, "ripple": 60, "power": 6, "system": 6, "supply": 8,
           "stopped": 2, "settle": 1, "startup": 1, "loop": 1, "model": 10, "counterbench": 1,
-          "resettest": 1, "flow": 3}
+          "resettest": 1, "flow": 3, "wake": 20, "standby": 3}
 
 # ngspice's own accounting, from `rusage all`: its process's CPU seconds in each phase
 PHASES = ["Netlist loading time", "Subckt and Param expansion time", "Netlist parsing time",

@@ -488,3 +488,19 @@ tt curve's slope, so that the terms add up to the reading error.
   (its nine rippled runs of 40 us). Fix: each code's rippled window spans four periods of its beat
   with the ripple, between 16 and 40 us, so only codes near the lock keep 40 us (row 5 moved by at
   most 0.02 C). CI at e130f3f: 24.7 minutes and 149.6 CPU-minutes (doc/cpu.md).
+
+## Power-down
+
+- **ht_d2s leaked 3.2 uA at ff, 125 C with en low** (standby bench, first cut). Its lvt mirror
+  devices XM6 and XM7 (W = 2, L = 0.35) each leak about 1.3 uA with their gates at VDD, into the
+  held output and into the NMOS diode. Fix: the lvt diodes and mirrors on a switched supply through
+  a header XHd. The header first had L = 0.15, which itself leaked 0.2 uA hot; at L = 0.5 (W = 4)
+  ht_d2s draws 0.21 uA at ff, 125 C and 0.3 nA at tt.
+- **The settle row moved from 4.78 to 4.94 us at ss** (limit 5 us) when ht_rbamp's first-stage
+  output oa got a pull-up for power-down. The replica loop's last ringing excursion then just
+  crossed the 0.25 % band later. oa needs no hold, because with nbias at VSS nothing draws current
+  through the second stage, so the pull-up was removed (4.54 us on the same bench).
+- **The wake bench's first settle measure read 29 us at ss** for a ring that had settled in 4 us:
+  blocks of eight ring periods scatter by ±0.09 % in the simulation at ss, beyond the 0.078 % band.
+  Fix: blocks of sixteen periods (scatter within ±0.05 %), which read 3.6 to 5.3 us at ss and
+  6.1 us at ff, and set WAKE = 8 (the window opens 9 us after en).
