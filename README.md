@@ -15,7 +15,7 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 │ β-mult. │       │ 7-bit   │ vbnc │ 5 stages +    │ │ diff → │          │ window 2^k │   busy done fault
 │ start-up│       └──▲──────┘      │ replica stage │ │ CMOS   │          │ sync, count│
 │ swing   │ vswref   trim[6:0]     └──▲─────┬──────┘ └────────┘          └─▲───▲───▲──┘
-│ divider ├───(−)──►┌──────────┐ vbp  │     │ vrep                  clk_ref  k[3:0] start, rst_n
+│ divider ├───(−)──►┌──────────┐ vbp  │     │ vrep          clk_ref  k[3:0] start, rst_n, auto_pd
 └─────────┘         │ ht_rbamp ├──────┘◄(+)─┘
                     └──────────┘
 ```
@@ -27,7 +27,7 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 | ht_rbamp | `cells/ht_rbamp.spice` | two-stage amplifier: NMOS pair with lvt mirror, lvt common source driving vbp directly; Miller compensation |
 | ht_ring | `cells/ht_ring.spice`, `layout/ht_ring.tcl` | five current-starved differential stages with lvt triode loads and PMOS accumulation node capacitors to VDD, and the replica stage; drawn in Magic |
 | ht_d2s | `cells/ht_d2s.spice` | differential-to-CMOS converter on stage 5 |
-| ht_counter | `rtl/ht_counter.sv` | window of 2^k clk_ref cycles, edges synchronised into the ring domain, ripple count behind a clock gate, time-out and count floor raise `fault` |
+| ht_counter | `rtl/ht_counter.sv` | window of 2^k clk_ref cycles, edges synchronised into the ring domain, ripple count behind a clock gate, time-out and count floor raise `fault`; with `auto_pd` high it powers the analog core (its enable `en`) only from start to done, after a wake of 8 reference cycles |
 | hortherm | `cells/hortherm.spice` | top wiring (`ht_core` is its analog part); included by the benches |
 | trim | `trim/trim.tcl`, `trim/tester.tcl` | production trim search: seven-bit SAR then the nearer neighbour, through a readout procedure; its binding to the tester (the code burnt only on success) |
 | model | `model/ht_ring_model.sv` | real-number model of the ring: f = I_tail / (C·Vsw) against temperature, supply and code, driving clk_ring; parameters from the model bench (`model/params_*.txt`) |
