@@ -39,7 +39,7 @@ XI2n clk_ring o1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0
 * power-down: o held low, so clk_ring stays low and the counter sees no edge
 * The lvt diodes and mirrors sit on a switched supply vd: with en low XM6 and XM7 would each leak
 * about 1.3 uA at ff, 125 C with their gates at VDD.
-XHd vd enb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; ~10 mV at the branches' 4 uA; L=0.15 would leak 0.2 uA hot
+XHd vd enb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; drops 14 mV at tt, 26 mV at ff hot; L=0.15 would leak 0.2 uA hot
 XEp enb en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEn enb en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XOo o enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

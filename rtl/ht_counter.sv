@@ -32,7 +32,9 @@ module ht_counter #(
     else        {rrst_n, rrst_meta} <= {rrst_meta, 1'b1};
 
   typedef enum logic [2:0] {IDLE, WAKING, CLEAR, OPEN, CLOSE, SETTLE} state_t;
-  state_t      state;
+  // Keep the binary encoding, so that a state upset (a setup violation on start or auto_pd) lands
+  // in a code that the default branch leaves; one-hot would make an all-zero state a trap.
+  (* fsm_encoding = "none" *) state_t state;
   logic [15:0] ncyc;        // reference cycles of the wake, then of the window (bit k rises at 2^k)
   logic [3:0]  nwait;       // reference cycles since the window closed (time-out at 8)
   logic        win_ref;     // the window, in the reference domain
@@ -119,7 +121,14 @@ module ht_counter #(
           done  <= 1'b1;
           fault <= below_floor;
         end
-        default: state <= IDLE;
+        default: begin           // end the conversion with fault, so that busy and en fall
+          state   <= IDLE;
+          busy    <= 1'b0;
+          done    <= 1'b1;
+          fault   <= 1'b1;
+          win_ref <= 1'b0;
+          clr_ref <= 1'b0;
+        end
       endcase
     end
 

@@ -356,6 +356,23 @@ module tb_counter;
     begin_case("always_on again temp=27 code=64 vdd=1.62");
     for (int kk = 0; kk <= 6; kk += 3) convert(kk, RUN);
 
+    // put the state machine in an unused code mid-window: it must end the conversion with fault
+    auto_pd = 1'b1;
+    settle_ref(2);
+    begin_case("state_upset temp=27 code=64 vdd=1.62");
+    @(negedge clk_ref) start = 1'b1;
+    @(negedge clk_ref) start = 1'b0;
+    repeat (WAKE + 4) @(negedge clk_ref);
+    check(u_dut.state === u_dut.OPEN, "upset_in_window", $sformatf("state=%0d", u_dut.state));
+    force u_dut.state[2] = 1'b1;  // OPEN (3) becomes 7
+    #1 release u_dut.state[2];
+    repeat (2) @(negedge clk_ref);
+    check(busy === 1'b0 && done === 1'b1 && fault === 1'b1 && en === 1'b0, "upset_ends",
+          $sformatf("busy=%b done=%b fault=%b en=%b", busy, done, fault, en));
+    convert(4, RUN);
+    auto_pd = 1'b0;
+    settle_ref(2);
+
     cond = "";
     check(en_samples > 0 && down_samples > 0, "en_sampled",
           $sformatf("en_samples=%0d down_samples=%0d", en_samples, down_samples));

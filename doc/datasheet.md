@@ -23,7 +23,7 @@ capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met 
 | clk_ref | in | | 1 MHz reference clock |
 | rst_n | in | async | reset, active low; released synchronously in each clock domain |
 | start | in | clk_ref | one-cycle pulse that opens a conversion; ignored while busy |
-| auto_pd | in | clk_ref | high: the analog core is powered down while idle and woken by each start; low: always on. Change it only while busy is low |
+| auto_pd | in | clk_ref | high: the analog core is powered down while idle and woken by each start; low: always on. Change it only while busy is low, and after lowering it wait 8 us before a start |
 | k[3:0] | in | clk_ref | window of 2^k reference cycles, 0 to 15; held during a conversion |
 | trim[6:0] | in | static | trim code from the fuses (0 to 127) |
 | count[19:0] | out | clk_ref | ring cycles in the window; stable while done is high, and held while the core is powered down |
