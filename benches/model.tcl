@@ -119,21 +119,29 @@ lassign [at27 [blk_run blk_c127 127 "dc temp 27 27 1"]] - iu_c127
 set dac_b [expr {127.0 * $iu_c0 / ($iu_c127 - $iu_c0)}]
 
 # ---- the trim at 27 C, then the ring's own points and the compared points in one batch
+# The reads at codes 0 and 127, at the trimmed code at 27 C and at the compared points that the
+# tempsweep also reads are made exactly as those benches make them, so that a run shares them.
 set r [ring::trim $vdd]
 set code [dict get $r code]
 set ftrim [dict get $r f_trim]
-# expected frequencies (they set each run's length): the trim's, scaled, less 25 %
-set jobs [list [list 0 27 $vdd [expr {0.75 * $ftrim * 128.0 / (128 + $code) * 0.9}]] \
-               [list 127 27 $vdd [expr {0.75 * $ftrim * 255.0 / (128 + $code)}]]]
-foreach t [concat $temps_fit $temps_cmp] {
+set f0   [ring::f_code 0 $vdd]
+set f127 [ring::f_code 127 $vdd]
+set curve [ring::curve]
+set jobs {}
+foreach t $temps_fit {
     lappend jobs [list $code $t $vdd [expr {0.75 * $ftrim * exp(0.0032 * ($t - $t0))}]]
 }
+foreach t $temps_cmp {
+    if {$t != $t0} { lappend jobs [list $code $t $vdd [expr {0.9 * [ring::curve_f $curve $t]}]] }
+}
 set res [ring::freqs $jobs 2]
-set f0   [dict get [lindex $res 0] f]
-set f127 [dict get [lindex $res 1] f]
-set i 2
+set i 0
 foreach t $temps_fit { dict set ffit $t [dict get [lindex $res $i] f]; incr i }
-foreach t $temps_cmp { dict set fcmp $t [dict get [lindex $res $i] f]; incr i }
+foreach t $temps_cmp {
+    if {$t == $t0} { dict set fcmp $t $ftrim; continue }
+    dict set fcmp $t [dict get [lindex $res $i] f]
+    incr i
+}
 
 # ---- parameters from the block runs
 set b  [expr {127.0 * $f0 / ($f127 - $f0)}]

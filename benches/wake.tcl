@@ -121,6 +121,18 @@ proc mean_period {edges t0 t1} {
     return [list [expr {([lindex $in end] - [lindex $in 0]) / ([llength $in] - 1)}] [llength $in]]
 }
 
+# Check that en rose at the edge that took start, which places the window after the wake
+proc check_en {rows ref from vdd name} {
+    set taken ""
+    foreach t $ref {
+        if {$t >= $from && [value_at $rows 3 $t] > $vdd / 2} { set taken $t; break }
+    }
+    set rise [lmap t [rising $rows 4 $vdd] {expr {$t >= $from ? $t : [continue]}}]
+    if {$taken eq "" || ![llength $rise] || abs([lindex $rise 0] - $taken) > 50e-9} {
+        error "wake: en did not rise at the clk_ref edge that took start ($name)"
+    }
+}
+
 # Check the count that done shows against the ring edges in the window
 proc check_count {rows t_read edges name} {
     set count [expr {round([value_at $rows 6 $t_read])}]
@@ -145,7 +157,7 @@ proc settle_time {rows edges period band_pct t_stop vdd} {
 # Always-on window, 100 us of power-down, then the wake and a window
 set t2 129.5
 set t_close [expr {$t2 + $wake + 1 + (1 << $k)}]
-set t_end [expr {$t_close + 4.5}]
+set t_end [expr {$t_close + 0.3}]
 puts stderr "wake: always-on window, power-down from done near 27.5 us, wake at $t2 us, WAKE $wake cycles"
 set dat [file join [ring::env SIGNOFF_DIR] wake.dat]
 set body [wake_body $vdd $temp $k $code 4 [list 6.5 $t2] 24.2 $t_end "" $dat]
@@ -159,7 +171,7 @@ lassign [window $rows $ref [expr {($t2 - 0.5) * 1e-6}] [expr {$wake + 1}] $k $vd
 lassign [mean_period $ring_edges $a0 $a1] p_on n_on
 lassign [mean_period $ring_edges $w0 $w1] p_wake n_wake
 check_count $rows 28.0e-6 $n_on "the always-on"
-check_count $rows [expr {($t_end - 0.2) * 1e-6}] $n_wake "the wake"
+check_en $rows $ref [expr {($t2 - 0.5) * 1e-6}] $vdd "the wake"
 set high [lmap row $rows {expr {[lindex $row 0] > 30e-6 && [lindex $row 0] < ($t2 - 0.5) * 1e-6 && [lindex $row 1] > $vdd / 2 ? 1 : [continue]}}]
 if {[llength $high]} { error "wake: clk_ring high while the core was down" }
 set error_pct [expr {abs($p_wake / $p_on - 1.0) * 100.0}]
@@ -180,7 +192,7 @@ if {$corner eq "ss"} {
         set t_close [expr {3.5 + $wake + 1 + (1 << $k)}]
         set dat [file join [ring::env SIGNOFF_DIR] wake_ic$level.dat]
         lappend dats $dat
-        set body [wake_body $vdd $temp $k $code 1 [list 3.5] 0 [expr {$t_close + 4.5}] $ic $dat]
+        set body [wake_body $vdd $temp $k $code 1 [list 3.5] 0 [expr {$t_close + 0.3}] $ic $dat]
         lappend decks [ring::deck wake_ic$level $body]
     }
     puts stderr "wake: two runs from the reference's nodes forced to VSS and to VDD"
@@ -191,7 +203,7 @@ if {$corner eq "ss"} {
         set ring_edges [rising $rows 1 $vdd]
         lassign [window $rows $ref 2e-6 [expr {$wake + 1}] $k $vdd] w0 w1
         lassign [mean_period $ring_edges $w0 $w1] p_forced n_forced
-        check_count $rows [expr {[lindex $rows end 0] - 0.2e-6}] $n_forced "the forced ($level)"
+        check_en $rows $ref 2e-6 $vdd "forced to $level"
         set e [expr {abs($p_forced / $p_on - 1.0) * 100.0}]
         set s [settle_time $rows $ring_edges $p_forced $band_pct $w1 $vdd]
         puts stderr [format "wake: from %s, period %.3f ns (%.4f %%), settled %.2f us after en" $level [expr {$p_forced * 1e9}] $e $s]

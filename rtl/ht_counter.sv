@@ -6,11 +6,11 @@ module ht_counter #(
     // the nominal curve, about 7.3 MHz untrimmed at ss, -40 C), so it needs only the count's top bits.
     parameter int FLOOR_Q2 = 26,  // 6.5 MHz
     // Reference cycles of wake when a start finds the analog core down (auto_pd high), 0 to 65535.
-    // In the wake bench the ring's period settles within 0.078 % at most 6.1 us after en rises (ff;
+    // In the wake bench the ring's period settles within 0.078 % at most 7.1 us after en rises (ff;
     // ss 5.3 us from forced reference states), and the window opens WAKE + 1 us after it. WAKE also
     // covers the two clk_ring edges that release the ring domain's reset after rst_n, because the
     // ring is still until the first conversion.
-    parameter int WAKE = 8
+    parameter int WAKE = 10
 ) (
     input  logic         clk_ref,
     input  logic         rst_n,

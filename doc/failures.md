@@ -503,4 +503,13 @@ tt curve's slope, so that the terms add up to the reading error.
 - **The wake bench's first settle measure read 29 us at ss** for a ring that had settled in 4 us:
   blocks of eight ring periods scatter by ±0.09 % in the simulation at ss, beyond the 0.078 % band.
   Fix: blocks of sixteen periods (scatter within ±0.05 %), which read 3.6 to 5.3 us at ss and
-  6.1 us at ff, and set WAKE = 8 (the window opens 9 us after en).
+  6.1 us at ff, and WAKE = 8 (the window opens 9 us after en).
+- **WAKE = 8 left 0.96 us at ff** in the CI run of 5df6a9d: there the sixteen-period blocks (1 us
+  at ff) put the settling at 7.04 us. The ring approaches its period with a time constant near 1 us
+  at ff, hot. Fix: WAKE = 10.
+- **CI took 31.7 minutes and 188.6 CPU-minutes** at 5df6a9d (limits 30 and 180), with the wake
+  bench's five runs (about 21 minutes) and the standby bench added, and the wake bench started last.
+  Fix: the wake runs end when the window closes (en's rise at the start's edge places the window,
+  instead of the count at done), and the model bench takes its reads at codes 0 and 127, at the
+  trimmed code at 27 C and at −40, 0 and 125 C exactly as the trim and tempsweep benches make them,
+  so that the run's read cache serves them.
