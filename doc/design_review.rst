@@ -11,6 +11,8 @@ another run; rows SR14-SR18 and DR2 give those of the same CI run on commit e130
 round of mending, and of the records they name. ht_ring is simulated from its drawn layout
 (extracted, capacitance only), the other blocks from their schematics. Block runs named in a row were
 made in the block's run folder outside the repository, and are summarised in doc/failures.md.
+Rows PD1-PD4 come from a review of the duty-cycled power-down as built, by a reviewer who had no
+part in it, and give the results of the CI run of commit 4e84d13.
 Per-run figures of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
 
 .. list-table::
@@ -203,3 +205,27 @@ Per-run figures of the CI run are in build/signoff/hortherm/spec/<bench>/<corner
      - ``make mismatch`` outside CI: the tempsweep at tt over 30 samples of seed 2 (doc/mismatch.md).
      - ``make mismatch``
      - ``make mismatch`` at e130f3f (1faf77c's cells), 30 parts: slope 0.3279 %/C, σ 0.0067; error at 0 C −0.01 ± 0.81 C, at 100 C +0.75 ± 1.34 C (mean and σ); mean ± 3σ within ±4.77 C, worst part 3.35 C, none beyond ±5 C. Met in this draw
+   * - PD1
+     - auto_pd falling 120 to 130 ps before a clk_ref edge with start high left the one-hot state machine with no state bit set (a transistor-level deck of the state flops' input cones at tt); busy and en then stayed high until rst_n.
+     - high
+     - auto_pd is a clk_ref-domain input like start (the flow times it with the same input delay), so the case is a setup violation. The state register keeps its binary encoding (no FSM extraction), and an unused code ends the conversion with done and fault high, so busy and en fall.
+     - counter bench case ``state_upset``: the state forced from OPEN to an unused code mid-window; the flow's setup and hold rows
+     - CI: the counter bench 0 failures (the case fails on the RTL without the recovery); flow 0 violations, slack 0.703 / 0.155 ns. Met
+   * - PD2
+     - auto_pd lowered 0.3 us before the edge that takes start: the counter skips the wake, the window opens 1.3 us after en rises, and the count at k = 4 reads 3 counts high at tt.
+     - medium
+     - None in the logic: the pins table states that auto_pd changes only while busy is low and that a start waits the wake time (10 us) after auto_pd falls.
+     - datasheet, Pins and Use
+     - Stated
+   * - PD3
+     - The wake time's comment gave 3.6 us of settling and more than 4 us of margin; the wake bench settles in 5.4 us at tt and 6.1 to 7.0 us at ff.
+     - low
+     - WAKE = 10, its comment quoting the worst corner; the margin is a row of its own.
+     - row ``wake_margin`` (the wake bench, tt, ss, ff)
+     - CI: margin 4.59 / 6.01 / 2.96 us at tt / ss / ff. Met
+   * - PD4
+     - ht_d2s's header XHd drops 26 mV at ff, 125 C, not the 10 mV its comment gave.
+     - low
+     - Comment corrected; the reviewer's transient at ss, −40 C, 1.62 V showed the pair's margin 237 mV (248 without the header) and the duty cycle unchanged (51.37 % against 51.38 %).
+     - the reviewer's decks (block runs outside the repository); every row of the CI run
+     - CI: every row met before is met, row 6 at 4.54 us (ss); rows 2 and the currents stay pending as before. Met

@@ -27,7 +27,7 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 | ht_rbamp | `cells/ht_rbamp.spice` | two-stage amplifier: NMOS pair with lvt mirror, lvt common source driving vbp directly; Miller compensation |
 | ht_ring | `cells/ht_ring.spice`, `layout/ht_ring.tcl` | five current-starved differential stages with lvt triode loads and PMOS accumulation node capacitors to VDD, and the replica stage; drawn in Magic |
 | ht_d2s | `cells/ht_d2s.spice` | differential-to-CMOS converter on stage 5 |
-| ht_counter | `rtl/ht_counter.sv` | window of 2^k clk_ref cycles, edges synchronised into the ring domain, ripple count behind a clock gate, time-out and count floor raise `fault`; with `auto_pd` high it powers the analog core (its enable `en`) only from start to done, after a wake of 8 reference cycles |
+| ht_counter | `rtl/ht_counter.sv` | window of 2^k clk_ref cycles, edges synchronised into the ring domain, ripple count behind a clock gate, time-out and count floor raise `fault`; with `auto_pd` high it powers the analog core (its enable `en`) only from start to done, after a wake of 10 reference cycles |
 | hortherm | `cells/hortherm.spice` | top wiring (`ht_core` is its analog part); included by the benches |
 | trim | `trim/trim.tcl`, `trim/tester.tcl` | production trim search: seven-bit SAR then the nearer neighbour, through a readout procedure; its binding to the tester (the code burnt only on success) |
 | model | `model/ht_ring_model.sv` | real-number model of the ring: f = I_tail / (C·Vsw) against temperature, supply and code, driving clk_ring; parameters from the model bench (`model/params_*.txt`) |
@@ -36,8 +36,8 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 ## Results
 
 Figures of `.ci/run` (`make test`: the trim tests, then `signoff run signoff/hortherm.toml` and
-`signoff/ht_ring.toml`) on a clean clone of commit e130f3f with an empty HOME, 2026-12-24, 8 cores
-(time and CPU in doc/cpu.md): hortherm SIGNOFF OPEN, ht_ring SIGNOFF PASS, every fault caught.
+`signoff/ht_ring.toml`) on a clean clone of commit 4e84d13 with an empty HOME, 2026-12-24, 8 cores
+(26.2 minutes, 167.6 CPU-minutes, doc/cpu.md): hortherm SIGNOFF OPEN, ht_ring SIGNOFF PASS, every fault caught.
 Source: **extracted** is ht_ring from its drawn layout (capacitance only) with the other blocks'
 schematics, **model** the real-number model against the extracted ring, **logic** Icarus on the RTL
 and the gate netlist, **flow** the kit's OpenROAD flow. Unmet rows stand in `signoff/pending` with
@@ -46,28 +46,31 @@ cap low. The datasheet is `doc/datasheet.md`.
 
 | row (specification) | limit | tt | ss | ff | worst (where) | source | met |
 |---|---|---|---|---|---|---|---|
-| (1) temperature error 0..100 C after trim | ±5 C | 0.54 | 3.70 | 3.33 | 3.70 (ss) | extracted | yes |
-| (1) the same, 10 mismatch samples at tt | ±5 C | 0.54..2.32 | | | 2.32 (tt sample 8) | extracted | yes |
-| (2) temperature error −40..125 C after trim | ±8 C | 0.61 | 11.57 | 10.45 | 11.57 (ss, −40 C) | extracted | no (ss, ff) |
-| (3) trim residual | 0.5 % | 0.145 | 0.135 | 0.165 | 0.165 (ff) | extracted | yes |
-| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.195 | ≤ 0.121 | ≤ 0.198 | 0.198 (ff sample 6) | extracted | yes |
-| (4) static supply 1.62..1.98 V | 3 C | 0.09 | 0.50 | 1.69 | 1.69 (ff) | extracted | yes |
-| (5) 100 mVpp 50 MHz ripple: the trimmed code and the codes either side of the corner's lock | 1 C | 0.39 (code 61, 5:1) | 0.38 (code 95, 6:1) | 0.61 (code 23, 4:1) | 0.61 (ff) | extracted | yes |
+| (1) temperature error 0..100 C after trim | ±5 C | 0.51 | 3.75 | 3.36 | 3.75 (ss) | extracted | yes |
+| (1) the same, 10 mismatch samples at tt | ±5 C | 0.67..2.99 | | | 2.99 (tt sample 10) | extracted | yes |
+| (2) temperature error −40..125 C after trim | ±8 C | 0.69 | 11.64 | 10.43 | 11.64 (ss, −40 C) | extracted | no (ss, ff) |
+| (3) trim residual | 0.5 % | 0.138 | 0.131 | 0.156 | 0.156 (ff) | extracted | yes |
+| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.147 | ≤ 0.176 | ≤ 0.235 | 0.235 (ff sample 9) | extracted | yes |
+| (4) static supply 1.62..1.98 V | 3 C | 0.14 | 0.43 | 1.74 | 1.74 (ff) | extracted | yes |
+| (5) 100 mVpp 50 MHz ripple: the trimmed code and the codes either side of the corner's lock | 1 C | 0.38 (code 61, 5:1) | 0.40 (code 95, 6:1) | 0.60 (code 23, 4:1) | 0.60 (ff) | extracted | yes |
 | clk_ring edges against ring cycles under ripple (second review, case 1) | 2 | 0 | 0 | 0 | 0 | extracted | yes |
-| (6) settling after a 1 us power-up ramp | 5 us | | 4.78 | | 4.78 (ss) | extracted | yes |
-| (7) active power over a k = 0 conversion, counter on transistors | 150 uW | 83.5 | | | 83.5 (tt) | extracted | yes |
-| (a) stretch: error 0..100 C | ±3 C | 0.54 | 3.70 | 3.33 | 3.70 (ss) | extracted | no |
-| (b) stretch: supply | 1 C | 0.09 | 0.50 | 1.69 | 1.69 (ff) | extracted | no |
-| model frequency against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor) | 1 % | 0.13 | 0.19 | 0.15 | 0.19 (ss) | model | yes |
-| whole circuit from power-up, counter co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (40) | 0 (30) | 0 (66) | 0 | extracted | yes |
+| (6) settling after a 1 us power-up ramp | 5 us | | 4.54 | | 4.54 (ss) | extracted | yes |
+| (7) active power over a k = 0 conversion, counter on transistors | 150 uW | 83.3 | | | 83.3 (tt) | extracted | yes |
+| (a) stretch: error 0..100 C | ±3 C | 0.51 | 3.75 | 3.36 | 3.75 (ss) | extracted | no |
+| (b) stretch: supply | 1 C | 0.14 | 0.43 | 1.74 | 1.74 (ff) | extracted | no |
+| model frequency against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor) | 1 % | 0.15 | 0.16 | 0.13 | 0.16 (ss) | model | yes |
+| whole circuit from power-up, counter co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (41) | 0 (31) | 0 (65) | 0 | extracted | yes |
 | replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 62.7 | 60.3 | 77.6 | 60.3 (ss) | extracted | yes |
 | reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | 0 | extracted | yes |
 | stopped ring: fault and done at the end (DR6), counter co-simulated | 1 | 1, 1 | | | 1 (tt) | extracted | yes |
 | counter bench: counts and sequences against the model | 0 | 0 | | | 0 | logic | yes |
 | reset test: unknown outputs after reset, RTL and gate netlist | 0 | 0 | | | 0 | logic | yes |
 | routed counter: violations | 0 | 0 | | | 0 | flow | yes |
-| routed counter: worst setup / hold slack, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | ≥ 0 ns | 0.719 / 0.151 | | | 0.151 (hold) | flow | yes |
+| routed counter: worst setup / hold slack, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | ≥ 0 ns | 0.703 / 0.155 | | | 0.155 (hold) | flow | yes |
 | ht_ring alone at its nominal bias, each corner's temperature (`signoff/ht_ring.toml`) | 8..12 MHz | 10.31 | 9.88 | 11.05 | 9.88 (ss) | extracted | yes |
+| analog core powered down (`auto_pd` high, idle), supply current | 50 nA at tt, 2 uA at ff | 1.27 nA | | 245 nA | 245 nA (ff, 125 C) | extracted | yes |
+| mean ring period in the window after a wake against the always-on window's, k = 4 | 0.078 % | 0.0025 | 0.0063 | 0.0010 | 0.0063 (ss, reference forced to VSS) | extracted, counter co-simulated | yes |
+| wake time (10 reference cycles) less the ring's settling after en rises | ≥ 0 us | 4.59 | 6.01 | 2.96 | 2.96 (ff) | extracted, counter co-simulated | yes |
 
 Each block's current at tt (power bench, the same run) against the specification's split of its
 41 uA budget; the excess is a pending row of the project's own:
@@ -76,8 +79,16 @@ Each block's current at tt (power bench, the same run) against the specification
 |---|---|---|---|
 | ht_iref and ht_tdac (reference, DAC, swing divider) | 13.51 uA | 8 uA | no |
 | ht_ring and ht_rbamp (the ring's tails, the replica and its amplifier) | 26.58 uA | 25 uA | no |
-| ht_d2s, loaded by the counter's clock pins | 4.54 uA | 5 uA | yes |
-| ht_counter's gate netlist over a k = 0 window | 1.74 uA | 3 uA | yes |
+| ht_d2s, loaded by the counter's clock pins | 4.53 uA | 5 uA | yes |
+| ht_counter's gate netlist over a k = 0 window | 1.64 uA | 3 uA | yes |
+
+With `auto_pd` high the analog core is on only from start to done. At one k = 7 conversion a
+millisecond at tt, 1.8 V, 27 C it is on for 143 us (a wake of 10 reference cycles, the clear, the
+window of 128 and four more to done), so the average power is
+83.3 uW · 0.143 + (1.27 nA + 356 nA) · 1.8 V · 0.857 = 11.91 + 0.55 = 12.5 uW. Here 83.3 uW is the
+power bench's active figure (the counter counting at the ring's rate), 1.27 nA the analog core's
+standby current and 356 nA the counter's own while it is idle with clk_ref running (standby bench),
+all from the same run. The datasheet's Power-down section gives the mode.
 
 Design figures that the DAC's span and the slope rest on (findings DR3, DR9, SR3, SR10, SR17), from
 the same run; the reach's arithmetic is in `doc/trim_reach.md`, the crossings (the MOS corners
@@ -85,16 +96,16 @@ against the passives' corners, sf and fs) in `doc/crossings.md` (`make crossings
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| untrimmed f at code 64, % of 10 MHz | 101.3 | 89.8 | 120.8 | trim |
+| untrimmed f at code 64, % of 10 MHz | 101.3 | 89.8 | 120.7 | trim |
 | DAC reach, f at codes 0..127, % of 10 MHz | 76.3..125.2 | 69.5..108.8 | 88.5..151.8 | trim |
-| untrimmed, 10 mismatch samples | 98.3..102.9 | 87.1..91.2 | 117.5..122.9 | trim |
+| untrimmed, 10 mismatch samples | 98.8..102.7 | 87.4..91.4 | 118.0..122.1 | trim |
 | trimmed code | 61 | 98 | 23 | trim |
-| slope d ln f/dT at 27 C, %/C | 0.326 | 0.297 | 0.349 | tempsweep |
-| slope, 10 mismatch samples at tt, %/C | 0.317..0.338 (σ 0.0063) | | | tempsweep |
+| slope d ln f/dT at 27 C, %/C | 0.325 | 0.298 | 0.349 | tempsweep |
+| slope, 10 mismatch samples at tt, %/C | 0.314..0.339 (σ 0.0065) | | | tempsweep |
 
 The nominal curve (`model/nominal_curve.csv`, `make curve`, the extracted ring at tt, code 61) rises
 0.326 %/C at 27 C. Over mismatch, `make mismatch` reads thirty parts of another draw
-(`doc/mismatch.md`, at e130f3f: worst 3.35 C over 0..100 C, mean ± 3σ within ±4.77 C, slope σ
+(`doc/mismatch.md`, at e130f3f, before the power-down devices re-drew the parts: worst 3.35 C over 0..100 C, mean ± 3σ within ±4.77 C, slope σ
 0.0067 %/C), and `make stages` splits the slope's spread stage by stage (`doc/stages.md`).
 
 The drawn ring (`layout/ht_ring.tcl`, `make layout`; picture `doc/ht_ring_layout.png`) measures

@@ -9,7 +9,7 @@ Every figure below names its source: **schematic** (the analog blocks' SPICE net
 (ht_ring from its drawn layout, capacitance only, the other blocks schematic), **model** (the
 real-number model) or **flow** (the counter through the kit's OpenROAD flow), and the run that made
 it. Unless a figure says otherwise, the run is `.ci/run` (`make test`) on a clean clone of commit
-e130f3f, 2026-12-24 (rows of `signoff/hortherm.toml` read the extracted ring); its per-run logs are
+4e84d13, 2026-12-24 (rows of `signoff/hortherm.toml` read the extracted ring); its per-run logs are
 under `build/signoff/hortherm/spec/`. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, resistors and
 capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met stands in
 `signoff/pending` and in the last section here.
@@ -23,7 +23,7 @@ capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met 
 | clk_ref | in | | 1 MHz reference clock |
 | rst_n | in | async | reset, active low; released synchronously in each clock domain |
 | start | in | clk_ref | one-cycle pulse that opens a conversion; ignored while busy |
-| auto_pd | in | clk_ref | high: the analog core is powered down while idle and woken by each start; low: always on. Change it only while busy is low, and after lowering it wait 8 us before a start |
+| auto_pd | in | clk_ref | high: the analog core is powered down while idle and woken by each start; low: always on. Change it only while busy is low, and after lowering it wait 10 us before a start |
 | k[3:0] | in | clk_ref | window of 2^k reference cycles, 0 to 15; held during a conversion |
 | trim[6:0] | in | static | trim code from the fuses (0 to 127) |
 | count[19:0] | out | clk_ref | ring cycles in the window; stable while done is high, and held while the core is powered down |
@@ -34,7 +34,7 @@ capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met 
 ## Use
 
 **Power-up.** Apply VDD with rst_n low and trim[6:0] driven. The reference, the replica loop and the
-ring settle within 4.78 us of a 1 us supply ramp at ss (row 6); release rst_n after that.
+ring settle within 4.54 us of a 1 us supply ramp at ss (row 6); release rst_n after that.
 
 **Conversion.** Pulse start for one clk_ref cycle. The counter clears for one reference cycle, opens
 the window at the next clk_ref edge for 2^k cycles, closes it, waits for the ring domain to answer and
@@ -43,13 +43,13 @@ falls at the same edge). Read count while done is high. A conversion takes 2^k +
 cycles: 134 us at k = 7.
 
 **Power-down.** With auto_pd high the analog core draws only leakage while the counter is idle.
-A start then powers it up, the counter waits WAKE = 8 reference cycles, and the conversion runs as
-above, so it takes 2^k + 13 reference cycles from the edge that takes start (141 us at k = 7). The core is powered down again
+A start then powers it up, the counter waits WAKE = 10 reference cycles, and the conversion runs as
+above, so it takes 2^k + 15 reference cycles from the edge that takes start (143 us at k = 7). The core is powered down again
 at the clk_ref edge that raises done. count, done and fault keep their values until the next start,
 and clk_ring is held low while the core is down. A start is taken whenever busy is low, including the
 cycle right after done, and the core is then down for at least one reference cycle. With auto_pd low
 the core stays on and back-to-back conversions take no wake. After you lower auto_pd, wait the wake
-time (8 us) before the next start. The Power-down section below gives the figures.
+time (10 us) before the next start. The Power-down section below gives the figures.
 
 **Reading.** f = count · f_ref / 2^k; the temperature is the nominal curve read backwards,
 T = N⁻¹(f), linear between its points (every 5 C, −55 to 140 C). At k = 7 one count is 0.078 % of
@@ -80,29 +80,29 @@ the code rises stops the search with a message naming that readout, and nothing 
 
 | parameter | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
-| temperature error 0..100 C after trim | 0.54 | 3.70 | 3.33 | ±5 C | extracted, CI |
-| the same, ten mismatch samples at tt | 0.54..2.32 C | | | ±5 C | extracted, CI |
-| the same, thirty parts of another draw at tt | worst 3.35 C; mean ± 3σ within ±4.77 C | | | ±5 C | extracted, `make mismatch` at e130f3f |
-| temperature error −40..125 C after trim | 0.61 | 11.57 | 10.45 | ±8 C | extracted, CI (not met at ss, ff) |
-| trim residual at 27 C | 0.145 | 0.135 | 0.165 | 0.5 % | extracted, CI |
-| the same, ten mismatch samples a corner | ≤ 0.195 | ≤ 0.121 | ≤ 0.198 | 0.5 % | extracted, CI |
+| temperature error 0..100 C after trim | 0.51 | 3.75 | 3.36 | ±5 C | extracted, CI |
+| the same, ten mismatch samples at tt | 0.67..2.99 C | | | ±5 C | extracted, CI |
+| the same, thirty parts of another draw at tt | worst 3.35 C; mean ± 3σ within ±4.77 C | | | ±5 C | extracted, `make mismatch` at e130f3f (before the power-down devices) |
+| temperature error −40..125 C after trim | 0.69 | 11.64 | 10.43 | ±8 C | extracted, CI (not met at ss, ff) |
+| trim residual at 27 C | 0.138 | 0.131 | 0.156 | 0.5 % | extracted, CI |
+| the same, ten mismatch samples a corner | ≤ 0.147 | ≤ 0.176 | ≤ 0.235 | 0.5 % | extracted, CI |
 | trimmed code | 61 | 98 | 23 | | extracted, CI |
-| untrimmed f at code 64, % of 10 MHz | 101.3 | 89.8 | 120.8 | | extracted, CI |
+| untrimmed f at code 64, % of 10 MHz | 101.3 | 89.8 | 120.7 | | extracted, CI |
 | DAC reach, f at codes 0 and 127, % of 10 MHz | 76.3, 125.2 | 69.5, 108.8 | 88.5, 151.8 | | extracted, CI (doc/trim_reach.md) |
-| slope d ln f/dT at 27 C | 0.326 | 0.297 | 0.349 | %/C | extracted, CI |
-| static supply 1.62..1.98 V, trimmed | 0.09 | 0.50 | 1.69 | 3 C | extracted, CI |
-| 100 mVpp 50 MHz ripple, worst code near the lock | 0.39 | 0.38 | 0.61 | 1 C | extracted, CI |
-| settling after a 1 us ramp | | 4.78 | | 5 us | extracted, CI |
-| active power, k = 0 conversion, counter on transistors | 83.5 | | | 150 uW | extracted, CI |
-| supply current by block: ht_iref and ht_tdac; ht_ring and ht_rbamp; ht_d2s; counter | 13.51; 26.58; 4.54; 1.74 uA | | | 8; 25; 5; 3 uA | extracted, CI (the first two not met) |
+| slope d ln f/dT at 27 C | 0.325 | 0.298 | 0.349 | %/C | extracted, CI |
+| static supply 1.62..1.98 V, trimmed | 0.14 | 0.43 | 1.74 | 3 C | extracted, CI |
+| 100 mVpp 50 MHz ripple, worst code near the lock | 0.38 | 0.40 | 0.60 | 1 C | extracted, CI |
+| settling after a 1 us ramp | | 4.54 | | 5 us | extracted, CI |
+| active power, k = 0 conversion, counter on transistors | 83.3 | | | 150 uW | extracted, CI |
+| supply current by block: ht_iref and ht_tdac; ht_ring and ht_rbamp; ht_d2s; counter | 13.51; 26.58; 4.53; 1.64 uA | | | 8; 25; 5; 3 uA | extracted, CI (the first two not met) |
 | replica loop phase margin, worst of codes 0, 64, 127 | 62.7 | 60.3 | 77.6 | ≥ 45 deg | extracted, CI |
 | whole circuit, count against clk_ring's edges (k = 2) | 0 | 0 | 0 | 1 count | extracted, counter co-simulated, CI |
-| model against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor) | 0.13 | 0.19 | 0.15 | 1 % | model, CI |
+| model against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor) | 0.15 | 0.16 | 0.13 | 1 % | model, CI |
 | model over the trim code, step per code at 27 C (straight in code by its equation; `make model-linearity`, doc/model_linearity.md) | 0.416 % | 0.388 % | 0.441 % | | model, 74ca19e (before the ring was mended) |
 | model parameters: I's and Vsw's coefficients at 27 C | 0.325, −0.021 | 0.308, −0.036 | 0.349, +0.004 | %/C | model bench, CI |
 | ht_ring alone at 4 uA a stage, 0.40 V swing, at the corner's temperature | 10.31 | 9.88 | 11.05 | 8..12 MHz | extracted, CI (`signoff/ht_ring.toml`) |
 | ht_ring area | 138.7 × 45.3 = 6281 um² | | | | layout, `make layout` |
-| counter, routed: violations; worst setup and hold slack (ss_100C_1v60, ff_n40C_1v95, 5 % derate) | 0; 0.719 ns, 0.151 ns | | | 0; ≥ 0 | flow, CI |
+| counter, routed: violations; worst setup and hold slack (ss_100C_1v60, ff_n40C_1v95, 5 % derate) | 0; 0.703 ns, 0.155 ns | | | 0; ≥ 0 | flow, CI |
 | counter, routed: die area | 6338 um² (292 cells) | | | | flow, `make flow` |
 | counter bench (k = 0..15, −40/27/125 C, codes 0/64/127, 1.62/1.98 V, sequences, stopped and crawling rings) | 0 failures | | | 0 | logic, CI |
 | reset test, RTL and gate netlist | 0 unknown outputs | | | 0 | logic, CI |
@@ -110,10 +110,41 @@ the code rises stops the search with a message naming that readout, and nothing 
 The ripple shift does not depend on the detuning from the nearest lock (next figure): at every ratio
 the shift stays within a few hundredths of a percent as the ring is tuned through n · f_ring = 50 MHz.
 
+## Power-down
+
+With auto_pd high the counter drives the analog core's enable, en, high from the clk_ref edge that
+takes start to the edge that raises done. While en is low, ht_iref holds its mirror gates at VDD and
+its NMOS gates at VSS and cuts its start-up pull-up, ht_tdac holds vpb at VDD and vbn at VSS,
+ht_rbamp holds vbp at VDD, and ht_d2s holds clk_ring low with its lvt devices on a switched supply.
+ht_ring carries no switch of its own, because its loads and tails are cut at their gates. When en
+rises, the start-up branch starts the reference from whatever state the power-down left, and the
+DAC's slew helper pulls vpb down as it does after a supply ramp.
+
+The wake time is WAKE = 10 reference cycles, a parameter of `rtl/ht_counter.sv`. The wake bench
+reads the ring's period in blocks of sixteen periods after en rises, and the latest block outside
+0.078 % of the settled period ends 7.04 us after en at ff (5.41 us at tt, 3.99 us at ss). The window
+opens 11 us after en, so at least 2.96 us of margin is left.
+
+| parameter | tt | ss | ff | limit | source, run |
+|---|---|---|---|---|---|
+| analog core supply current, powered down | 1.27 nA | | 245 nA | 50 nA at tt, 2 uA at ff | extracted, CI (standby bench) |
+| the same by block: ht_iref, ht_tdac, ht_rbamp, ht_ring, ht_d2s | 0.03, 0.86, 0.01, 0.04, 0.34 nA | | 7.5, 26.1, 0.17, 5.3, 206 nA | | extracted, CI |
+| counter idle with auto_pd high, clk_ref running | 356 nA | | 1120 nA | | counter on transistors, CI |
+| mean ring period after a wake against the always-on window (k = 4) | 0.0025 % | 0.0063 % | 0.0010 % | 0.078 % | extracted, counter co-simulated, CI |
+| the same at ss from the reference's nodes forced to VSS and to VDD | | 0.0063 %, 0.0046 % | | 0.078 % | extracted, counter co-simulated, CI |
+| ring settled within 0.078 % after en rises | 5.41 us | 3.99 us | 7.04 us | window at 11 us | extracted, counter co-simulated, CI |
+| average power, one k = 7 conversion a millisecond | 12.5 uW | | | | from the figures above |
+
+The average power is the active power over the 143 us that en is high, plus the standby current
+over the rest of the millisecond: 83.3 uW · 0.143 + (1.27 nA + 356 nA) · 1.8 V · 0.857 = 12.5 uW.
+The counter's idle current is the reference domain's flip-flops clocked at 1 MHz. The planted fault
+`tests/faults/standby_startup_switch.patch` leaves out ht_iref's start-up switch, and the standby
+row catches it (the core then draws 1.13 uA at tt in the CI run's faulted copy).
+
 ## Curves
 
 Frequency and error against temperature, each corner trimmed at 27 C (tempsweep bench, extracted
-ring, the CI run of e130f3f):
+ring, the CI run of 4e84d13):
 
 ![frequency against temperature](freq_temp.png)
 
