@@ -122,14 +122,14 @@ and LVS matches.
 Set up and run the main job: the trim search at 27 C, then the whole circuit at the typical corner for
 one k = 7 conversion at the trimmed code (ht_core on transistors, ht_counter's gate netlist
 co-simulated in Icarus through ngspice's d_cosim); it prints the trimmed code, the count and the
-temperature the count reads through the nominal curve (about 17 minutes on one core; the log shows
+temperature the count reads through the nominal curve (about 15 minutes on one core; the log shows
 each trim read and the conversion's start and end as they come):
 
     make main
 
-Its run on a fresh clone of commit 1faf77c with an empty HOME (2026-12-24, `git clone`, then `make
-main`, extracted ring, other blocks schematics): code 61, count 1283 (10.023 MHz), reading 27.72 C at
-27 C, in 17 minutes 38 seconds of wall time (16.3 CPU-minutes, beside a CI run on the same 8 cores).
+Its run on a fresh clone of commit 4e84d13 with an empty HOME (2026-12-24, `git clone`, then `make
+main`, extracted ring, other blocks schematics, auto_pd low): code 61, count 1282 (10.016 MHz),
+reading 27.48 C at 27 C, in 14 minutes 13 seconds of wall time (14.2 CPU-minutes).
 At k = 7 one count is 0.078 % of the frequency, about 0.24 C at the curve's 0.326 %/C.
 
 Run the tests (builds the counter from source and draws ht_ring's layout, runs the trim procedure's
