@@ -22,7 +22,7 @@ XM2 b inn tail VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.5
 XM5a tail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5b tail nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lvt diodes: Vsg ~ 0.6 V at 2 uA keeps a and b above the pair's gate - Vt,n (inputs sit ~0.2 V below
-* VDD: Vsg must stay below 0.2 V + Vt,n, finding DR2); short L for speed
+* VDD: Vsg must stay below 0.2 V + Vt,n); short L for speed
 XM3 a a vd VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 b b vd VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * b side mirrored to the output (pull-up); a side mirrored through c to the output (pull-down)

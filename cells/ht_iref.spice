@@ -88,8 +88,8 @@ XMSd  s ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 
 XMSi  pg s VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; injector, past the ng diode's slow start near Vt
 
 * power-down
-* With en low the mirror gates go to VDD and the NMOS gates to VSS; s is held low, so the start-up
-* branch starts the core again when en rises, whatever state the power-down left.
+* With en low the mirror gates go to VDD and the NMOS gates to VSS, and s is held low. The start-up
+* branch then starts the core again when en rises, whatever state the power-down left.
 XEp enb en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEn enb en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XOp pg en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; L=0.5 for low leakage into pg when on

@@ -86,8 +86,8 @@ XKIN kn ks VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps
 XKD vpb kn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down
-* With en low vpb goes to VDD and vbn to VSS, so every unit and the ring's tails carry nothing; ks is
-* held high so that the slew helper stays off, and on power-up it pulls vpb down as from a supply ramp.
+* With en low vpb goes to VDD and vbn to VSS, so every unit and the ring's tails carry nothing. ks is
+* held high to keep the slew helper off, and on power-up the helper pulls vpb down as after a supply ramp.
 XEp enb en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XEn enb en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XOp vpb en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

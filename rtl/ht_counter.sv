@@ -6,8 +6,8 @@ module ht_counter #(
     // the nominal curve, about 7.3 MHz untrimmed at ss, -40 C), so it needs only the count's top bits.
     parameter int FLOOR_Q2 = 26,  // 6.5 MHz
     // Reference cycles of wake when a start finds the analog core down (auto_pd high), 0 to 65535.
-    // In the wake bench the ring's period settles within 0.078 % at most 7.1 us after en rises (ff;
-    // ss 5.3 us from forced reference states), and the window opens WAKE + 1 us after it. WAKE also
+    // In the wake bench the ring's period settles within 0.078 % at most 7.1 us after en rises (ff,
+    // 125 C), and the window opens WAKE + 1 us after it. WAKE also
     // covers the two clk_ring edges that release the ring domain's reset after rst_n, because the
     // ring is still until the first conversion.
     parameter int WAKE = 10
@@ -157,8 +157,7 @@ module ht_counter #(
   ht_clkgate u_gate (.clk(clk_ring), .en(ring_win & ~shut_ref), .gclk(gclk));
 
   // Ripple counter: bit 0 toggles on the gated clock, bit i on the fall of bit i-1. A synchronous
-  // counter at 10 MHz would draw about twice the counter's 3 uA share (the design review, finding
-  // DR7). Cleared asynchronously by the ring domain's reset or by clr_ref (a register output, held
+  // counter at 10 MHz would draw about twice the counter's 3 uA share. Cleared asynchronously by the ring domain's reset or by clr_ref (a register output, held
   // from the start through the wake and the clear cycle while the gate is closed). The ring
   // domain's reset holds the count at zero until clk_ring has run two edges, by when the gate's
   // latch (which has no reset) has passed a closed enable.
