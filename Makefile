@@ -10,7 +10,7 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter cosim layout layout-png plots check-env main test trimtests curve oppoint crossings lockrange flow model-linearity counterbench resettest clean stages mismatch
+.PHONY: all counter cosim layout layout-png plots check-env main test trimtests looptests curve oppoint crossings lockrange flow model-linearity counterbench resettest clean stages mismatch
 
 all: counter cosim layout
 
@@ -127,11 +127,17 @@ clean:
 trimtests:
 	tclsh tests/trim/trim.test
 
-# the README's test command: the trim tests, every configuration in signoff/, whole, then the
+# the loop margin's tests: loops whose return ratio is known in closed form, through the loop
+# bench's own double injection
+looptests:
+	tclsh tests/loop/margin.test
+
+# the README's test command: the trim and loop tests, every configuration in signoff/, whole, then the
 # pending list
 test: counter cosim layout
 	rc=0
 	tclsh tests/trim/trim.test || rc=1
+	tclsh tests/loop/margin.test || rc=1
 	for c in signoff/*.toml; do
 	  case "$$c" in *.limits.toml) continue ;; esac
 	  signoff run "$$c" || rc=1

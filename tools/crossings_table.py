@@ -15,7 +15,8 @@ FIGURES = {
     "trim": ["untrimmed_pct", "reach_lo_pct", "reach_hi_pct", "code", "residual_pct"],
     "tempsweep": ["slope_27_pct", "code", "err_0_100_c", "err_m40_125_c"],
     "supply": ["shift_c", "spread_pct", "slope_pct"],
-    "loop": ["phase_margin_deg", "lf_gain_code0", "lf_gain_code127"],
+    "loop": ["phase_margin_deg", "pm_code0", "pm_code64", "pm_code127", "code_trimmed", "pm_trimmed",
+             "vm_code0", "vm_code64", "vm_code127", "vm_trimmed"],
 }
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -39,7 +40,8 @@ def main(root):
           f"{datetime.date.today().isoformat()}, the extracted ring with the other blocks' schematics): the benches of "
           "`benches/crossings/crossings.toml` at the MOS corners against the resistor and capacitor "
           "corners (`_rchi` both high, `_rclo` both low), the skewed corners sf and fs at nominal "
-          "passives, and ff at 1.62 V, 125 C. Nothing here is judged by the sign-off; the rows that "
+          "passives, slow transistors with low passives at 1.98 V, −40 C (`ss_rclo_1v98`), fast transistors "
+          "with high passives at 1.98 V, −40 C (`ff_rchi_cold`), and ff at 1.62 V, 125 C. Nothing here is judged by the sign-off; the rows that "
           "fail a limit of the specification are carried in `signoff/pending`.\n")
     for bench, names in FIGURES.items():
         folder = os.path.join(spec, bench)

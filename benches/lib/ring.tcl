@@ -409,8 +409,8 @@ proc ring::cosim_includes {} {
     return ".include $copy"
 }
 
-# Split ht_core's supply: each block's VDD pin on a port of its own
-proc ring::split_core {} {
+# ht_core's ports and the lines of its body, from cells/hortherm.spice
+proc ring::core_parts {} {
     variable root
     set fh [open [file join $root cells hortherm.spice]]
     set text [read $fh]
@@ -420,9 +420,15 @@ proc ring::split_core {} {
     }
     set ports [regsub -all {\s+} [string trim $ports] " "]
     if {[lindex $ports 0] ne "VDD"} { error "bench: ht_core's first port is not VDD" }
+    return [list $ports [split $body \n]]
+}
+
+# Split ht_core's supply: each block's VDD pin on a port of its own
+proc ring::split_core {} {
+    lassign [core_parts] ports body
     set blocks {}
     set lines {}
-    foreach line [split $body \n] {
+    foreach line $body {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] > 2 && [string match -nocase x* [lindex $words 0]] && [lindex $words 1] eq "VDD"} {
             set name [string tolower [lindex $words 0]]
@@ -434,6 +440,27 @@ proc ring::split_core {} {
     set supplies {}
     foreach b $blocks { lappend supplies "VDD_$b" }
     return [list $blocks ".subckt ht_core_split $supplies [lrange $ports 1 end]\n[join $lines \n]\n.ends ht_core_split"]
+}
+
+# ht_core cut at one net: the driving block's pin moves to NET_drive, every other pin stays on NET,
+# and both come out as the last two ports of ht_core_cut (NET_drive NET), so that a bench can put a
+# source in series there with each side keeping its own load
+proc ring::cut_core {block net} {
+    lassign [core_parts] ports body
+    set lines {}
+    set found 0
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] $block]} {
+            set pins [lsearch -all -exact $words $net]
+            if {[llength $pins] != 1} { error "bench: $block has [llength $pins] pins on $net" }
+            set line [join [lreplace $words $pins $pins "${net}_drive"]]
+            incr found
+        }
+        lappend lines $line
+    }
+    if {$found != 1} { error "bench: no instance $block in ht_core" }
+    return ".subckt ht_core_cut $ports ${net}_drive $net\n[join $lines \n]\n.ends ht_core_cut"
 }
 
 # Print a figure for the sign-off command.
