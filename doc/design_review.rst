@@ -229,3 +229,9 @@ Per-run figures of the CI run are in build/signoff/hortherm/spec/<bench>/<corner
      - Comment corrected; the reviewer's transient at ss, −40 C, 1.62 V showed the pair's margin 237 mV (248 without the header) and the duty cycle unchanged (51.37 % against 51.38 %).
      - the reviewer's decks (block runs outside the repository); every row of the CI run
      - CI: every row met before is met, row 6 at 4.54 us (ss); rows 2 and the currents stay pending as before. Met
+   * - Doc 1
+     - A start over the first two clk_ref edges after rst_n is ignored; reads at the benches' 5 ns step run 0.39 % slow.
+     - low
+     - Pins and Use name the third edge; the sources name the step.
+     - datasheet, README
+     - Stated

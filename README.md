@@ -44,6 +44,14 @@ and the gate netlist, **flow** the kit's OpenROAD flow. Unmet rows stand in `sig
 their reasons. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, res and cap high; ff 1.98 V 125 C, res and
 cap low. The datasheet is `doc/datasheet.md`.
 
+The trim, tempsweep, curve and model benches read the ring's frequency with ngspice's time step held
+at 5 ns, twenty points a cycle. At that step the ring reads slow: 10.0142 MHz against 10.0534 MHz at a
+0.5 ns step (0.39 %), and 10.0546 MHz at 0.25 ns (the trim search's read at tt, 27 C, code 61,
+extracted ring, cells of fe23831, run again with only the step changed), and the error
+varies with temperature. The nominal curve and the model's parameters are made from reads at the same
+step, so the model's agreement with the ring and the typical corner's temperature errors compare
+reads at that step with each other and leave out the step's own bend of the curve.
+
 | row (specification) | limit | tt | ss | ff | worst (where) | source | met |
 |---|---|---|---|---|---|---|---|
 | (1) temperature error 0..100 C after trim | ±5 C | 0.51 | 3.75 | 3.36 | 3.75 (ss) | extracted | yes |
@@ -58,7 +66,7 @@ cap low. The datasheet is `doc/datasheet.md`.
 | (7) active power over a k = 0 conversion, counter on transistors | 150 uW | 83.3 | | | 83.3 (tt) | extracted | yes |
 | (a) stretch: error 0..100 C | ±3 C | 0.51 | 3.75 | 3.36 | 3.75 (ss) | extracted | no |
 | (b) stretch: supply | 1 C | 0.14 | 0.43 | 1.74 | 1.74 (ff) | extracted | no |
-| model frequency against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor) | 1 % | 0.15 | 0.16 | 0.13 | 0.16 (ss) | model | yes |
+| model frequency against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor), against ring reads at the benches' 5 ns step | 1 % | 0.15 | 0.16 | 0.13 | 0.16 (ss) | model | yes |
 | whole circuit from power-up, counter co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (41) | 0 (31) | 0 (65) | 0 | extracted | yes |
 | replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 62.7 | 60.3 | 77.6 | 60.3 (ss) | extracted | yes |
 | reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | 0 | extracted | yes |

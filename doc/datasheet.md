@@ -14,6 +14,14 @@ under `build/signoff/hortherm/spec/`. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C,
 capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met stands in
 `signoff/pending` and in the last section here.
 
+The trim, tempsweep, curve and model benches read the ring's frequency with ngspice's time step held
+at 5 ns, twenty points a cycle. At that step the ring reads slow: 10.0142 MHz against 10.0534 MHz at a
+0.5 ns step (0.39 %), and 10.0546 MHz at 0.25 ns (the trim search's read at tt, 27 C, code 61,
+extracted ring, cells of fe23831, run again with only the step changed), and the error
+varies with temperature. The nominal curve and the model's parameters are made from reads at the same
+step, so the model's agreement with the ring and the typical corner's temperature errors compare
+reads at that step with each other and leave out the step's own bend of the curve.
+
 ## Pins
 
 | pin | dir | domain | function |
@@ -22,7 +30,7 @@ capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met 
 | VSS | ground | | |
 | clk_ref | in | | 1 MHz reference clock |
 | rst_n | in | async | reset, active low; released synchronously in each clock domain |
-| start | in | clk_ref | one-cycle pulse that opens a conversion; ignored while busy |
+| start | in | clk_ref | one-cycle pulse that opens a conversion; ignored while busy. It is taken from the third rising clk_ref edge after rst_n rises; an earlier pulse is ignored |
 | auto_pd | in | clk_ref | high: the analog core is powered down while idle and woken by each start; low: always on. Change it only while busy is low, and after lowering it wait 10 us before a start |
 | k[3:0] | in | clk_ref | window of 2^k reference cycles, 0 to 15; held during a conversion |
 | trim[6:0] | in | static | trim code from the fuses (0 to 127) |
@@ -35,6 +43,9 @@ capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met 
 
 **Power-up.** Apply VDD with rst_n low and trim[6:0] driven. The reference, the replica loop and the
 ring settle within 4.54 us of a 1 us supply ramp at ss (row 6); release rst_n after that.
+The reference domain leaves reset through two flip-flops, so the first start is taken at the third
+rising clk_ref edge after rst_n rises: hold start over that edge or a later one. A pulse over the
+first or the second edge is ignored, and busy and done then never rise.
 
 **Conversion.** Pulse start for one clk_ref cycle. The counter clears for one reference cycle, opens
 the window at the next clk_ref edge for 2^k cycles, closes it, waits for the ring domain to answer and
@@ -97,7 +108,7 @@ the code rises stops the search with a message naming that readout, and nothing 
 | supply current by block: ht_iref and ht_tdac; ht_ring and ht_rbamp; ht_d2s; counter | 13.51; 26.58; 4.53; 1.64 uA | | | 8; 25; 5; 3 uA | extracted, CI (the first two not met) |
 | replica loop phase margin, worst of codes 0, 64, 127 | 62.7 | 60.3 | 77.6 | ≥ 45 deg | extracted, CI |
 | whole circuit, count against clk_ring's edges (k = 2) | 0 | 0 | 0 | 1 count | extracted, counter co-simulated, CI |
-| model against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor) | 0.15 | 0.16 | 0.13 | 1 % | model, CI |
+| model against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor), against ring reads at the benches' 5 ns step | 0.15 | 0.16 | 0.13 | 1 % | model, CI |
 | model over the trim code, step per code at 27 C (straight in code by its equation; `make model-linearity`, doc/model_linearity.md) | 0.416 % | 0.388 % | 0.441 % | | model, 74ca19e (before the ring was mended) |
 | model parameters: I's and Vsw's coefficients at 27 C | 0.325, −0.021 | 0.308, −0.036 | 0.349, +0.004 | %/C | model bench, CI |
 | ht_ring alone at 4 uA a stage, 0.40 V swing, at the corner's temperature | 10.31 | 9.88 | 11.05 | 8..12 MHz | extracted, CI (`signoff/ht_ring.toml`) |
