@@ -10,7 +10,7 @@ HD_SPICE  = $(HD_DIR)/spice/sky130_fd_sc_hd.spice
 CONFIG    = signoff/hortherm.toml
 export HD_LIB
 
-.PHONY: all counter cosim layout layout-png plots check-env main test trimtests looptests curve oppoint crossings lockrange flow model-linearity counterbench resettest clean stages mismatch
+.PHONY: all counter cosim layout layout-png plots check-env main test trimtests looptests holdtests curve oppoint crossings lockrange flow model-linearity counterbench resettest clean stages mismatch
 
 all: counter cosim layout
 
@@ -68,12 +68,16 @@ curve: counter
 
 # crossings (outside CI): the MOS corners against the passives, and ff at 1.62 V, for doc/crossings.md
 CROSSINGS = tt_rchi tt_rclo ss_rchi ss_rclo ff_rchi ff_rclo sf_rchi sf_rclo fs_rchi fs_rclo sf fs ff_1v62
+# the cold crossings of the passives against the transistors, for the loop and the core's hold
+CROSSINGS_COLD = ss_rclo_1v98 ff_rchi_cold
 # the table is written even when runs fail (it lists them), and the target then fails with them
 crossings: counter layout
 	rc=0
 	signoff sim benches/crossings/crossings.toml trim tempsweep supply loop --corner $$(echo $(CROSSINGS) | tr ' ' ,) \
 	  --samples 0 -j $$(nproc) --out build/crossings || rc=$$?
-	python3 tools/crossings_table.py build/crossings > doc/crossings.md
+	signoff sim benches/crossings/crossings.toml loop corehold --corner $$(echo $(CROSSINGS_COLD) | tr ' ' ,) \
+	  --samples 0 -j $$(nproc) --out build/crossings_cold || rc=$$?
+	python3 tools/crossings_table.py build/crossings build/crossings_cold > doc/crossings.md
 	exit $$rc
 
 # thirty mismatch parts of another draw than CI's (outside CI), read over 0..100 C, into doc/mismatch.md;
@@ -132,12 +136,17 @@ trimtests:
 looptests:
 	tclsh tests/loop/margin.test
 
-# the README's test command: the trim and loop tests, every configuration in signoff/, whole, then the
+# the frequency slices' tests: clocks of known frequency through the core hold bench's own reading
+holdtests:
+	tclsh tests/hold/slices.test
+
+# the README's test command: the trim, loop and slice tests, every configuration in signoff/, whole, then the
 # pending list
 test: counter cosim layout
 	rc=0
 	tclsh tests/trim/trim.test || rc=1
 	tclsh tests/loop/margin.test || rc=1
+	tclsh tests/hold/slices.test || rc=1
 	for c in signoff/*.toml; do
 	  case "$$c" in *.limits.toml) continue ;; esac
 	  signoff run "$$c" || rc=1

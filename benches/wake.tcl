@@ -76,23 +76,6 @@ proc wake_rows {dat} {
     return $rows
 }
 
-# List the rising crossings of column col through vdd/2, interpolated
-proc rising {rows col vdd} {
-    set th [expr {$vdd / 2.0}]
-    set out {}
-    set prev [lindex $rows 0]
-    foreach row [lrange $rows 1 end] {
-        set a [lindex $prev $col]
-        set b [lindex $row $col]
-        if {$a < $th && $b >= $th} {
-            set t0 [lindex $prev 0]
-            lappend out [expr {$t0 + ([lindex $row 0] - $t0) * ($th - $a) / ($b - $a)}]
-        }
-        set prev $row
-    }
-    return $out
-}
-
 proc value_at {rows col t} {
     foreach row $rows {
         if {[lindex $row 0] >= $t} { return [lindex $row $col] }
@@ -127,7 +110,7 @@ proc check_en {rows ref from vdd name} {
     foreach t $ref {
         if {$t >= $from && [value_at $rows 3 $t] > $vdd / 2} { set taken $t; break }
     }
-    set rise [lmap t [rising $rows 4 $vdd] {expr {$t >= $from ? $t : [continue]}}]
+    set rise [lmap t [ring::rising $rows 4 $vdd] {expr {$t >= $from ? $t : [continue]}}]
     if {$taken eq "" || ![llength $rise] || abs([lindex $rise 0] - $taken) > 50e-9} {
         error "wake: en did not rise at the clk_ref edge that took start ($name)"
     }
@@ -144,7 +127,7 @@ proc check_count {rows t_read edges name} {
 
 # Time from en's rise until blocks of sixteen ring periods stay within the band of the period
 proc settle_time {rows edges period band_pct t_stop vdd} {
-    set t_en [lindex [rising $rows 4 $vdd] end]
+    set t_en [lindex [ring::rising $rows 4 $vdd] end]
     set after [lmap t $edges {expr {$t > $t_en && $t < $t_stop ? $t : [continue]}}]
     set settled $t_en
     for {set i 0} {$i + 16 < [llength $after]} {incr i 16} {
@@ -164,8 +147,8 @@ set body [wake_body $vdd $temp $k $code 4 [list 6.5 $t2] 24.2 $t_end "" $dat]
 set log [lindex [ring::run_decks [list [ring::deck wake $body]]] 0]
 ring::parse $log {}
 set rows [wake_rows $dat]
-set ref [rising $rows 2 $vdd]
-set ring_edges [rising $rows 1 $vdd]
+set ref [ring::rising $rows 2 $vdd]
+set ring_edges [ring::rising $rows 1 $vdd]
 lassign [window $rows $ref 5e-6 1 $k $vdd] a0 a1
 lassign [window $rows $ref [expr {($t2 - 0.5) * 1e-6}] [expr {$wake + 1}] $k $vdd] w0 w1
 lassign [mean_period $ring_edges $a0 $a1] p_on n_on
@@ -199,8 +182,8 @@ if {$corner eq "ss"} {
     foreach log [ring::run_decks $decks 2] dat $dats level [list vss vdd] {
         ring::parse $log {}
         set rows [wake_rows $dat]
-        set ref [rising $rows 2 $vdd]
-        set ring_edges [rising $rows 1 $vdd]
+        set ref [ring::rising $rows 2 $vdd]
+        set ring_edges [ring::rising $rows 1 $vdd]
         lassign [window $rows $ref 2e-6 [expr {$wake + 1}] $k $vdd] w0 w1
         lassign [mean_period $ring_edges $w0 $w1] p_forced n_forced
         check_en $rows $ref 2e-6 $vdd "forced to $level"

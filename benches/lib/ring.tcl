@@ -463,6 +463,45 @@ proc ring::cut_core {block net} {
     return ".subckt ht_core_cut $ports ${net}_drive $net\n[join $lines \n]\n.ends ht_core_cut"
 }
 
+# List the rising crossings of column col through vdd/2, interpolated
+proc ring::rising {rows col vdd} {
+    set th [expr {$vdd / 2.0}]
+    set out {}
+    set prev [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        set a [lindex $prev $col]
+        set b [lindex $row $col]
+        if {$a < $th && $b >= $th} {
+            set t0 [lindex $prev 0]
+            lappend out [expr {$t0 + ([lindex $row 0] - $t0) * ($th - $a) / ($b - $a)}]
+        }
+        set prev $row
+    }
+    return $out
+}
+
+# The ring's frequency in n slices of `width` seconds from `first`, from its rising edges: in each
+# slice, the edges' count less one over the time from the first to the last. A slice with fewer than
+# three edges fails.
+proc ring::slices {edges first width n} {
+    set fs {}
+    for {set i 0} {$i < $n} {incr i} {
+        set t0 [expr {$first + $i * $width}]
+        set t1 [expr {$t0 + $width}]
+        set in [lmap t $edges {expr {$t >= $t0 && $t < $t1 ? $t : [continue]}}]
+        if {[llength $in] < 3} { error "bench: [llength $in] ring edges in the slice from [expr {$t0 * 1e6}] us" }
+        lappend fs [expr {([llength $in] - 1) / ([lindex $in end] - [lindex $in 0])}]
+    }
+    return $fs
+}
+
+# Spread of several frequencies: max - min against their mean, %
+proc ring::spread_pct {fs} {
+    if {[llength $fs] < 2} { error "bench: a spread needs two frequencies or more" }
+    set mean [expr {[tcl::mathop::+ {*}$fs] / [llength $fs]}]
+    return [expr {100.0 * ([tcl::mathfunc::max {*}$fs] - [tcl::mathfunc::min {*}$fs]) / $mean}]
+}
+
 # Print a figure for the sign-off command.
 proc ring::figure {name value} {
     puts [format "%s = %.6g" $name $value]
