@@ -84,7 +84,7 @@ XMs2 vg ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 
 * start-up: s is high only while ng is low; XMSi then pulls the mirror gates to VSS
 XMSp  s ng se VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42    ; weak pull-up, lvt so that it still lifts s at ss -40 C low VDD
 XMSe  se enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42      ; cuts the pull-up while powered down, when ng is held low
-XMSd  s ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; copy of XM1, holds s at ~0 V once the core runs
+XMSd  s ng VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=3 ad=0.145 as=0.145 pd=1.58 ps=1.58        ; four of XM1's units in current on a quarter of one unit's gate, so it outdraws XMSp at ff, high sheet, 1.98 V, cold
 XMSi  pg s VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; injector, past the ng diode's slow start near Vt
 
 * power-down
