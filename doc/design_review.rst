@@ -235,3 +235,9 @@ Per-run figures of the CI run are in build/signoff/hortherm/spec/<bench>/<corner
      - Pins and Use name the third edge; the sources name the step.
      - datasheet, README
      - Stated
+   * - Start-up hold
+     - ff, high passives, 1.98 V, −40 C: s stayed high and the reference cycled at 1.45 MHz; a trimmed part read 79 C off.
+     - high
+     - XMSd at four units' current (W 0.5, L 3).
+     - signoff/bias_crossings.toml (54 points); core_hold in ``make crossings``
+     - s ≤ 0.044 V, nbias flat. Met

@@ -513,3 +513,31 @@ tt curve's slope, so that the terms add up to the reading error.
   instead of the count at done), and the model bench takes its reads at codes 0 and 127, at the
   trimmed code at 27 C and at −40, 0 and 125 C exactly as the trim and tempsweep benches make them,
   so that the run's read cache serves them.
+
+## ht_iref's start-up branch held on at fast transistors with high passives
+
+- **Seen**: ht_iref alone at ff, resistors and capacitors high, 1.98 V, −40 C, disturbed by a 200 nA,
+  100 ns pulse into ng, grew into a limit cycle at 1.45 MHz (nbias 0.63 to 1.14 V about 0.667 V, s 0
+  to 1.62 V); at 27 C, 1.98 V a smaller cycle remained (nbias ±6 mV). ht_core there, trimmed, ran at
+  27.6 MHz with its frequency spreading 10.3 % over 1 us slices. At ff with typical passives, −40 C,
+  and at ff with high passives, 125 C (both 1.98 V) s sat at 0.45 and 0.26 V without a cycle. No
+  bench ran the reference at these crossings, and the frequency benches read sixteen cycles from
+  0.5 us, before a cycle grows.
+- **Cause**: the pull-up XMSp's current grows with VDD − V(ng) and with fast PMOS, while the
+  pull-down XMSd, one unit of XM1, carried one unit's current, which the high sheet resistance
+  lowers. At the operating point both carried 349 nA, XMSd saturated, s sat at 0.58 V and XMSi fed
+  114 nA into pg: a second loop round the core. The pull-up outdrew one unit by 1.39 times at that
+  corner, 1.10 at 27 C and 0.92 at 125 C (high passives), 1.01 with typical passives at −40 C.
+- **Fix**: XMSd at W 0.5, L 3, four units' current on a quarter of one unit's gate. It now outdraws
+  XMSp by at least 2.69 times over tt, ss, ff, sf and fs at 1.98 V; s stays at or below 0.044 V over
+  every MOS corner against the passives low, typical and high, −40, 27 and 125 C, 1.62 and 1.98 V,
+  and nbias returns flat (signoff/bias_crossings.toml, rows reference_hold and reference_release).
+  The operating point at tt is unchanged to six digits. Attempts withdrawn on the settle row at ss
+  (4.54 us before, limit 5 us), which moves by a few tenths of a microsecond with any change of the
+  start-up, because the ring period rings through its 0.25 % band on the replica loop's recovery:
+  four XM1 units (4.86 us), three (4.98 us), one W 2 L 12 device (5.27 us), W 1 L 6, W 0.5 L 4 and
+  W 0.5 L 2 (5.07, 5.06, 5.11 us), two L 20 pull-ups in series with two units (5.14 us), and a
+  weaker injector, W 0.42 at L 2, 4 and 8 with four units (5.43, 5.65, 5.25 us). Two units or
+  W 0.5 L 6 settled in 4.58 and 4.63 us but outdrew the pull-up only 1.4 times at the failing corner
+  (s 0.094 V), too thin a margin. Block runs in the reference's run folder, ss settle 4.69 us with
+  the fix on the cells of that run.
