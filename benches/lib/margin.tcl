@@ -2,7 +2,9 @@
 
 namespace eval margin {}
 
-# Control lines that print the return ratio's margin of a loop cut at one wire. The deck places
+# Control lines that print the return ratio's margin of a loop cut at one wire, from an AC sweep that
+# starts at 1 mHz: the replica loop's dominant pole lies near a few hertz, so a sweep from 10 Hz would
+# take a phase already 20 degrees down as its reference. The deck places
 #   Vz load drive dc 0 ac 0   (in series: the amplifier drives `drive`, the loads hang on `load`)
 #   Iz 0 load dc 0 ac 0       (a current into the load side)
 # so that each side of the cut keeps its own closed-loop load. Two AC runs give the voltage and the
@@ -13,7 +15,7 @@ namespace eval margin {}
 # inverse of the closed loop's peaking, which a steep phase past fu lowers where pm does not show it);
 # a loop with positive feedback at low frequency prints a margin of minus its phase's distance from
 # there, which is never above 0.
-proc margin::control {drive load tag {fstart 10} {fstop 1g}} {
+proc margin::control {drive load tag {fstart 1m} {fstop 1g}} {
     return "set units = degrees
 alter vz acmag = 1
 alter iz acmag = 0

@@ -11,14 +11,14 @@ file mkdir $work
 
 # A loop with a known return ratio: a gain of -a with poles p1 and p2 drives node `drive` through ro;
 # the load rl || cl hangs on `load`, which the gain senses, so T = a/((1+s/p1)(1+s/p2)) * zl/(ro + zl)
-proc loop_deck {name a} {
+proc loop_deck {name a {p1 1e4}} {
     global work
     set deck [file join $work $name.sp]
     set fh [open $deck w]
     puts $fh "* loop with a known return ratio
 Ein g1 0 load 0 [expr {-$a}]
 R1 g1 n1 1k
-C1 n1 0 15.9155n
+C1 n1 0 [expr {1.0 / (2 * acos(-1) * 1e3 * $p1)}]
 E2 g2 0 n1 0 1
 R2 g2 n2 1k
 C2 n2 0 159.155p
@@ -39,10 +39,10 @@ Cl load 0 1p
 }
 
 # The same return ratio in closed form
-proc known_t {a f} {
+proc known_t {a f {p1 1e4}} {
     set w [expr {2 * acos(-1) * $f}]
-    # 1/(1 + j w/p) as {re im}, p1 10 kHz, p2 1 MHz
-    set d1 [list 1.0 [expr {$w / (2 * acos(-1) * 1e4)}]]
+    # 1/(1 + j w/p) as {re im}, p2 1 MHz
+    set d1 [list 1.0 [expr {$w / (2 * acos(-1) * $p1)}]]
     set d2 [list 1.0 [expr {$w / (2 * acos(-1) * 1e6)}]]
     set yl [list [expr {1 / 20e3}] [expr {$w * 1e-12}]]
     # zl / (ro + zl) = 1 / (1 + ro * yl)
@@ -61,30 +61,30 @@ proc known_t {a f} {
 }
 
 # Margin, crossover and the least |1 + T| of the closed form, by bisection and a fine sweep
-proc known_margin {a} {
+proc known_margin {a {p1 1e4}} {
     set lo 1e3
     set hi 1e8
     for {set i 0} {$i < 200} {incr i} {
         set mid [expr {sqrt($lo * $hi)}]
-        lassign [known_t $a $mid] re im
+        lassign [known_t $a $mid $p1] re im
         if {hypot($re, $im) > 1} { set lo $mid } else { set hi $mid }
     }
-    lassign [known_t $a $lo] re im
+    lassign [known_t $a $lo $p1] re im
     set pm [expr {180 + atan2($im, $re) * 180 / acos(-1)}]
     set vm 1e9
     for {set f 10.0} {$f < 1e9} {set f [expr {$f * 1.01}]} {
-        lassign [known_t $a $f] re im
+        lassign [known_t $a $f $p1] re im
         set vm [expr {min($vm, hypot(1 + $re, $im))}]
     }
     return [list $pm $lo $vm]
 }
 
 # Run each deck once
-puts "loop tests: known loop, gains 1000 and 2000, and the same with positive feedback"
+puts "loop tests: known loop, gains 1000 and 2000, the same with positive feedback, and a dominant pole at 3 Hz"
 set runs [dict create]
-foreach {name a} {known 1000 double 2000 positive -1000} {
+foreach {name a p1} {known 1000 1e4 double 2000 1e4 positive -1000 1e4 lowpole 3e5 3} {
     puts "loop tests: running $name"
-    dict set runs $name [ring::parse [loop_deck $name $a] {pm_known fu_known lf_gain_known vm_known}]
+    dict set runs $name [ring::parse [loop_deck $name $a $p1] {pm_known fu_known lf_gain_known vm_known}]
 }
 
 test known-margin {the margin matches the closed form within 0.5 degrees} -body {
@@ -110,6 +110,12 @@ test double-gain {twice the gain reads the closed form's lower margin, not the f
     lassign [known_margin 1000] pm1
     set got [dict get [dict get $runs double] pm_known]
     expr {abs($got - $pm) < 0.5 && abs($got - $pm1) > 5 ? "ok" : "got $got, closed form $pm, at half the gain $pm1"}
+} -result ok
+
+test low-pole {a dominant pole at 3 Hz, as the replica loop's, reads the closed form's margin} -body {
+    lassign [known_margin 3e5 3] pm
+    set got [dict get [dict get $runs lowpole] pm_known]
+    expr {abs($got - $pm) < 0.5 ? "ok" : "got $got, closed form $pm"}
 } -result ok
 
 test low-frequency-sign {negative feedback reads a positive low-frequency gain near the closed form's} -body {
