@@ -241,3 +241,9 @@ Per-run figures of the CI run are in build/signoff/hortherm/spec/<bench>/<corner
      - XMSd at four units' current (W 0.5, L 3).
      - signoff/bias_crossings.toml (54 points); core_hold in ``make crossings``
      - s ≤ 0.044 V, nbias flat. Met
+   * - SR19
+     - The loop bench left ht_rbamp's output unloaded: 60.3 degrees read where the loop had 17.4 at ss.
+     - high
+     - Double injection at vbp; XM6 smaller, Cc 1.8 pF, snubber moved below the crossover.
+     - loop bench, codes 0, 64, 127, trimmed
+     - CI figures in README. Met

@@ -541,3 +541,39 @@ tt curve's slope, so that the terms add up to the reading error.
   W 0.5 L 6 settled in 4.58 and 4.63 us but outdrew the pull-up only 1.4 times at the failing corner
   (s 0.094 V), too thin a margin. Block runs in the reference's run folder, ss settle 4.69 us with
   the fix on the cells of that run.
+
+## Replica loop: 17 degrees at ss on the loads that ht_rbamp drives
+
+- **Seen**: the loop bench cut vbp with an inductor and drove the loads' side through 1 F, so the
+  ring's and the replica's load gates (about 1.3 pF with the drawn ring's wiring) sat on the
+  injected side and ht_rbamp's output drove only the cut: 60.3 degrees at ss. Cut by double
+  injection with each side on its closed-loop load, the loop read 21.9 / 17.4 / 19.4 / 17.7 degrees
+  at ss (codes 0, 64, 127 and the trimmed 98) and 28.6 / 43.6 / 55.3 / 42.9 at tt, crossover 0.6 to
+  1.3 MHz, the least |1 + T| 0.23 at ss. A 20 nA step into vbp at ss, code 64 rang at 1.3 MHz,
+  decaying by about 0.55 each half cycle.
+- **The bench's own first cut** read 37.4 degrees at ss: it took the phase against T at 10 Hz, but
+  the loop's dominant pole lies at a few hertz, so T had already lagged 20 degrees there. The sweep
+  now starts at 1 mHz, and the bench's tests include a loop with its dominant pole at 3 Hz.
+- **Cause**: ht_rbamp's Miller capacitor was set with only the cut on its output. In the macro the
+  load gates put the second stage's pole near gm6/C(vbp), about 1.5 MHz at ss, and the snubber on
+  vrep (Rs about 300 kohm, Cs 0.65 pF) put both its zero and its pole with vrep's own capacitance at
+  the crossover, where the replica alone lagged about 50 degrees from 0.1 to 3 MHz.
+- **Fix**: XM6 at W 1.2, L 2 (its gate was most of oa's capacitance, which with Rz made a pole near the
+  crossover; W/L 0.6 keeps vbp's ceiling), Cc about 1.8 pF (30 um a side) with Rz about 340 kohm,
+  and the snubber at Rs about 170 kohm with Cs about 1.8 pF, so its zero sits near 0.5 MHz and its
+  pole above the crossover. No current added; MIM area 1800 um² from 900. Loop bench: 72.3 / 70.4 /
+  81.6 degrees worst at tt / ss / ff, the least |1 + T| 0.71 or more; 66.3 / 63.5 / 71.1 degrees at
+  ss with low passives (1.62 and 1.98 V, −40 C) and ff with high passives at −40 C, 1.98 V. The same
+  step into vbp now overshoots once by 1.05 mV and does not ring. Row 6 at ss 3.75 us (4.54 before).
+- **Attempts withdrawn** (block runs in the amplifier's run folder, margins by the mended bench):
+  XM6 shrunk with the old Cc and snubber, Rz 100 / 260 / 500 squares: worst −14.7 / 23.8 / 20.1
+  degrees at ss with low passives, 1.98 V, because the snubber still sat at the crossover; Rs halved
+  with the old Cs: 2.4 degrees, its zero moved up into the crossover; the sink doubled to 4 Iref
+  with XM6 twice as wide: about 15 degrees more, at 2 uA over a share already exceeded; XM6 W 0.5
+  L 1 (0.6 degrees better than W 1 L 2) and W 2 L 4 (2.6 degrees worse); XM6 W 1 L 2, whose higher
+  Vdsat lowered vbp's ceiling by 7 to 20 mV at `make oppoint`'s corners; Cs 38 um with Cc 26 um
+  (64 degrees worst) and Cs 34 um with Cc 28 um, which settled the ring's period in 4.59 and
+  4.09 us at ss, because a larger Cs delays it.
+- **Left open**: at ss with low passives, 125 C, 1.62 V, code 127 vbp sits at ht_rbamp's floor and
+  the loop's DC gain is 0.04, so it has no crossover, with the old cell as with the new. Parts of
+  that corner trim near code 2. A range limit, listed in `signoff/pending` (`loop_range_ss_rclo_hot`).
