@@ -7,7 +7,7 @@ from collections import defaultdict
 
 # Budget of each bench, CPU-minutes (CI under 180 in all, faults, DRC, LVS and extraction included)
 BUDGET = {"tempsweep": 35, "trim": 35, "ripple": 60, "power": 6, "system": 6, "supply": 8,
-          "stopped": 2, "settle": 1, "startup": 1, "loop": 2, "model": 10, "counterbench": 1,
+          "stopped": 2, "settle": 1, "startup": 1, "loop": 5, "model": 10, "counterbench": 1,
           "resettest": 1, "flow": 3, "wake": 20, "standby": 3,
           "hold (bias_crossings)": 3, "startup (bias_crossings)": 1}
 

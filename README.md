@@ -35,9 +35,10 @@ to 10.000 MHz; the microcontroller reads temperature from the count through the 
 
 ## Results
 
-Figures of `.ci/run` (`make test`: the trim tests, then `signoff run signoff/hortherm.toml` and
-`signoff/ht_ring.toml`) on a clean clone of commit 4e84d13 with an empty HOME, 2026-12-24, 8 cores
-(26.2 minutes, 167.6 CPU-minutes, doc/cpu.md): hortherm SIGNOFF OPEN, ht_ring SIGNOFF PASS, every fault caught.
+Figures of `.ci/run` (`make test`: the trim, loop and slice tests, then `signoff run` on
+`signoff/bias_crossings.toml`, `signoff/hortherm.toml` and `signoff/ht_ring.toml`) on a clean clone of
+commit 13961f2 with an empty HOME, 2026-12-25, 8 cores (22.7 minutes, 147.3 CPU-minutes, doc/cpu.md):
+bias_crossings SIGNOFF PASS, hortherm SIGNOFF OPEN, ht_ring SIGNOFF PASS, every fault caught.
 Source: **extracted** is ht_ring from its drawn layout (capacitance only) with the other blocks'
 schematics, **model** the real-number model against the extracted ring, **logic** Icarus on the RTL
 and the gate netlist, **flow** the kit's OpenROAD flow. Unmet rows stand in `signoff/pending` with
@@ -45,30 +46,33 @@ their reasons. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, res and cap high; ff 1
 cap low. The datasheet is `doc/datasheet.md`.
 
 The trim, tempsweep, curve and model benches read the ring's frequency with ngspice's time step held
-at 5 ns, twenty points a cycle. At that step the ring reads slow: 10.0142 MHz against 10.0534 MHz at a
-0.5 ns step (0.39 %), and 10.0546 MHz at 0.25 ns (the trim search's read at tt, 27 C, code 61,
-extracted ring, cells of fe23831, run again with only the step changed), and the error
+at 5 ns, twenty points a cycle. At that step the ring reads slow: 10.0090 MHz against 10.0484 MHz at a
+0.5 ns step (0.39 %), and 10.0496 MHz at 0.25 ns (the trim search's read at tt, 27 C, code 61,
+extracted ring, of the CI run above, run again with only the step changed), and the error
 varies with temperature. The nominal curve and the model's parameters are made from reads at the same
 step, so the model's agreement with the ring and the typical corner's temperature errors compare
 reads at that step with each other and leave out the step's own bend of the curve.
 
 | row (specification) | limit | tt | ss | ff | worst (where) | source | met |
 |---|---|---|---|---|---|---|---|
-| (1) temperature error 0..100 C after trim | ±5 C | 0.51 | 3.75 | 3.36 | 3.75 (ss) | extracted | yes |
-| (1) the same, 10 mismatch samples at tt | ±5 C | 0.67..2.99 | | | 2.99 (tt sample 10) | extracted | yes |
-| (2) temperature error −40..125 C after trim | ±8 C | 0.69 | 11.64 | 10.43 | 11.64 (ss, −40 C) | extracted | no (ss, ff) |
-| (3) trim residual | 0.5 % | 0.138 | 0.131 | 0.156 | 0.156 (ff) | extracted | yes |
-| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.147 | ≤ 0.176 | ≤ 0.235 | 0.235 (ff sample 9) | extracted | yes |
-| (4) static supply 1.62..1.98 V | 3 C | 0.14 | 0.43 | 1.74 | 1.74 (ff) | extracted | yes |
-| (5) 100 mVpp 50 MHz ripple: the trimmed code and the codes either side of the corner's lock | 1 C | 0.38 (code 61, 5:1) | 0.40 (code 95, 6:1) | 0.60 (code 23, 4:1) | 0.60 (ff) | extracted | yes |
+| (1) temperature error 0..100 C after trim | ±5 C | 0.42 | 3.74 | 2.49 | 3.74 (ss) | extracted | yes |
+| (1) the same, 10 mismatch samples at tt | ±5 C | 0.29..3.17 | | | 3.17 (tt sample 4) | extracted | yes |
+| (2) temperature error −40..125 C after trim | ±8 C | 0.72 | 11.72 | 10.42 | 11.72 (ss, −40 C) | extracted | no (ss, ff) |
+| (3) trim residual | 0.5 % | 0.084 | 0.093 | 0.084 | 0.093 (ss) | extracted | yes |
+| (3) the same, 10 mismatch samples a corner | 0.5 % | ≤ 0.191 | ≤ 0.170 | ≤ 0.232 | 0.232 (ff sample 7) | extracted | yes |
+| (4) static supply 1.62..1.98 V | 3 C | 0.13 | 0.49 | 1.61 | 1.61 (ff) | extracted | yes |
+| (5) 100 mVpp 50 MHz ripple: the trimmed code and the codes either side of the corner's lock | 1 C | 0.45 (code 61, 5:1) | 0.56 (code 95, 6:1) | 0.64 (code 23, 4:1) | 0.64 (ff) | extracted | yes |
 | clk_ring edges against ring cycles under ripple (second review, case 1) | 2 | 0 | 0 | 0 | 0 | extracted | yes |
-| (6) settling after a 1 us power-up ramp | 5 us | | 4.54 | | 4.54 (ss) | extracted | yes |
+| (6) settling after a 1 us power-up ramp | 5 us | | 3.75 | | 3.75 (ss) | extracted | yes |
 | (7) active power over a k = 0 conversion, counter on transistors | 150 uW | 83.3 | | | 83.3 (tt) | extracted | yes |
-| (a) stretch: error 0..100 C | ±3 C | 0.51 | 3.75 | 3.36 | 3.75 (ss) | extracted | no |
-| (b) stretch: supply | 1 C | 0.14 | 0.43 | 1.74 | 1.74 (ff) | extracted | no |
-| model frequency against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor), against ring reads at the benches' 5 ns step | 1 % | 0.15 | 0.16 | 0.13 | 0.16 (ss) | model | yes |
+| (a) stretch: error 0..100 C | ±3 C | 0.42 | 3.74 | 2.49 | 3.74 (ss) | extracted | no |
+| (b) stretch: supply | 1 C | 0.13 | 0.49 | 1.61 | 1.61 (ff) | extracted | no |
+| model frequency against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor), against ring reads at the benches' 5 ns step | 1 % | 0.10 | 0.16 | 0.14 | 0.16 (ss) | model | yes |
 | whole circuit from power-up, counter co-simulated: count against clk_ring's edges (k = 2) | 1 count | 0 (41) | 0 (31) | 0 (65) | 0 | extracted | yes |
-| replica loop phase margin, worst of codes 0/64/127 | ≥ 45 deg | 62.7 | 60.3 | 77.6 | 60.3 (ss) | extracted | yes |
+| replica loop phase margin, cut at vbp by double injection, worst of codes 0/64/127 and the trimmed code | ≥ 45 deg | 72.3 | 70.4 | 81.6 | 70.4 (ss) | extracted | yes |
+| reference alone after a 200 nA, 100 ns push into ng: nbias's swing over 10..20 us, each MOS corner's worst over the passives low, typical and high, −40/27/125 C and 1.62/1.98 V (`signoff/bias_crossings.toml`) | 0.1 % | 0.00001 | 0.0002 | 0.00002 | 0.0002 % (ss, low passives, 125 C, 1.62 V) | schematic | yes |
+| the same runs: the start-up node s, highest over 10..20 us (the injector's let-go) | 0.2 V | 0.027 | 0.015 | 0.044 | 0.044 V (ff, high passives, 125 C, 1.98 V) | schematic | yes |
+| reference start-up after a 1 ms ramp to 1.62 V at −40 C, each MOS corner against the passives low, typical and high (`signoff/bias_crossings.toml`) | 5 us | 0 | 0 | 0 | 0 | schematic | yes |
 | reference start-up after a 1 ms ramp | 5 us | 0 | 0 | 0 | 0 | extracted | yes |
 | stopped ring: fault and done at the end (DR6), counter co-simulated | 1 | 1, 1 | | | 1 (tt) | extracted | yes |
 | counter bench: counts and sequences against the model | 0 | 0 | | | 0 | logic | yes |
@@ -77,8 +81,8 @@ reads at that step with each other and leave out the step's own bend of the curv
 | routed counter: worst setup / hold slack, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | ≥ 0 ns | 0.703 / 0.155 | | | 0.155 (hold) | flow | yes |
 | ht_ring alone at its nominal bias, each corner's temperature (`signoff/ht_ring.toml`) | 8..12 MHz | 10.31 | 9.88 | 11.05 | 9.88 (ss) | extracted | yes |
 | analog core powered down (`auto_pd` high, idle), supply current | 50 nA at tt, 2 uA at ff | 1.27 nA | | 245 nA | 245 nA (ff, 125 C) | extracted | yes |
-| mean ring period in the window after a wake against the always-on window's, k = 4 | 0.078 % | 0.0025 | 0.0063 | 0.0010 | 0.0063 (ss, reference forced to VSS) | extracted, counter co-simulated | yes |
-| wake time (10 reference cycles) less the ring's settling after en rises | ≥ 0 us | 4.59 | 6.01 | 2.96 | 2.96 (ff) | extracted, counter co-simulated | yes |
+| mean ring period in the window after a wake against the always-on window's, k = 4 | 0.078 % | 0.0016 | 0.0051 | 0.0019 | 0.0051 (ss) | extracted, counter co-simulated | yes |
+| wake time (10 reference cycles) less the ring's settling after en rises | ≥ 0 us | 4.58 | 3.67 | 2.73 | 2.73 (ff) | extracted, counter co-simulated | yes |
 
 Each block's current at tt (power bench, the same run) against the specification's split of its
 41 uA budget; the excess is a pending row of the project's own:
@@ -104,12 +108,12 @@ against the passives' corners, sf and fs) in `doc/crossings.md` (`make crossings
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| untrimmed f at code 64, % of 10 MHz | 101.3 | 89.8 | 120.7 | trim |
-| DAC reach, f at codes 0..127, % of 10 MHz | 76.3..125.2 | 69.5..108.8 | 88.5..151.8 | trim |
-| untrimmed, 10 mismatch samples | 98.8..102.7 | 87.4..91.4 | 118.0..122.1 | trim |
+| untrimmed f at code 64, % of 10 MHz | 101.2 | 89.8 | 120.7 | trim |
+| DAC reach, f at codes 0..127, % of 10 MHz | 76.3..125.1 | 69.5..108.8 | 88.5..151.6 | trim |
+| untrimmed, 10 mismatch samples | 98.7..102.7 | 87.4..91.4 | 117.9..122.0 | trim |
 | trimmed code | 61 | 98 | 23 | trim |
-| slope d ln f/dT at 27 C, %/C | 0.325 | 0.298 | 0.349 | tempsweep |
-| slope, 10 mismatch samples at tt, %/C | 0.314..0.339 (σ 0.0065) | | | tempsweep |
+| slope d ln f/dT at 27 C, %/C | 0.324 | 0.296 | 0.348 | tempsweep |
+| slope, 10 mismatch samples at tt, %/C | 0.312..0.337 (σ 0.0066) | | | tempsweep |
 
 The nominal curve (`model/nominal_curve.csv`, `make curve`, the extracted ring at tt, code 61) rises
 0.326 %/C at 27 C. Over mismatch, `make mismatch` reads thirty parts of another draw
@@ -141,9 +145,11 @@ reading 27.48 C at 27 C, in 14 minutes 13 seconds of wall time (14.2 CPU-minutes
 At k = 7 one count is 0.078 % of the frequency, about 0.24 C at the curve's 0.326 %/C.
 
 Run the tests (builds the counter from source and draws ht_ring's layout, runs the trim procedure's
-tests, then `signoff run` whole on each configuration in `signoff/` (`hortherm.toml`, every row of
-the specification, the model, the counter's bench, reset test and OpenROAD flow, and the faults;
-`ht_ring.toml`, the drawn ring's DRC, LVS, its own row and its layout fault), then prints
+tests and the tests of the loop bench's margin and of the frequency slices, then `signoff run` whole
+on each configuration in `signoff/` (`bias_crossings.toml`, the reference's hold after a disturbance
+and its start-up at every MOS corner against the passives low, typical and high; `hortherm.toml`,
+every row of the specification, the model, the counter's bench, reset test and OpenROAD flow, and the
+faults; `ht_ring.toml`, the drawn ring's DRC, LVS, its own row and its layout fault), then prints
 `signoff/pending`):
 
     make test
@@ -161,14 +167,16 @@ curve, typical corner, −55 to 140 C), `make oppoint` (operating points at ss a
 and at 125 C, 1.62 V, into `doc/oppoint_*.txt`), `make layout` (ht_ring's GDS, `build/ht_ring.gds`, from
 `layout/ht_ring.tcl` in Magic), `make layout-png` (`doc/ht_ring_layout.png` from the GDS),
 `make crossings` (outside CI, about 30 minutes on 8 cores: the trim, tempsweep, supply and loop
-benches at the MOS corners against the passives' corners, into `doc/crossings.md`), `make
+benches at the MOS corners against the passives' corners, then the loop and the core's hold at the
+trimmed code at the cold crossings of the passives against the transistors, into `doc/crossings.md`), `make
 mismatch` (outside CI: the tempsweep at tt over 30 mismatch samples of another draw than CI's, into
 `doc/mismatch.md`), `make stages` (outside CI: the per-stage record of the slope's spread, into
 `build/stages/record.md`, kept in `doc/stages.md`), `make lockrange` (outside CI, about 60 CPU-minutes: the ripple shift against detuning around 4, 5 and 6
 times the ripple, into `doc/lockrange.md`), `make model-linearity` (outside CI: the model bench at
 tt, ss, ff, then the model's frequency over every code, into `doc/model_linearity.md`), `make
 trimtests`, `make counterbench`, `make resettest`, `make flow` (the counter through the kit's stock
-OpenROAD flow, `build/flow`), `make plots` (the datasheet's curves from a `make test` run's logs and
+OpenROAD flow, `build/flow`), `make looptests` and `make holdtests` (the loop margin's and the
+frequency slices' tests), `make plots` (the datasheet's curves from a `make test` run's logs and
 `make lockrange`'s record; installs Debian's python3-matplotlib when it is missing).
 
 ## Sign-off
@@ -176,7 +184,8 @@ OpenROAD flow, `build/flow`), `make plots` (the datasheet's curves from a `make 
 `signoff` is the project's sign-off command, installed on the machine; the project needs it and does
 not carry it. `signoff run signoff/hortherm.toml` judges every row of the specification's locked
 limits (`signoff/hortherm.limits.toml`, an equal copy of the lock) at the typical, slow and fast
-corners and over fixed-seed mismatch samples. Its last line is the verdict: only **SIGNOFF PASS** is
+corners and over fixed-seed mismatch samples; `signoff/bias_crossings.toml` and
+`signoff/ht_ring.toml` hold the project's own rows on the reference and on the drawn ring. Its last line is the verdict: only **SIGNOFF PASS** is
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row
 with its measured figure and its reason; that list also holds what is not built yet.
 
@@ -185,8 +194,8 @@ with its measured figure and its reason; that list also holds what is not built 
 - `doc/datasheet.md`: the datasheet: pins, use, trim, operating conditions, electrical
   characteristics with their sources and runs, curves.
 - `doc/design_review.rst`: the review table: each finding of the design review (DR1-DR10, the
-  second review's two cases, SR1-SR18) with its failing case, fix, the test or run that shows it and
-  its result.
+  second review's two cases, SR1-SR19, the power-down's PD1-PD4 and later rows) with its failing
+  case, fix, the test or run that shows it and its result.
 - `doc/failures.md`: each design failure met on the way, with cause and fix.
 - `doc/cpu.md`: each bench's CPU minutes on this machine.
 - `doc/crossings.md`: the crossings' figures (`make crossings`).

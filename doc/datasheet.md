@@ -9,15 +9,15 @@ Every figure below names its source: **schematic** (the analog blocks' SPICE net
 (ht_ring from its drawn layout, capacitance only, the other blocks schematic), **model** (the
 real-number model) or **flow** (the counter through the kit's OpenROAD flow), and the run that made
 it. Unless a figure says otherwise, the run is `.ci/run` (`make test`) on a clean clone of commit
-4e84d13, 2026-12-24 (rows of `signoff/hortherm.toml` read the extracted ring); its per-run logs are
-under `build/signoff/hortherm/spec/`. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, resistors and
+13961f2, 2026-12-25 (rows of `signoff/hortherm.toml` read the extracted ring); its per-run logs are
+under `build/signoff/hortherm/spec/` and `build/signoff/bias_crossings/spec/`. Corners: tt 1.8 V 27 C; ss 1.62 V −40 C, resistors and
 capacitors high; ff 1.98 V 125 C, resistors and capacitors low. What is not met stands in
 `signoff/pending` and in the last section here.
 
 The trim, tempsweep, curve and model benches read the ring's frequency with ngspice's time step held
-at 5 ns, twenty points a cycle. At that step the ring reads slow: 10.0142 MHz against 10.0534 MHz at a
-0.5 ns step (0.39 %), and 10.0546 MHz at 0.25 ns (the trim search's read at tt, 27 C, code 61,
-extracted ring, cells of fe23831, run again with only the step changed), and the error
+at 5 ns, twenty points a cycle. At that step the ring reads slow: 10.0090 MHz against 10.0484 MHz at a
+0.5 ns step (0.39 %), and 10.0496 MHz at 0.25 ns (the trim search's read at tt, 27 C, code 61,
+extracted ring, of that CI run, run again with only the step changed), and the error
 varies with temperature. The nominal curve and the model's parameters are made from reads at the same
 step, so the model's agreement with the ring and the typical corner's temperature errors compare
 reads at that step with each other and leave out the step's own bend of the curve.
@@ -42,7 +42,7 @@ reads at that step with each other and leave out the step's own bend of the curv
 ## Use
 
 **Power-up.** Apply VDD with rst_n low and trim[6:0] driven. The reference, the replica loop and the
-ring settle within 4.54 us of a 1 us supply ramp at ss (row 6); release rst_n after that.
+ring settle within 3.75 us of a 1 us supply ramp at ss (row 6); release rst_n after that.
 The reference domain leaves reset through two flip-flops, so the first start is taken at the third
 rising clk_ref edge after rst_n rises: hold start over that edge or a later one. A pulse over the
 first or the second edge is ignored, and busy and done then never rise.
@@ -91,24 +91,28 @@ the code rises stops the search with a message naming that readout, and nothing 
 
 | parameter | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
-| temperature error 0..100 C after trim | 0.51 | 3.75 | 3.36 | ±5 C | extracted, CI |
-| the same, ten mismatch samples at tt | 0.67..2.99 C | | | ±5 C | extracted, CI |
+| temperature error 0..100 C after trim | 0.42 | 3.74 | 2.49 | ±5 C | extracted, CI |
+| the same, ten mismatch samples at tt | 0.29..3.17 C | | | ±5 C | extracted, CI |
 | the same, thirty parts of another draw at tt | worst 3.35 C; mean ± 3σ within ±4.77 C | | | ±5 C | extracted, `make mismatch` at e130f3f (before the power-down devices) |
-| temperature error −40..125 C after trim | 0.69 | 11.64 | 10.43 | ±8 C | extracted, CI (not met at ss, ff) |
-| trim residual at 27 C | 0.138 | 0.131 | 0.156 | 0.5 % | extracted, CI |
-| the same, ten mismatch samples a corner | ≤ 0.147 | ≤ 0.176 | ≤ 0.235 | 0.5 % | extracted, CI |
+| temperature error −40..125 C after trim | 0.72 | 11.72 | 10.42 | ±8 C | extracted, CI (not met at ss, ff) |
+| trim residual at 27 C | 0.084 | 0.093 | 0.084 | 0.5 % | extracted, CI |
+| the same, ten mismatch samples a corner | ≤ 0.191 | ≤ 0.170 | ≤ 0.232 | 0.5 % | extracted, CI |
 | trimmed code | 61 | 98 | 23 | | extracted, CI |
-| untrimmed f at code 64, % of 10 MHz | 101.3 | 89.8 | 120.7 | | extracted, CI |
-| DAC reach, f at codes 0 and 127, % of 10 MHz | 76.3, 125.2 | 69.5, 108.8 | 88.5, 151.8 | | extracted, CI (doc/trim_reach.md) |
-| slope d ln f/dT at 27 C | 0.325 | 0.298 | 0.349 | %/C | extracted, CI |
-| static supply 1.62..1.98 V, trimmed | 0.14 | 0.43 | 1.74 | 3 C | extracted, CI |
-| 100 mVpp 50 MHz ripple, worst code near the lock | 0.38 | 0.40 | 0.60 | 1 C | extracted, CI |
-| settling after a 1 us ramp | | 4.54 | | 5 us | extracted, CI |
+| untrimmed f at code 64, % of 10 MHz | 101.2 | 89.8 | 120.7 | | extracted, CI |
+| DAC reach, f at codes 0 and 127, % of 10 MHz | 76.3, 125.1 | 69.5, 108.8 | 88.5, 151.6 | | extracted, CI (doc/trim_reach.md) |
+| slope d ln f/dT at 27 C | 0.324 | 0.296 | 0.348 | %/C | extracted, CI |
+| static supply 1.62..1.98 V, trimmed | 0.13 | 0.49 | 1.61 | 3 C | extracted, CI |
+| 100 mVpp 50 MHz ripple, worst code near the lock | 0.45 | 0.56 | 0.64 | 1 C | extracted, CI |
+| settling after a 1 us ramp | | 3.75 | | 5 us | extracted, CI |
 | active power, k = 0 conversion, counter on transistors | 83.3 | | | 150 uW | extracted, CI |
 | supply current by block: ht_iref and ht_tdac; ht_ring and ht_rbamp; ht_d2s; counter | 13.51; 26.58; 4.53; 1.64 uA | | | 8; 25; 5; 3 uA | extracted, CI (the first two not met) |
-| replica loop phase margin, worst of codes 0, 64, 127 | 62.7 | 60.3 | 77.6 | ≥ 45 deg | extracted, CI |
+| replica loop phase margin, cut at vbp by double injection, worst of codes 0, 64, 127 and the trimmed code | 72.3 | 70.4 | 81.6 | ≥ 45 deg | extracted, CI |
+| the same loop: least \|1 + T\| (the closed loop's peaking is its inverse); crossover | 0.80; 0.60 MHz | 0.71; 1.07 MHz | 0.88; 0.33 MHz | | extracted, CI |
+| the same loop at the cold crossings: ss with low passives at −40 C, 1.62 and 1.98 V; ff with high passives at −40 C, 1.98 V | | 66.3, 63.5 | 71.1 | ≥ 45 deg | extracted, `make crossings` (doc/crossings.md) |
+| reference alone after a 200 nA, 100 ns push into ng, worst over the passives low, typical and high, −40 to 125 C, 1.62 to 1.98 V: nbias's swing; the start-up node s | 0.00001 %; 0.027 V | 0.0002 %; 0.015 V | 0.00002 %; 0.044 V | 0.1 %; 0.2 V | schematic, CI (`signoff/bias_crossings.toml`) |
+| reference start-up after a 1 ms ramp to 1.62 V at −40 C, passives low, typical and high | 0 | 0 | 0 | 5 us | schematic, CI (`signoff/bias_crossings.toml`) |
 | whole circuit, count against clk_ring's edges (k = 2) | 0 | 0 | 0 | 1 count | extracted, counter co-simulated, CI |
-| model against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor), against ring reads at the benches' 5 ns step | 0.15 | 0.16 | 0.13 | 1 % | model, CI |
+| model against the ring, worst of −40, 0, 27, 85, 125 C (27 C is the fit's anchor), against ring reads at the benches' 5 ns step | 0.10 | 0.16 | 0.14 | 1 % | model, CI |
 | model over the trim code, step per code at 27 C (straight in code by its equation; `make model-linearity`, doc/model_linearity.md) | 0.416 % | 0.388 % | 0.441 % | | model, 74ca19e (before the ring was mended) |
 | model parameters: I's and Vsw's coefficients at 27 C | 0.325, −0.021 | 0.308, −0.036 | 0.349, +0.004 | %/C | model bench, CI |
 | ht_ring alone at 4 uA a stage, 0.40 V swing, at the corner's temperature | 10.31 | 9.88 | 11.05 | 8..12 MHz | extracted, CI (`signoff/ht_ring.toml`) |
@@ -133,17 +137,18 @@ DAC's slew helper pulls vpb down as it does after a supply ramp.
 
 The wake time is WAKE = 10 reference cycles, a parameter of `rtl/ht_counter.sv`. The wake bench
 reads the ring's period in blocks of sixteen periods after en rises, and the latest block outside
-0.078 % of the settled period ends 7.04 us after en at ff (5.41 us at tt, 3.99 us at ss). The window
-opens 11 us after en, so at least 2.96 us of margin is left.
+0.078 % of the settled period ends 7.27 us after en at ff (5.42 us at tt, 5.78 us at ss, and 6.33 us
+at ss from the reference's nodes forced to VSS). The window opens 11 us after en, so at least 2.73 us
+of margin is left.
 
 | parameter | tt | ss | ff | limit | source, run |
 |---|---|---|---|---|---|
 | analog core supply current, powered down | 1.27 nA | | 245 nA | 50 nA at tt, 2 uA at ff | extracted, CI (standby bench) |
 | the same by block: ht_iref, ht_tdac, ht_rbamp, ht_ring, ht_d2s | 0.03, 0.86, 0.01, 0.04, 0.34 nA | | 7.5, 26.1, 0.17, 5.3, 206 nA | | extracted, CI |
 | counter idle with auto_pd high, clk_ref running | 356 nA | | 1120 nA | | counter on transistors, CI |
-| mean ring period after a wake against the always-on window (k = 4) | 0.0025 % | 0.0063 % | 0.0010 % | 0.078 % | extracted, counter co-simulated, CI |
-| the same at ss from the reference's nodes forced to VSS and to VDD | | 0.0063 %, 0.0046 % | | 0.078 % | extracted, counter co-simulated, CI |
-| ring settled within 0.078 % after en rises | 5.41 us | 3.99 us | 7.04 us | window at 11 us | extracted, counter co-simulated, CI |
+| mean ring period after a wake against the always-on window (k = 4) | 0.0016 % | 0.0051 % | 0.0019 % | 0.078 % | extracted, counter co-simulated, CI |
+| the same at ss from the reference's nodes forced to VSS and to VDD | | 0.0031 %, 0.0029 % | | 0.078 % | extracted, counter co-simulated, CI |
+| ring settled within 0.078 % after en rises | 5.42 us | 5.78 us (6.33 us forced to VSS, 3.70 us to VDD) | 7.27 us | window at 11 us | extracted, counter co-simulated, CI |
 | average power, one k = 7 conversion a millisecond | 12.5 uW | | | | from the figures above |
 
 The average power is the active power over the 143 us that en is high, plus the standby current
@@ -155,7 +160,7 @@ row catches it (the core then draws 1.13 uA at tt in the CI run's faulted copy).
 ## Curves
 
 Frequency and error against temperature, each corner trimmed at 27 C (tempsweep bench, extracted
-ring, the CI run of 4e84d13):
+ring, the CI run of 13961f2):
 
 ![frequency against temperature](freq_temp.png)
 
