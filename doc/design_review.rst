@@ -12,7 +12,8 @@ round of mending, and of the records they name. ht_ring is simulated from its dr
 (extracted, capacitance only), the other blocks from their schematics. Block runs named in a row were
 made in the block's run folder outside the repository, and are summarised in doc/failures.md.
 Rows PD1-PD4 come from a review of the duty-cycled power-down as built, by a reviewer who had no
-part in it, and give the results of the CI run of commit 4e84d13.
+part in it, and give the results of the CI run of commit 4e84d13. The last three rows (SR19, the
+start-up branch's hold, the datasheet's two statements) give those of the CI run of commit 13961f2.
 Per-run figures of the CI run are in build/signoff/hortherm/spec/<bench>/<corner>/.
 
 .. list-table::
@@ -230,20 +231,20 @@ Per-run figures of the CI run are in build/signoff/hortherm/spec/<bench>/<corner
      - the reviewer's decks (block runs outside the repository); every row of the CI run
      - CI: every row met before is met, row 6 at 4.54 us (ss); rows 2 and the currents stay pending as before. Met
    * - Doc 1
-     - A start over the first two clk_ref edges after rst_n is ignored; reads at the benches' 5 ns step run 0.39 % slow.
+     - A start over the first two clk_ref edges after rst_n is ignored; 5 ns reads run 0.39 % slow.
      - low
-     - Pins and Use name the third edge; the sources name the step.
+     - Pins and Use name the third edge; sources name the step.
      - datasheet, README
      - Stated
    * - Start-up hold
-     - ff, high passives, 1.98 V, −40 C: s stayed high and the reference cycled at 1.45 MHz; a trimmed part read 79 C off.
+     - ff, high passives, 1.98 V, −40 C: s held XMSi on; the reference cycled at 1.45 MHz.
      - high
-     - XMSd at four units' current (W 0.5, L 3).
-     - signoff/bias_crossings.toml (54 points); core_hold in ``make crossings``
-     - s ≤ 0.044 V, nbias flat. Met
+     - XMSd at four units' current.
+     - signoff/bias_crossings.toml, 54 points
+     - s ≤ 0.044 V. Met
    * - SR19
-     - The loop bench left ht_rbamp's output unloaded: 60.3 degrees read where the loop had 17.4 at ss.
+     - The loop bench left ht_rbamp's output unloaded: 60.3 degrees read, 17.4 real at ss.
      - high
-     - Double injection at vbp; XM6 smaller, Cc 1.8 pF, snubber moved below the crossover.
-     - loop bench, codes 0, 64, 127, trimmed
-     - CI figures in README. Met
+     - Double injection; XM6 smaller, Cc 1.8 pF, snubber below crossover.
+     - loop bench
+     - 70.4 deg worst, CI of 13961f2. Met
