@@ -233,7 +233,7 @@ Per-run figures of the CI run are in build/signoff/hortherm/spec/<bench>/<corner
    * - Doc 1
      - A start over the first two clk_ref edges after rst_n is ignored; 5 ns reads run 0.39 % slow.
      - low
-     - Pins and Use name the third edge; sources name the step.
+     - Pins and Use name the third edge; sources, the step.
      - datasheet, README
      - Stated
    * - Start-up hold
