@@ -541,6 +541,11 @@ tt curve's slope, so that the terms add up to the reading error.
   W 0.5 L 6 settled in 4.58 and 4.63 us but outdrew the pull-up only 1.4 times at the failing corner
   (s 0.094 V), too thin a margin. Block runs in the reference's run folder, ss settle 4.69 us with
   the fix on the cells of that run.
+- **What the mend showed**: with the start-up branch let go, `make crossings` reads ff with high
+  passives at 1.98 V trimming at code 112 (104 before) and erring 15.2 C over −40 to 125 C (9.29 C
+  before). The earlier figure was read with Iref 26 % high at −40 C and a trim biased at 27 C by the
+  branch that had not let go; the new one is the ring's own coefficient when cold, as at ss and ff
+  (`crossings_error_full` in `signoff/pending`).
 
 ## Replica loop: 17 degrees at ss on the loads that ht_rbamp drives
 
@@ -577,8 +582,3 @@ tt curve's slope, so that the terms add up to the reading error.
 - **Left open**: at ss with low passives, 125 C, 1.62 V, code 127 vbp sits at ht_rbamp's floor and
   the loop's DC gain is 0.04, so it has no crossover, with the old cell as with the new. Parts of
   that corner trim near code 2. A range limit, listed in `signoff/pending` (`loop_range_ss_rclo_hot`).
-- **What the mend showed**: with the start-up branch let go, `make crossings` reads ff with high
-  passives at 1.98 V trimming at code 112 (104 before) and erring 15.2 C over −40 to 125 C (9.29 C
-  before). The earlier figure was read with Iref 26 % high at −40 C and a trim biased at 27 C by the
-  branch that had not let go; the new one is the ring's own coefficient when cold, as at ss and ff
-  (`crossings_error_full` in `signoff/pending`).
