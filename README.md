@@ -139,9 +139,9 @@ each trim read and the conversion's start and end as they come):
 
     make main
 
-Its run on a fresh clone of commit 4e84d13 with an empty HOME (2026-12-24, `git clone`, then `make
-main`, extracted ring, other blocks schematics, auto_pd low): code 61, count 1282 (10.016 MHz),
-reading 27.48 C at 27 C, in 14 minutes 13 seconds of wall time (14.2 CPU-minutes).
+Its run on a fresh clone of commit 13961f2 with an empty HOME (2026-12-25, `git clone`, then `make
+main`, extracted ring, other blocks schematics, auto_pd low): code 61, count 1281 (10.008 MHz),
+reading 27.24 C at 27 C, in 13 minutes 49 seconds of wall time (13.0 CPU-minutes).
 At k = 7 one count is 0.078 % of the frequency, about 0.24 C at the curve's 0.326 %/C.
 
 Run the tests (builds the counter from source and draws ht_ring's layout, runs the trim procedure's
